@@ -1,0 +1,48 @@
+.subckt c2c inp inn out vbn vbnh vcc vdd gnd
+
+* level shift
+* an hbt pair cannot reach the 1.2 v domain (its collector would sit 1 v under its base), so the
+* input is moved down two base-emitter drops and steered by an hv pmos pair into lv loads on ground
+xq1 vcc inp fp gnd npn13G2 Nx=1
+xq2 vcc inn fn gnd npn13G2 Nx=1
+xq3 fp fp gp gnd npn13G2 Nx=1
+xq4 fn fn gn gnd npn13G2 Nx=1
+xm1 gp vbnh gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=3 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm2 gn vbnh gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=3 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* tail 300 ua
+xm3 pb vbnh gnd gnd sg13_hv_nmos w=10u l=1u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xm4 pb pb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xm5 tail pb vcc vcc sg13_hv_pmos w=20u l=1u ng=2 m=3 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+
+* pmos pair
+* the pair is hv because its drains sit near 0.6 v while its sources reach 1.9 v
+xm6 dn gp tail tail sg13_hv_pmos w=20u l=0.45u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+xm7 dp gn tail tail sg13_hv_pmos w=20u l=0.45u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+
+* diode loads
+* the cross-coupled pair cancels half of the diode conductance, which doubles the swing on dp and dn
+* without latching
+xm8 dp dp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm9 dn dn gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm10 dp dn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm11 dn dp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* push-pull mirrors
+* the pmos diode is 0.8 of its mirror to even out the rise and fall delays
+xm12 pu dn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm13 pu pu vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
+xm14 x pu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm15 x dp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* output buffer
+* three stages so that the clock converter, loaded by four trees, keeps its delay within a few ps
+* of the data converters
+xm16 xb x gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm17 xb x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm18 xd xb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm19 xd xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm20 out xd gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xm21 out xd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+
+.ends

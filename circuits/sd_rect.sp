@@ -1,0 +1,70 @@
+.subckt sd_rect inp inn sig ref vbn vcc gnd
+
+* taps on the stage-2 collectors
+cw_inp inp gnd 3f
+cw_inn inn gnd 3f
+xqfp vcc inp fp gnd npn13G2 Nx=1
+xqfn vcc inn fn gnd npn13G2 Nx=1
+xrfp fp gnd gnd rppd w=1u l=62u b=0
+xrfn fn gnd gnd rppd w=1u l=62u b=0
+
+* preamp, gain set by the load to degeneration ratio
+xqap pap fp eap gnd npn13G2 Nx=1
+xqan pan fn ean gnd npn13G2 Nx=1
+xreap eap tail gnd rppd w=4u l=1.3u b=0
+xrean ean tail gnd rppd w=4u l=1.3u b=0
+xmtail tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=6 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xrlp vcc pap gnd rppd w=2u l=9.1u b=0
+xrln vcc pan gnd rppd w=2u l=9.1u b=0
+cw_pap pap gnd 2f
+cw_pan pan gnd 2f
+
+* dc block, so that an input offset can never look like signal
+xccp pap rp cap_cmim w=12u l=12u
+xccn pan rn cap_cmim w=12u l=12u
+
+* rectifier base bias, 0.88 vcc
+xrbtop vcc vb gnd rhigh w=0.5u l=10u b=0
+xrbbot vb gnd gnd rhigh w=0.5u l=74.3u b=0
+xcvb vb gnd cap_cmim w=20u l=20u
+xrbp vb rp gnd rhigh w=0.5u l=6.66u b=0
+xrbn vb rn gnd rhigh w=0.5u l=6.66u b=0
+
+* full-wave rectifier, two instances a side
+xqr1 vcc rp rect gnd npn13G2 Nx=1
+xqr2 vcc rp rect gnd npn13G2 Nx=1
+xqr3 vcc rn rect gnd npn13G2 Nx=1
+xqr4 vcc rn rect gnd npn13G2 Nx=1
+xrrect rect gnd gnd rppd w=1u l=55u b=0
+cw_rect rect gnd 2f
+
+* replica at the rectifier's current density, its bias resistors matched to the rectifier's
+xrrb1 vb rr gnd rhigh w=0.5u l=6.66u b=0
+xrrb2 vb rr gnd rhigh w=0.5u l=6.66u b=0
+xrrb3 vb rr gnd rhigh w=0.5u l=6.66u b=0
+xrrb4 vb rr gnd rhigh w=0.5u l=6.66u b=0
+xcrr rr gnd cap_cmim w=12u l=12u
+xqq1 vcc rr repl gnd npn13G2 Nx=1
+xqq2 vcc rr repl gnd npn13G2 Nx=1
+xqq3 vcc rr repl gnd npn13G2 Nx=1
+xqq4 vcc rr repl gnd npn13G2 Nx=1
+xqq5 vcc rr repl gnd npn13G2 Nx=1
+xqq6 vcc rr repl gnd npn13G2 Nx=1
+xqq7 vcc rr repl gnd npn13G2 Nx=1
+xqq8 vcc rr repl gnd npn13G2 Nx=1
+xrrepl1 repl gnd gnd rppd w=1u l=55u b=0
+xrrepl2 repl gnd gnd rppd w=1u l=55u b=0
+
+* filters, 3 ns
+xrfs rect sig gnd rppd w=1u l=11.4u b=0
+xcfs sig gnd cap_cmim w=26u l=26u
+xrfr repl ref gnd rppd w=1u l=11.4u b=0
+xcfr ref gnd cap_cmim w=26u l=26u
+
+* release threshold, a current from vcc lifting ref across the filter resistor
+* It falls with the replica's vbe at high temperature, where the rectified level also falls.
+xrth vcc ref gnd rppd w=1u l=225u b=0
+cw_sig sig gnd 5f
+cw_ref ref gnd 5f
+
+.ends sd_rect
