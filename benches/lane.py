@@ -104,9 +104,9 @@ xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck
 + dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
 
 * a dynamic node of the tree's latches has no DC path while its gate is off, so the operating point needs
-* rshunt; 1 Tohm from each node draws at most 2.6 pA. gmin stepping needs more than the default 100
-* iterations for the whole slice
-.option rshunt=1e12 itl1=2000
+* rshunt; 1 Tohm from each node draws at most 2.6 pA. gmin and source stepping need more than the default
+* iterations for the whole slice, at ff_cold most of all
+.option rshunt=1e12 itl1=5000 itl6=500
 
 .control
 set wr_singlescale

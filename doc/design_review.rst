@@ -24,8 +24,8 @@ Findings of the first review
      - serious
      - Samplers take stage 4's collectors. ef4 feeds only the offset amplifier. Latch clock pairs are driven
        through a follower. Every HBT keeps 0.4 V <= Vce <= 1.6 V and Vbc <= +0.3 V.
-     - ``op`` bench (not built yet, listed as pending). The chain alone was checked by operating points at all
-       four corners (Vce 0.57 to 1.46 V, worst Vbc +0.25 V). ``prbs_25mv`` at ss_cold.
+     - ``op`` bench at every corner, zero and full input, rows ``hbt_vce_max``, ``hbt_vce_min``,
+       ``hbt_vbc_max`` and ``tail_vds``. ``prbs_25mv`` at ss_cold.
    * - DR-2
      - The kit draws a 10 % emitter-area spread per npn13G2 instance whatever its Nx, so a single-device stage-1
        pair gives about 5 mV of offset sigma and a +/-8 mV DAC trims only +/-1.2 sigma.
@@ -46,20 +46,22 @@ Findings of the first review
      - serious
      - Retime latch after sampler_f, div2 edges mid-bit, tree first stage mid-bit, stream map in the datasheet,
        and the lane merges the four streams in that order and aligns them once.
-     - ``demux`` bench printing each demux's setup and hold margin. The lane's single alignment
-       (``tools/lanemeasure.py``, with a swapped-pair test).
+     - ``demux`` bench rows ``demux_setup_a`` to ``demux_streams`` at every corner, and the planted fault
+       ``retime_clock_swapped``. The lane's single alignment (``tools/lanemeasure.py``, with a swapped-pair test).
    * - DR-5
      - The model had no clock-path delay and no follower delay, so a clock phase at the model's eye centre
        samples 15 to 30 ps off centre.
      - serious
      - Data delay and clock delay are model parameters from each corner's characterisation.
-     - Model against transistor delays (model not built yet, pending). The ``demux`` bench prints the clock
-       delay from the clock pad to the sampler.
+     - The lane prints the time from its sampling instant to both eye edges (rows ``sample_left_margin`` and
+       ``sample_right_margin``, at least 15 ps). The ``demux`` bench prints the clock delay from the clock pad to
+       the sampler. Model against transistor delays (model not built yet, pending).
    * - DR-6
      - Four first-order stages of 15 GHz give about 6.2 GHz with the pad pole, not 8 GHz.
      - moderate
      - Each stage at least 18.5 GHz with its real load, cascodes against Miller capacitance.
-     - ``ac`` bench prints each stage's bandwidth at every corner (25.8 GHz least, stage 4 at ss_hot).
+     - ``ac`` bench prints each stage's bandwidth with its real load at every corner, rows
+       ``stage_bandwidth_1`` to ``stage_bandwidth_4``.
    * - DR-7
      - Vce up to 2.0 V was allowed, but the model's vce_max is 1.6 V. A gain pair under a follower sees two
        base-emitter drops, about 1.8 V at -20 C.
@@ -108,15 +110,17 @@ Cases of the second reading
        the next dark line the rectifier sees that offset as 16.8 mVppd, so sd_raw stays high and the postponed
        search never starts.
      - serious
-     - The rectifier input is AC-coupled, so a DC offset can't hold sd_raw. The logic's search rule on a lit
-       line is still to be decided with the logic.
-     - ``sd`` bench with an input offset (rectifier part); logic bench case lit at reset with 10 mV offset
-       (not built yet, pending).
+     - The rectifier input is AC-coupled, so a DC offset can't hold sd_raw. rx_ctrl must also run the trim search on
+       a lit line before data are accepted, and repeat it at the next dark period.
+     - A hand run of sd_rect with 400 mV of DC difference at s2 and no signal left sd_raw low. It was run on an
+       earlier preamp and not repeated on the final one, and it is no project bench yet. The logic bench case lit
+       at reset with 10 mV of offset is not built yet (pending).
    * - R2-2
      - On a dark line with a large offset the end code leaves about 1 mV, the loop nulls it, and the chain's
        noise toggles the words, so the line is called lit and never trimmed. Noiseless transients can't show it.
      - serious
-     - Check codes 0, 32 and 63 and call the line lit only where two or more toggle. The logic bench adds noise.
+     - rx_ctrl must check codes 0, 32 and 63 and call the line lit only where two or more toggle. The logic
+       bench adds noise.
      - Logic bench with noise (not built yet, pending).
    * - R2-3
      - Rectifier and replica mismatch (10 % area per instance) gives about 3.2 mV sigma against 1.3 mV of

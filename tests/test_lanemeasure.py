@@ -7,7 +7,7 @@ import pytest
 
 from tools.lanemeasure import (
     BitResult, MeasureError, WordResult, align_prbs, compare_bits, compare_words, crossings,
-    energy_per_bit, eye_height, latency_analog, read_table, supply_power,
+    energy_per_bit, eye_height, eye_margins, latency_analog, read_table, supply_power,
 )
 from tools.prbs import prbs7
 
@@ -39,6 +39,12 @@ def levels(boundaries_ps, values, ramp_ps):
         times += [start + ramp_ps / 2, stop - ramp_ps / 2]
         volts += [value, value]
     return np.interp(GRID, np.array(times) * 1e-12, volts)
+
+
+def latch_clock():
+    crossings_ps = [CLOCK5_FIRST_PS + 100 * m for m in range(-1, END_PS // 100 + 2)]
+    clock = levels(crossings_ps, [0.15 if m % 2 == 0 else -0.15 for m in range(-1, len(crossings_ps) - 2)], 20)
+    return {"v(clkp)": 1.5 + clock, "v(clkn)": 1.5 - clock}
 
 
 def stream_value(lane, sample):
@@ -83,10 +89,7 @@ def build_lane(flip=None, one_mv=200.0, zero_mv=-200.0, eye_levels=None, word_ph
             values.append(value)
         columns[f"v(q{bit})"] = levels(word_boundaries, values, 20)
 
-    crossings_ps = [CLOCK5_FIRST_PS + 100 * m for m in range(-1, END_PS // 100 + 2)]
-    clock = levels(crossings_ps, [0.15 if m % 2 == 0 else -0.15 for m in range(-1, len(crossings_ps) - 2)], 20)
-    columns["v(clkp)"] = 1.5 + clock
-    columns["v(clkn)"] = 1.5 - clock
+    columns.update(latch_clock())
 
     times, volts = [], []
     for m in range(END_PS // 100 + 1):
@@ -358,6 +361,104 @@ def test_swapped_eye_pair_is_closed(lane):
     assert eye.height_mv < -300
 
 
+# eye margins
+
+def edge_table(tmp_path, shifts=None, hold_from=None, bump_ps=None):
+    """Latch clock of the lane and a +/-200 mV eye of source bit m from 100 m ps on.
+
+    The eye edge that starts bit m is moved by shifts[m] ps, bits from hold_from on repeat
+    the bit before, and bump_ps puts a 20 ps wide spike to +3 mV there.
+    """
+    count = END_PS // 100 + 1
+    bits = [source_bit(m) for m in range(count)]
+    if hold_from is not None:
+        bits[hold_from:] = [bits[hold_from - 1]] * (count - hold_from)
+    boundaries = [100 * m + (shifts or {}).get(m, 0) for m in range(count + 1)]
+    eye = levels(boundaries, [0.2 if bit else -0.2 for bit in bits], 20)
+    if bump_ps is not None:
+        spike = np.interp(GRID, np.array([bump_ps - 10, bump_ps, bump_ps + 10]) * 1e-12, [0.0, 1.0, 0.0])
+        eye = eye + spike * (0.003 - np.interp(bump_ps * 1e-12, GRID, eye))
+
+    columns = {"time": GRID, **latch_clock()}
+    columns["v(eyep)"] = 2.4 + eye / 2
+    columns["v(eyen)"] = 2.4 - eye / 2
+    return read_table(write_table(tmp_path / "edges.dat", columns))
+
+
+def edge_positions(first=81, last=399):
+    """Bits inside the 8 ns to 40 ns window that start with an eye edge."""
+    return [m for m in range(first, last + 1) if source_bit(m) != source_bit(m - 1)]
+
+
+def test_margins_of_known_eye(tmp_path):
+    # every clock crossing sits 30 ps after a bit boundary in a 100 ps bit
+    margins = eye_margins(edge_table(tmp_path), settle_ns=8)
+    assert margins.left_ps == pytest.approx(30.0, abs=1e-6)
+    assert margins.right_ps == pytest.approx(70.0, abs=1e-6)
+    margins = eye_margins(edge_table(tmp_path), offset_ps=45, settle_ns=8)
+    assert (margins.left_ps, margins.right_ps) == pytest.approx((75.0, 25.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("early, late, left, right", [
+    (12, 6, 18.0, 70.0),
+    (6, 12, 18.0, 70.0),
+    (-9, -4, 30.0, 61.0),
+    (-4, -9, 30.0, 61.0),
+])
+def test_margins_take_the_least(tmp_path, early, late, left, right):
+    edges = edge_positions()
+    margins = eye_margins(edge_table(tmp_path, shifts={edges[3]: early, edges[-3]: late}), settle_ns=8)
+    assert margins.left_ps == pytest.approx(left, abs=1e-6)
+    assert margins.right_ps == pytest.approx(right, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [(12, -9), (-9, 12)])
+def test_margins_count_both_edge_directions(tmp_path, rising, falling):
+    shifts = {m: rising if source_bit(m) else falling for m in range(1, END_PS // 100 + 1)
+              if source_bit(m) != source_bit(m - 1)}
+    margins = eye_margins(edge_table(tmp_path, shifts=shifts), settle_ns=8)
+    assert (margins.left_ps, margins.right_ps) == pytest.approx((18.0, 61.0), abs=1e-6)
+
+
+def test_margins_of_lane(lane):
+    # the lane's eye crosses zero 80 ps after each clock crossing
+    assert eye_margins(lane, offset_ps=30, settle_ns=8).left_ps == pytest.approx(50.0, abs=1e-6)
+    margins = eye_margins(lane, settle_ns=8)
+    assert (margins.left_ps, margins.right_ps) == pytest.approx((20.0, 80.0), abs=1e-6)
+
+
+def test_ripple_near_zero_is_not_an_edge(tmp_path):
+    quiet = next(m for m in range(80, 400) if source_bit(m) == 0 and source_bit(m + 1) == 0)
+    table = edge_table(tmp_path, bump_ps=100 * quiet + 70)
+    margins = eye_margins(table, settle_ns=8)
+    assert (margins.left_ps, margins.right_ps) == pytest.approx((30.0, 70.0), abs=1e-6)
+    # without hysteresis the spike crosses zero 10 * 3 / 203 ps before its peak
+    bare = eye_margins(table, settle_ns=8, hysteresis=0.0)
+    assert bare.right_ps == pytest.approx(40.0 - 30.0 / 203, abs=1e-6)
+
+
+def test_instants_after_the_last_edge_are_skipped(tmp_path):
+    last = edge_positions(last=300)[-1]
+    margins = eye_margins(edge_table(tmp_path, hold_from=301), settle_ns=8)
+    assert margins.instants == last - 80
+    assert (margins.left_ps, margins.right_ps) == pytest.approx((30.0, 70.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("hold_from, settle_ns", [(None, 39.3), (88, 8)])
+def test_too_few_instants_fail(tmp_path, hold_from, settle_ns):
+    with pytest.raises(MeasureError, match="at least 8"):
+        eye_margins(edge_table(tmp_path, hold_from=hold_from), settle_ns=settle_ns)
+
+
+@pytest.mark.parametrize("pair, clock, missing", [
+    (("eyep", "eyeq"), ("clkp", "clkn"), "eyeq"),
+    (("eyep", "eyen"), ("clkp", "clkq"), "clkq"),
+])
+def test_margins_need_their_columns(lane, pair, clock, missing):
+    with pytest.raises(MeasureError, match=f"no column '{missing}'"):
+        eye_margins(lane, pair, clock, offset_ps=30, settle_ns=8)
+
+
 # energy
 
 def energy_table(tmp_path, vcc_sign=-1.0):
@@ -435,6 +536,20 @@ def test_cli_prints_figures(tmp_path):
     assert float(figures["eye_height_mv"]) == pytest.approx(400.0, abs=1e-3)
     assert float(figures["energy_pj_per_bit"]) == pytest.approx(18.18, rel=1e-5)
     assert float(figures["latency_analog_ns"]) == pytest.approx(7.58, abs=1e-5)
+    names = list(figures)
+    assert names[names.index("eye_samples") + 1:names.index("eye_samples") + 3] == ["eye_left_ps", "eye_right_ps"]
+    assert float(figures["eye_left_ps"]) == pytest.approx(50.0, abs=1e-3)
+    assert float(figures["eye_right_ps"]) == pytest.approx(50.0, abs=1e-3)
+
+
+def test_cli_eye_margins(tmp_path):
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
+    arguments[arguments.index("--eye-offset-ps") + 1] = "10"
+    result = run_cli(*arguments, "--eye-hysteresis-mv", "2")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["eye_left_ps"]) == pytest.approx(30.0, abs=1e-3)
+    assert float(figures["eye_right_ps"]) == pytest.approx(70.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("change", [

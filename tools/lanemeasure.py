@@ -12,6 +12,8 @@ from tools.prbs import BIT_RATE, LEAD_IN, PERIOD, prbs7
 ALIGN_MIN_BITS = 14
 CMOS_HYSTERESIS = 0.1
 CML_HYSTERESIS = 0.02
+EDGE_HYSTERESIS = 0.005
+MIN_EDGE_INSTANTS = 8
 WORD_BITS = 8
 
 
@@ -263,6 +265,21 @@ def compare_words(table, bits, stream, outputs=tuple(f"q{index}" for index in ra
     return WordResult(errors, words.size, delay, lane, edges, last_index)
 
 
+def both_crossings(time, values, hysteresis):
+    """Zero crossings in either direction, in time order."""
+    return np.sort(np.concatenate([
+        crossings(time, values, 0.0, True, hysteresis),
+        crossings(time, values, 0.0, False, hysteresis),
+    ]))
+
+
+def eye_instants(table, clock, offset_ps=0.0, settle_ns=0.0):
+    """Sampling instants of the eye: both crossings of the latch clock pair plus offset_ps."""
+    drive = table.column(clock[0]) - table.column(clock[1])
+    instants = both_crossings(table.time, drive, CML_HYSTERESIS) + offset_ps * 1e-12
+    return instants[in_window(table, instants, settle_ns)]
+
+
 @dataclass
 class EyeResult:
     height_mv: float
@@ -278,13 +295,7 @@ def eye_height(table, pair=("eyep", "eyen"), clock=("clkp", "clkn"), offset_ps=0
     offset_ps. labels is "prbs" (expected bits of the best PRBS7 rotation of the
     samples), "sign", or a sequence of expected bits, one for each sample.
     """
-    drive = table.column(clock[0]) - table.column(clock[1])
-    edges = np.sort(np.concatenate([
-        crossings(table.time, drive, 0.0, True, CML_HYSTERESIS),
-        crossings(table.time, drive, 0.0, False, CML_HYSTERESIS),
-    ]))
-    instants = edges + offset_ps * 1e-12
-    instants = instants[in_window(table, instants, settle_ns)]
+    instants = eye_instants(table, clock, offset_ps, settle_ns)
     voltage = sample(table, pair[0], instants) - sample(table, pair[1], instants)
 
     rotation = -1
@@ -306,6 +317,39 @@ def eye_height(table, pair=("eyep", "eyen"), clock=("clkp", "clkn"), offset_ps=0
     height = (ones.min() - zeros.max()) * 1e3
     mean = (ones.mean() + zeros.mean()) / 2 * 1e3
     return EyeResult(float(height), float(mean), len(voltage), rotation)
+
+
+@dataclass
+class MarginResult:
+    left_ps: float
+    right_ps: float
+    instants: int
+
+
+def eye_margins(table, pair=("eyep", "eyen"), clock=("clkp", "clkn"), offset_ps=0.0, settle_ns=0.0,
+                hysteresis=EDGE_HYSTERESIS, min_instants=MIN_EDGE_INSTANTS):
+    """Least time from the eye's sampling instants back to the last eye edge and on to the next, in ps.
+
+    The instants are those of eye_height. An eye edge is a zero crossing of the
+    differential input in either direction, and an excursion that stays inside
+    +/- hysteresis volts is not one. An instant without an edge before it or after it
+    in the table is skipped, and fewer than min_instants remaining is an error.
+    """
+    if hysteresis < 0:
+        raise MeasureError("the eye edge hysteresis must not be negative")
+    instants = eye_instants(table, clock, offset_ps, settle_ns)
+    voltage = table.column(pair[0]) - table.column(pair[1])
+    edges = both_crossings(table.time, voltage, hysteresis)
+
+    following = np.searchsorted(edges, instants, side="right")
+    keep = (following > 0) & (following < len(edges))
+    count = int(np.count_nonzero(keep))
+    if count < min_instants:
+        raise MeasureError(f"{count} eye instants have an edge on both sides, at least {min_instants} needed")
+    instants, following = instants[keep], following[keep]
+    left = instants - edges[following - 1]
+    right = edges[following] - instants
+    return MarginResult(float(left.min() * 1e12), float(right.min() * 1e12), count)
 
 
 def mean_after(time, values, start):
@@ -435,6 +479,9 @@ def parser():
     eye.add_argument("--eye", type=names_argument, default=["eyep", "eyen"], metavar="P,N", help="sampler input pair (default eyep,eyen)")
     eye.add_argument("--eye-clock", type=names_argument, default=["clkp", "clkn"], metavar="P,N", help="latch clock pair (default clkp,clkn)")
     eye.add_argument("--eye-offset-ps", type=float, default=0.0, metavar="PS", help="sampling delay after each clock crossing, ps (default 0)")
+    eye.add_argument("--eye-hysteresis-mv", type=float, default=EDGE_HYSTERESIS * 1e3, metavar="MV",
+                     help="eye excursions within this of zero are not edges when timing the sampling instant "
+                          f"against the eye, mV (default {EDGE_HYSTERESIS * 1e3:g})")
     eye.add_argument("--eye-labels", choices=["prbs", "sign"], default="prbs",
                      help="label samples by the aligned PRBS7 bit (default) or by their sign")
 
@@ -462,6 +509,8 @@ def measure(args):
     words = compare_words(table, bits, args.tree_stream, args.word, args.word_clock, args.vdd,
                           args.word_offset_ps, args.settle_ns, args.max_word_delay)
     eye = eye_height(table, args.eye, args.eye_clock, args.eye_offset_ps, args.settle_ns, args.eye_labels)
+    margins = eye_margins(table, args.eye, args.eye_clock, args.eye_offset_ps, args.settle_ns,
+                          args.eye_hysteresis_mv * 1e-3)
     bit_rate = args.bit_rate_gbps * 1e9
     energy = energy_per_bit(table, args.supply, args.tree_supply, args.tree_copies, bit_rate, args.settle_ns)
     count = math.ceil((table.time[-1] - args.first_bit_ns * 1e-9) * bit_rate) + 1
@@ -481,6 +530,8 @@ def measure(args):
         ("word_delay_bits", words.delay_bits),
         ("eye_mean_mv", eye.mean_mv),
         ("eye_samples", eye.samples),
+        ("eye_left_ps", margins.left_ps),
+        ("eye_right_ps", margins.right_ps),
         ("power_total_mw", energy.total_mw),
         ("power_tree_mw", energy.tree_mw),
     ]
