@@ -4,9 +4,9 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := lane ac op demux sd tree loop
+BENCHES := lane ac op demux sd tree loop channel
 
-.PHONY: venv test unit signoff channel $(BENCHES)
+.PHONY: venv test unit signoff eye $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -30,5 +30,7 @@ signoff: venv
 $(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-channel: venv
-	$(PYTHON) benches/channel_check.py
+
+# redraws doc/lane_eye_tt.png from the last make lane
+eye: venv
+	$(PYTHON) benches/lane_plot.py build/signoff/lane.sim.lane/spec/lane/tt_vin_mvppd_25/lane.dat

@@ -105,8 +105,9 @@ xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck
 
 * a dynamic node of the tree's latches has no DC path while its gate is off, so the operating point needs
 * rshunt; 1 Tohm from each node draws at most 2.6 pA. gmin and source stepping need more than the default
-* iterations for the whole slice, at ff_cold most of all
-.option rshunt=1e12 itl1=5000 itl6=500
+* iterations for the whole slice, at ff_cold most of all. Plain trapezoidal integration, and gear too,
+* stall at 69 ps at ss_hot (timestep too small), so the trapezoidal rule is damped slightly
+.option rshunt=1e12 itl1=5000 itl6=500 method=trap xmu=0.49
 
 .control
 set wr_singlescale
