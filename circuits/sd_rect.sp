@@ -9,13 +9,16 @@ xrfp fp gnd gnd rppd w=1u l=62u b=0
 xrfn fn gnd gnd rppd w=1u l=62u b=0
 
 * preamp, gain set by the load to degeneration ratio
+* Low values of both hold the full-input swing to 0.55 V (tt), which keeps the conducting side's vbc under 0.3 V
+* at ss_hot. xrtop lowers both loads by 0.27 V so that the cut-off side stays under vce 1.6 V at ss_cold.
 xqap pap fp eap gnd npn13G2 Nx=1
 xqan pan fn ean gnd npn13G2 Nx=1
-xreap eap tail gnd rppd w=4u l=1.3u b=0
-xrean ean tail gnd rppd w=4u l=1.3u b=0
+xreap eap tail gnd rppd w=8u l=1u b=0
+xrean ean tail gnd rppd w=8u l=1u b=0
 xmtail tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=6 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xrlp vcc pap gnd rppd w=2u l=9.1u b=0
-xrln vcc pan gnd rppd w=2u l=9.1u b=0
+xrtop vcc top gnd rppd w=4u l=6.5u b=0
+xrlp top pap gnd rppd w=2u l=6.48u b=0
+xrln top pan gnd rppd w=2u l=6.48u b=0
 cw_pap pap gnd 2f
 cw_pan pan gnd 2f
 
@@ -63,7 +66,7 @@ xcfr ref gnd cap_cmim w=26u l=26u
 
 * release threshold, a current from vcc lifting ref across the filter resistor
 * It falls with the replica's vbe at high temperature, where the rectified level also falls.
-xrth vcc ref gnd rppd w=1u l=225u b=0
+xrth vcc ref gnd rppd w=1u l=236u b=0
 cw_sig sig gnd 5f
 cw_ref ref gnd 5f
 

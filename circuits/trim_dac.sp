@@ -45,7 +45,8 @@ xqs5p outp tb5 e5 gnd npn13G2 Nx=1
 xqfix outp vdd efix gnd npn13G2 Nx=1
 
 * dummy collector on outn balances the fixed unit's load
-xqdummy outn gnd gnd gnd npn13G2 Nx=1
+* Its base and emitter sit on efix, not ground, because outn reaches 1.68 V at ff_cold and the model stops at 1.6 V.
+xqdummy outn efix efix gnd npn13G2 Nx=1
 
 * emitter resistors bring every bit's source drain down to the msb level
 * without them the msb bank sees 0.1 V less drain voltage and its units run 1 % low

@@ -37,8 +37,10 @@ make lane     # the transistor lane at the typical corner
 make test     # measurement tests, then signoff run signoff/lane.toml
 ```
 
-`make ac`, `make op`, `make demux`, `make sd`, `make tree` and `make loop` run one bench at one corner
-(`CORNER=ss_hot` and so on), and `make channel` checks the channel model and redraws its loss plot.
+`make ac`, `make op`, `make demux`, `make sd`, `make tree`, `make loop` and `make channel` run one bench at
+one corner (`CORNER=ss_hot` and so on). The lane takes about 15 CPU minutes a corner. The plots in doc/ are
+drawn by scripts in benches/: `doc/channel_loss.png` by `channel_check.py` and `doc/lane_eye_tt.png` by
+`lane_plot.py` (`make eye`, after `make lane`).
 
 ## Layout of the repository
 
