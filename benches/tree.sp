@@ -7,7 +7,7 @@ cmos deserializer bench: five converters, reset release and tree 0 at 2.5 Gb/s
 .include ../circuits/tree_load.sp
 .include ../circuits/cmos_deser.sp
 
-.param hs=0.075
+.param hs=1
 
 * supplies and bias
 vvcc vcc 0 {vdd}
@@ -19,27 +19,34 @@ rref iref 0 1meg
 cref iref 0 1p
 xbias iref vbn vbnh vcas vcc vbias 0 bias
 
-* prbs7 at collector level, 150 mV a side through 50 ohm
+* input levels as in the lane
+* a high input sits at vcc and a low one 230 mV under it, or 184 mV at ss_cold where the cml bias falls
+* to 80 ua, so the pwl sources below give unit levels that the b sources scale
+bhalf half 0 v = (temper < 0 && {vdd} < 2.45) ? 0.092 : 0.115
+bdcm dcm 0 v = {vdd} - v(half)
+
+* prbs7 through 50 ohm
 * bit n of stream 0 is prbs7 bit n from an all-ones seed, streams 1 to 3 start 16, 32 and 48 bits later,
 * and every bit starts 20 ps after a rising clock edge at 1 ns + n x 400 ps
-vdcm dcm 0 {vdd-0.1}
-vd0p sd0p dcm pwl(
+vu0p u0p 0 pwl(
 + 0p {hs} 3799p {hs} 3841p {-hs} 6199p {-hs} 6241p {hs} 6599p {hs} 6641p {-hs}
 + 8599p {-hs} 8641p {hs} 9399p {hs} 9441p {-hs} 10999p {-hs} 11041p {hs} 11399p {hs}
 + 11441p {-hs} 11799p {-hs} 11841p {hs} 12199p {hs} 12241p {-hs} 13399p {-hs} 13441p {hs}
 + 14999p {hs} 15041p {-hs} 15799p {-hs} 15841p {hs} 16199p {hs} 16241p {-hs} 17399p {-hs}
 + 17441p {hs} 17799p {hs} 17841p {-hs} 18199p {-hs} 18241p {hs} 18999p {hs} 19041p {-hs}
 + 19799p {-hs} 19841p {hs})
-vd0n sd0n dcm pwl(
+vu0n u0n 0 pwl(
 + 0p {-hs} 3799p {-hs} 3841p {hs} 6199p {hs} 6241p {-hs} 6599p {-hs} 6641p {hs}
 + 8599p {hs} 8641p {-hs} 9399p {-hs} 9441p {hs} 10999p {hs} 11041p {-hs} 11399p {-hs}
 + 11441p {hs} 11799p {hs} 11841p {-hs} 12199p {-hs} 12241p {hs} 13399p {hs} 13441p {-hs}
 + 14999p {-hs} 15041p {hs} 15799p {hs} 15841p {-hs} 16199p {-hs} 16241p {hs} 17399p {hs}
 + 17441p {-hs} 17799p {-hs} 17841p {hs} 18199p {hs} 18241p {-hs} 18999p {-hs} 19041p {hs}
 + 19799p {hs} 19841p {-hs})
+bd0p sd0p 0 v = v(dcm) + v(half) * v(u0p)
 rd0p sd0p d0p 50
+bd0n sd0n 0 v = v(dcm) + v(half) * v(u0n)
 rd0n sd0n d0n 50
-vd1p sd1p dcm pwl(
+vu1p u1p 0 pwl(
 + 0p {-hs} 2199p {-hs} 2241p {hs} 2999p {hs} 3041p {-hs} 4599p {-hs} 4641p {hs}
 + 4999p {hs} 5041p {-hs} 5399p {-hs} 5441p {hs} 5799p {hs} 5841p {-hs} 6999p {-hs}
 + 7041p {hs} 8599p {hs} 8641p {-hs} 9399p {-hs} 9441p {hs} 9799p {hs} 9841p {-hs}
@@ -47,7 +54,7 @@ vd1p sd1p dcm pwl(
 + 12641p {-hs} 13399p {-hs} 13441p {hs} 14599p {hs} 14641p {-hs} 14999p {-hs} 15041p {hs}
 + 15399p {hs} 15441p {-hs} 15799p {-hs} 15841p {hs} 16199p {hs} 16241p {-hs} 16999p {-hs}
 + 17041p {hs} 18999p {hs} 19041p {-hs} 19399p {-hs} 19441p {hs} 19799p {hs} 19841p {-hs})
-vd1n sd1n dcm pwl(
+vu1n u1n 0 pwl(
 + 0p {hs} 2199p {hs} 2241p {-hs} 2999p {-hs} 3041p {hs} 4599p {hs} 4641p {-hs}
 + 4999p {-hs} 5041p {hs} 5399p {hs} 5441p {-hs} 5799p {-hs} 5841p {hs} 6999p {hs}
 + 7041p {-hs} 8599p {-hs} 8641p {hs} 9399p {hs} 9441p {-hs} 9799p {-hs} 9841p {hs}
@@ -55,9 +62,11 @@ vd1n sd1n dcm pwl(
 + 12641p {hs} 13399p {hs} 13441p {-hs} 14599p {-hs} 14641p {hs} 14999p {hs} 15041p {-hs}
 + 15399p {-hs} 15441p {hs} 15799p {hs} 15841p {-hs} 16199p {-hs} 16241p {hs} 16999p {hs}
 + 17041p {-hs} 18999p {-hs} 19041p {hs} 19399p {hs} 19441p {-hs} 19799p {-hs} 19841p {hs})
+bd1p sd1p 0 v = v(dcm) + v(half) * v(u1p)
 rd1p sd1p d1p 50
+bd1n sd1n 0 v = v(dcm) + v(half) * v(u1n)
 rd1n sd1n d1n 50
-vd2p sd2p dcm pwl(
+vu2p u2p 0 pwl(
 + 0p {hs} 2199p {hs} 2241p {-hs} 2999p {-hs} 3041p {hs} 3399p {hs} 3441p {-hs}
 + 4599p {-hs} 4641p {hs} 4999p {hs} 5041p {-hs} 5399p {-hs} 5441p {hs} 6199p {hs}
 + 6241p {-hs} 6999p {-hs} 7041p {hs} 8199p {hs} 8241p {-hs} 8599p {-hs} 8641p {hs}
@@ -65,7 +74,7 @@ vd2p sd2p dcm pwl(
 + 10641p {hs} 12599p {hs} 12641p {-hs} 12999p {-hs} 13041p {hs} 13399p {hs} 13441p {-hs}
 + 14999p {-hs} 15041p {hs} 16199p {hs} 16241p {-hs} 17399p {-hs} 17441p {hs} 17799p {hs}
 + 17841p {-hs} 18599p {-hs} 18641p {hs} 18999p {hs} 19041p {-hs} 19799p {-hs} 19841p {hs})
-vd2n sd2n dcm pwl(
+vu2n u2n 0 pwl(
 + 0p {-hs} 2199p {-hs} 2241p {hs} 2999p {hs} 3041p {-hs} 3399p {-hs} 3441p {hs}
 + 4599p {hs} 4641p {-hs} 4999p {-hs} 5041p {hs} 5399p {hs} 5441p {-hs} 6199p {-hs}
 + 6241p {hs} 6999p {hs} 7041p {-hs} 8199p {-hs} 8241p {hs} 8599p {hs} 8641p {-hs}
@@ -73,9 +82,11 @@ vd2n sd2n dcm pwl(
 + 10641p {-hs} 12599p {-hs} 12641p {hs} 12999p {hs} 13041p {-hs} 13399p {-hs} 13441p {hs}
 + 14999p {hs} 15041p {-hs} 16199p {-hs} 16241p {hs} 17399p {hs} 17441p {-hs} 17799p {-hs}
 + 17841p {hs} 18599p {hs} 18641p {-hs} 18999p {-hs} 19041p {hs} 19799p {hs} 19841p {-hs})
+bd2p sd2p 0 v = v(dcm) + v(half) * v(u2p)
 rd2p sd2p d2p 50
+bd2n sd2n 0 v = v(dcm) + v(half) * v(u2n)
 rd2n sd2n d2n 50
-vd3p sd3p dcm pwl(
+vu3p u3p 0 pwl(
 + 0p {hs} 1799p {hs} 1841p {-hs} 2199p {-hs} 2241p {hs} 2599p {hs} 2641p {-hs}
 + 2999p {-hs} 3041p {hs} 3399p {hs} 3441p {-hs} 4199p {-hs} 4241p {hs} 6199p {hs}
 + 6241p {-hs} 6599p {-hs} 6641p {hs} 6999p {hs} 7041p {-hs} 8599p {-hs} 8641p {hs}
@@ -84,7 +95,7 @@ vd3p sd3p dcm pwl(
 + 14599p {-hs} 14641p {hs} 15399p {hs} 15441p {-hs} 15799p {-hs} 15841p {hs} 16199p {hs}
 + 16241p {-hs} 16599p {-hs} 16641p {hs} 17399p {hs} 17441p {-hs} 17799p {-hs} 17841p {hs}
 + 19399p {hs} 19441p {-hs} 19799p {-hs} 19841p {hs})
-vd3n sd3n dcm pwl(
+vu3n u3n 0 pwl(
 + 0p {-hs} 1799p {-hs} 1841p {hs} 2199p {hs} 2241p {-hs} 2599p {-hs} 2641p {hs}
 + 2999p {hs} 3041p {-hs} 3399p {-hs} 3441p {hs} 4199p {hs} 4241p {-hs} 6199p {-hs}
 + 6241p {hs} 6599p {hs} 6641p {-hs} 6999p {-hs} 7041p {hs} 8599p {hs} 8641p {-hs}
@@ -93,12 +104,15 @@ vd3n sd3n dcm pwl(
 + 14599p {hs} 14641p {-hs} 15399p {-hs} 15441p {hs} 15799p {hs} 15841p {-hs} 16199p {-hs}
 + 16241p {hs} 16599p {hs} 16641p {-hs} 17399p {-hs} 17441p {hs} 17799p {hs} 17841p {-hs}
 + 19399p {-hs} 19441p {hs} 19799p {hs} 19841p {-hs})
+bd3p sd3p 0 v = v(dcm) + v(half) * v(u3p)
 rd3p sd3p d3p 50
+bd3n sd3n 0 v = v(dcm) + v(half) * v(u3n)
 rd3n sd3n d3n 50
 
-* 2.5 GHz clock at collector level, rising edges at 1 ns + n x 400 ps
-vckp sckp dcm pulse({-hs} {hs} 979p 42p 42p 158p 400p)
-vckn sckn dcm pulse({hs} {-hs} 979p 42p 42p 158p 400p)
+* 2.5 GHz clock, rising edges at 1 ns + n x 400 ps
+vukp ukp 0 pulse(-1 1 979p 42p 42p 158p 400p)
+bckp sckp 0 v = v(dcm) + v(half) * v(ukp)
+bckn sckn 0 v = v(dcm) - v(half) * v(ukp)
 rckp sckp ckp 50
 rckn sckn ckn 50
 
@@ -144,6 +158,7 @@ echo "c2c_rise_ps = $&data_rise"
 echo "c2c_fall_ps = $&data_fall"
 echo "c2c_delay_ps = $&c2c_delay_ps"
 echo "c2c_mismatch_ps = $&c2c_mismatch_ps"
+meas tran input_half_swing find v(half) at=1n
 
 * tree_setup_ps: least time from a data edge at the first flop's d node to the next rising edge of its clock
 * tree_hold_ps: least time from a rising clock edge to the next data edge at that node

@@ -21,28 +21,28 @@ xm6 dn gp tail tail sg13_hv_pmos w=20u l=0.45u ng=4 m=1 ad=3.8p as=5.3p pd=21.52
 xm7 dp gn tail tail sg13_hv_pmos w=20u l=0.45u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 
 * diode loads
-* the cross-coupled pair cancels half of the diode conductance, which doubles the swing on dp and dn
-* without latching
+* the cross-coupled pair cancels three quarters of the diode conductance for more swing on dp and dn,
+* and stays short of latching
 xm8 dp dp gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm9 dn dn gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm10 dp dn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm11 dn dp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm10 dp dn gnd gnd sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+xm11 dn dp gnd gnd sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 
 * push-pull mirrors
-* the pmos diode is 0.8 of its mirror to even out the rise and fall delays
+* the pmos diode is 0.6 of its mirror to even out the rise and fall delays
 xm12 pu dn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm13 pu pu vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
+xm13 pu pu vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xm14 x pu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm15 x dp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output buffer
 * three stages so that the clock converter, loaded by four trees, keeps its delay within a few ps
 * of the data converters
-xm16 xb x gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm17 xb x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm18 xd xb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm19 xd xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xm16 xb x gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm17 xb x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm18 xd xb gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm19 xd xb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 m=1 ad=1.71p as=2.385p pd=10.52u ps=15.62u
 xm20 out xd gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xm21 out xd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xm21 out xd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 m=1 ad=3.8p as=4.55p pd=23.04u ps=28.64u
 
 .ends
