@@ -21,10 +21,31 @@ cap_cmim integrator sets the lower cutoff below 2 MHz without an external capaci
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. Rows of the
-specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+Every figure comes from the schematic (no block is drawn yet), from the `signoff run signoff/lane.toml` that
+`make test` makes, worst over the four corners (tt, ss_hot, ss_cold, ff_cold) unless a corner is named. The
+lane simulates 280 bits a corner, so its error counts prove no low error rate. Rows of the specification that
+are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| figure | result | limit | bench |
+|---|---|---|---|
+| PRBS7 errors from 25 mVppd at the four 2.5 Gb/s outputs, lane on transistors | 0 over 127 distinct bits at every corner | 0 | lane |
+| errors in the transistor tree's words | 0 over 56 bits at tt and ff_cold, 12 at ss_hot and 11 at ss_cold over 32 (open) | 0 | lane |
+| energy, both supplies, four trees | 17.4 pJ/bit at tt | at most 25 | lane |
+| sampling instant to the eye edges | at least 33 ps and 50 ps | at least 15 ps each (own row) | lane |
+| gain, pad to chain output, loop closed | 40.5 dB (ss_hot) to 46.6 dB (ff_cold) | at least 38 dB | ac |
+| bandwidth, pad to chain output | 13.6 GHz (ss_hot) | at least 6 GHz | ac |
+| lower cutoff of the offset loop | 1.14 MHz (ff_cold) | at most 2 MHz | ac |
+| least stage bandwidth with its real load | 25.9 GHz (stage 4, ss_hot) | at least 18.5 GHz (own row) | ac |
+| signal detect asserts | 18 mVppd (ss_hot), 13 at tt | at most 20 mVppd | sd |
+| signal detect releases | 6 mVppd (ff_cold), 8 at tt | at least 5 mVppd | sd |
+| HBT Vce, highest and lowest conducting | 1.52 V and 0.55 V | 1.6 V and 0.4 V (own rows) | op |
+| HBT Vbc, highest | 0.25 V | 0.3 V (own row) | op |
+| demux setup and hold margin | 105 ps and 88 ps | at least 30 ps (own rows) | demux |
+| channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.03 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
+
+The datasheet (doc/datasheet.md) gives the ports, the bit order and the lane's figures at each corner. The design
+review with the test that covers each finding is in doc/design_review.rst, and each design failure met so far has
+a note in doc/failures/.
 
 ## Set-up
 
