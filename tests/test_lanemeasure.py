@@ -6,8 +6,10 @@ import numpy as np
 import pytest
 
 from tools.lanemeasure import (
-    BitResult, MeasureError, WordResult, align_prbs, compare_bits, compare_words, crossings,
-    energy_per_bit, eye_height, eye_margins, latency_analog, read_table, supply_power,
+    BitResult, CentreResult, DelayResult, MeasureError, WordResult, align_prbs, clock_delay, compare_bits,
+    compare_words, crossings, data_delay, energy_per_bit, error_pct, eye_centre, eye_height, eye_margins,
+    latency_analog, latency_total, read_table, release_edge, sampling_error_ps, sampling_instants,
+    shifted_eye_height, supply_power,
 )
 from tools.prbs import prbs7
 
@@ -25,6 +27,11 @@ STREAM_SHIFT = -30
 WORD_FIRST = -13
 CLOCK5_FIRST_PS = 30
 EYE_SHIFT = -25
+# rst_n rises midway between ck25 edges 8 and 9, so the first word starts at edge 11, three words after WORD_FIRST
+RELEASE_PS = 3530
+PAD_AHEAD_PS = 85
+STAGE2_AHEAD_PS = 40
+CLOCK_PAD_AHEAD_PS = 45
 GRID = np.arange(0, END_PS + STEP_PS, STEP_PS) * 1e-12
 
 
@@ -41,24 +48,34 @@ def levels(boundaries_ps, values, ramp_ps):
     return np.interp(GRID, np.array(times) * 1e-12, volts)
 
 
-def latch_clock():
-    crossings_ps = [CLOCK5_FIRST_PS + 100 * m for m in range(-1, END_PS // 100 + 2)]
+def latch_clock(ahead_ps=0, names=("v(clkp)", "v(clkn)")):
+    crossings_ps = [CLOCK5_FIRST_PS - ahead_ps + 100 * m for m in range(-1, END_PS // 100 + 2)]
     clock = levels(crossings_ps, [0.15 if m % 2 == 0 else -0.15 for m in range(-1, len(crossings_ps) - 2)], 20)
-    return {"v(clkp)": 1.5 + clock, "v(clkn)": 1.5 - clock}
+    return {names[0]: 1.5 + clock, names[1]: 1.5 - clock}
+
+
+def data_wave(ahead_ps, one, zero, ramp_ps=60, overrides=None):
+    """The eye's bits, bit m from 10 + 100 m - ahead_ps to 110 + 100 m - ahead_ps ps, overrides[m] in its place."""
+    boundaries = [10 - ahead_ps + 100 * m for m in range(-1, END_PS // 100 + 2)]
+    values = [(overrides or {}).get(m, one if source_bit(m + EYE_SHIFT) else zero) for m in range(-1, len(boundaries) - 2)]
+    return levels(boundaries, values, ramp_ps)
 
 
 def stream_value(lane, sample):
     return source_bit(4 * sample + lane + STREAM_SHIFT) * VDD
 
 
-def build_lane(flip=None, one_mv=200.0, zero_mv=-200.0, eye_levels=None, word_phase_ps=50, word_jitter_ps=0):
+def build_lane(flip=None, one_mv=200.0, zero_mv=-200.0, eye_levels=None, word_phase_ps=50, word_jitter_ps=0,
+               word_first=WORD_FIRST, release_ps=RELEASE_PS):
     """Column arrays of a lane whose figures are known by construction.
 
     ck25 rises at 130 + 400k ps. Stream i holds source bit 4k + i - 30 from 60 ps before
     that edge to 140 ps after it, and its complement in between. ck312 rises
     word_phase_ps after ck25 edge 8j + 3, and 150 ps after that edge q0..q7 show
-    stream 0 samples 8j - 13 to 8j - 6. The latch clock crosses at 30 + 100m ps, and
-    the eye holds the level of source bit m - 25 from 10 to 50 ps after that crossing.
+    stream 0 samples 8j + word_first to 8j + word_first + 7. rst_n rises at release_ps.
+    The latch clock crosses at 30 + 100m ps, and the eye holds the level of source bit
+    m - 25 from 10 to 50 ps after that crossing. The pads, stage 2 and the clock pads
+    carry the same bits and clock, earlier by the *_AHEAD_PS delays.
     """
     columns = {"time": GRID}
 
@@ -83,13 +100,19 @@ def build_lane(flip=None, one_mv=200.0, zero_mv=-200.0, eye_levels=None, word_ph
     for bit in range(8):
         values = []
         for j in range(-1, len(word_boundaries) - 2):
-            value = stream_value(0, 8 * j + WORD_FIRST + bit)
+            value = stream_value(0, 8 * j + word_first + bit)
             if flip == (j, bit):
                 value = VDD - value
             values.append(value)
         columns[f"v(q{bit})"] = levels(word_boundaries, values, 20)
 
+    columns["v(rst_n)"] = np.interp(GRID, np.array([release_ps - 10, release_ps + 10]) * 1e-12, [0.0, VDD])
     columns.update(latch_clock())
+    columns.update(latch_clock(CLOCK_PAD_AHEAD_PS, ("v(ckp)", "v(ckn)")))
+    pad = data_wave(PAD_AHEAD_PS, 0.012, -0.012)
+    columns["v(padp)"], columns["v(padn)"] = 0.9 + pad / 2, 0.9 - pad / 2
+    stage2 = data_wave(STAGE2_AHEAD_PS, 0.12, -0.12)
+    columns["v(s2p)"], columns["v(s2n)"] = 2.0 + stage2 / 2, 2.0 - stage2 / 2
 
     times, volts = [], []
     for m in range(END_PS // 100 + 1):
@@ -247,39 +270,91 @@ def bits(lane):
 
 def test_words_match(lane, bits):
     words = compare_words(lane, bits, "dd0", offset_ps=200, settle_ns=8)
-    assert words.word_errors == 0
-    assert words.word_bits_compared == 80
-    assert words.delay_bits == 9
+    assert (words.word_errors, words.word_bits_compared, words.delay_words) == (0, 80, 1)
+    # ck25 edge 9 comes 200 ps after rst_n, and the first word starts at edge 11
+    assert words.release_margin_ps == pytest.approx(200.0, abs=1e-6)
+    assert list(words.first_index[:3] + bits.first_edge) == [11, 19, 27]
 
 
 def test_word_sampled_at_the_edge_is_the_previous_one(lane):
-    # settle later, since the word shown at the first edge after 8 ns still holds lead-in bits
+    # settle later, since the word shown at the first edge after 8 ns was loaded before the release
     bits = compare_bits(lane, ORDER, settle_ns=12)
     words = compare_words(lane, bits, "dd0", offset_ps=0, settle_ns=12)
-    assert words.word_errors == 0
-    assert words.word_bits_compared == 72
-    assert words.delay_bits == 17
+    assert (words.word_errors, words.word_bits_compared, words.delay_words) == (0, 72, 2)
     # one word earlier than at the 200 ps offset
     starts = 2e-9 + np.arange(400) * 100e-12
     assert latency_analog(bits, words, starts) == pytest.approx(10.78, abs=1e-6)
 
 
+def test_word_loaded_before_the_release_fails(lane, bits):
+    assert compare_words(lane, bits, "dd0", offset_ps=0, settle_ns=8).word_errors > 20
+    with pytest.raises(MeasureError, match="before the tree's first word"):
+        compare_words(lane, bits, "dd0", offset_ps=200, settle_ns=4)
+
+
 def test_word_sampled_two_words_late(lane, bits):
     words = compare_words(lane, bits, "dd0", offset_ps=6600, settle_ns=8)
-    assert (words.word_errors, words.word_bits_compared, words.delay_bits) == (0, 64, -7)
+    assert (words.word_errors, words.word_bits_compared, words.delay_words) == (0, 80, 1)
 
 
 def test_word_edge_next_to_a_sample(tmp_path, bits):
     # ck312 rises 5 ps before or after the stream sample, alternating from word to word
     table = lane_table(tmp_path, word_phase_ps=0, word_jitter_ps=5)
     words = compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8)
-    assert (words.word_errors, words.delay_bits) == (0, 9)
+    assert (words.word_errors, words.delay_words) == (0, 1)
     assert latency_analog(bits, words, 2e-9 + np.arange(400) * 100e-12) == pytest.approx(7.535, abs=1e-6)
 
 
-def test_one_wrong_bit_in_a_word(tmp_path, bits):
+@pytest.mark.parametrize("word_first", [WORD_FIRST + 1, WORD_FIRST - 1])
+def test_word_boundary_slipped_by_one_bit_fails(tmp_path, bits, word_first):
+    table = lane_table(tmp_path, word_first=word_first)
+    assert compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8).word_errors > 20
+
+
+def test_word_boundary_a_whole_word_later_passes(tmp_path, bits):
+    table = lane_table(tmp_path, word_first=WORD_FIRST + 8)
+    words = compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8)
+    assert (words.word_errors, words.delay_words) == (0, 0)
+
+
+@pytest.mark.parametrize("release_ps", [RELEASE_PS - 400, RELEASE_PS + 400])
+def test_release_one_edge_off_fails(tmp_path, bits, release_ps):
+    table = lane_table(tmp_path, release_ps=release_ps)
+    assert compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8).word_errors > 20
+    # a tree that starts its words one edge later or earlier matches again
+    release_edges = 2 + (RELEASE_PS - release_ps) // 400
+    words = compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8, release_edges=release_edges)
+    assert words.word_errors == 0
+
+
+@pytest.mark.parametrize("release_ps, margin", [(3700, 30), (3360, 30), (3430, 100)])
+def test_release_near_an_edge_is_refused(tmp_path, bits, release_ps, margin):
+    table = lane_table(tmp_path, release_ps=release_ps)
+    if margin < 100:
+        with pytest.raises(MeasureError, match=f"rises {margin} ps from a ck25 edge"):
+            compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8)
+    else:
+        assert release_edge(table, bits).margin_ps == pytest.approx(margin, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [("high", "rises 0 times"), ("twice", "rises 2 times")])
+def test_release_needs_one_rise(tmp_path, bits, change, message):
+    columns = build_lane()
+    if change == "high":
+        columns["v(rst_n)"] = np.full(len(GRID), VDD)
+    else:
+        columns["v(rst_n)"] = np.where((GRID > 5.5e-9) & (GRID < 6e-9), 0.0, columns["v(rst_n)"])
+    table = read_table(write_table(tmp_path / "lane.dat", columns))
+    with pytest.raises(MeasureError, match=message):
+        compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8)
+
+
+def test_one_wrong_bit_fails_words_and_latency(tmp_path, bits):
     table = lane_table(tmp_path, flip=(6, 3))
-    assert compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8).word_errors == 1
+    words = compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8)
+    assert (words.word_errors, words.delay_words) == (1, 1)
+    with pytest.raises(MeasureError, match="1 wrong bits"):
+        latency_analog(bits, words, 2e-9 + np.arange(400) * 100e-12)
 
 
 def test_reversed_word_order_fails(lane, bits):
@@ -294,7 +369,12 @@ def test_wrong_tree_stream_fails(lane, bits):
 
 
 def test_word_delay_search_is_bounded(lane, bits):
-    assert compare_words(lane, bits, "dd0", offset_ps=200, settle_ns=8, max_word_delay=1).word_errors > 0
+    assert compare_words(lane, bits, "dd0", offset_ps=200, settle_ns=8, max_word_delay=0).word_errors > 20
+
+
+def test_words_need_the_reset_column(lane, bits):
+    with pytest.raises(MeasureError, match="no column 'rst'"):
+        compare_words(lane, bits, "dd0", offset_ps=200, settle_ns=8, reset="rst")
 
 
 def test_latency_of_known_lane(lane, bits):
@@ -308,16 +388,23 @@ def test_latency_of_known_lane(lane, bits):
 def test_latency_takes_the_worst_word(edges, worst):
     instants = 1e-9 + np.arange(40) * 400e-12
     bits = BitResult(0, 127, 0, 160, ORDER, instants, np.zeros(160, dtype=int))
-    words = WordResult(0, 16, 0, 0, np.array(edges) * 1e-9, np.array([7, 15]))
+    words = WordResult(0, 16, 0, 0, np.array(edges) * 1e-9, np.array([0, 8]))
     starts = np.arange(500) * 100e-12
     assert latency_analog(bits, words, starts) == pytest.approx(worst, abs=1e-9)
 
 
-def test_word_before_the_source_fails(lane):
-    early = compare_bits(lane, ORDER, settle_ns=4)
-    words = compare_words(lane, early, "dd0", offset_ps=200, settle_ns=4)
+def test_word_before_the_source_fails(lane, bits):
+    words = compare_words(lane, bits, "dd0", offset_ps=200, settle_ns=8)
+    # the first word's first bit was sampled at 4.73 ns
     with pytest.raises(MeasureError, match="before the source"):
-        latency_analog(early, words, 2e-9 + np.arange(400) * 100e-12)
+        latency_analog(bits, words, 6e-9 + np.arange(400) * 100e-12)
+
+
+@pytest.mark.parametrize("rtl, message", [(None, "no RTL latency"), (-1.0, "not a finite"), (float("nan"), "not a finite")])
+def test_latency_total(rtl, message):
+    assert latency_total(7.58, 12.8) == pytest.approx(20.38, abs=1e-9)
+    with pytest.raises(MeasureError, match=message):
+        latency_total(7.58, rtl)
 
 
 # eye height
@@ -459,6 +546,220 @@ def test_margins_need_their_columns(lane, pair, clock, missing):
         eye_margins(lane, pair, clock, offset_ps=30, settle_ns=8)
 
 
+# eye centre
+
+@pytest.mark.parametrize("rising_shift, falling_shift, rising, falling, worst", [
+    (0, 30, 20.0, -10.0, 20.0),
+    (30, 0, -10.0, 20.0, 20.0),
+    (50, 0, -30.0, 20.0, -30.0),
+    (0, 50, 20.0, -30.0, -30.0),
+])
+def test_eye_centre_takes_the_worse_sampler(tmp_path, rising_shift, falling_shift, rising, falling, worst):
+    # eye edges at 100 m ps, instants 30 ps later, each direction moved on its own
+    table = edge_table(tmp_path)
+    instants, up = sampling_instants(table.time, table.differential(("clkp", "clkn")), settle_ns=8)
+    instants = instants + np.where(up, rising_shift, falling_shift) * 1e-12
+    centre = eye_centre(table.time, table.differential(("eyep", "eyen")), instants, up)
+    assert (centre.rising_ps, centre.falling_ps, centre.centre_ps) == pytest.approx((rising, falling, worst), abs=1e-6)
+
+
+def test_eye_centre_of_lane(lane):
+    # the lane's eye crosses zero 80 ps after each clock crossing, so its centre lies 30 ps after it
+    instants, up = sampling_instants(lane.time, lane.differential(("clkp", "clkn")), offset_ps=0, settle_ns=8)
+    assert eye_centre(lane.time, lane.differential(("eyep", "eyen")), instants, up).centre_ps == pytest.approx(30.0, abs=1e-6)
+    instants, up = sampling_instants(lane.time, lane.differential(("clkp", "clkn")), offset_ps=30, settle_ns=8)
+    assert eye_centre(lane.time, lane.differential(("eyep", "eyen")), instants, up).centre_ps == pytest.approx(0.0, abs=1e-6)
+
+
+def test_eye_centre_needs_both_directions(tmp_path):
+    table = edge_table(tmp_path)
+    instants, up = sampling_instants(table.time, table.differential(("clkp", "clkn")), settle_ns=8)
+    with pytest.raises(MeasureError, match="0 falling clock instants"):
+        eye_centre(table.time, table.differential(("eyep", "eyen")), instants[up], up[up])
+
+
+# data and clock delays
+
+def bit_wave(delay_ps, shifts=None, level=0.2, ramp_ps=20):
+    """Source bit m from 100 m + delay_ps ps on, the edge that starts it moved by shifts[m] ps."""
+    count = END_PS // 100 + 1
+    boundaries = [100 * m + delay_ps + (shifts or {}).get(m, 0) for m in range(count + 1)]
+    return levels(boundaries, [level if source_bit(m) else -level for m in range(count)], ramp_ps)
+
+
+def rising_edges(first=81, last=395):
+    return [m for m in range(first, last + 1) if source_bit(m) > source_bit(m - 1)]
+
+
+def falling_edges(first=81, last=395):
+    return [m for m in range(first, last + 1) if source_bit(m) < source_bit(m - 1)]
+
+
+def test_data_delay_of_lane(lane):
+    delay = data_delay(lane.time, lane.differential(("padp", "padn")), lane.differential(("eyep", "eyen")), settle_ns=8)
+    assert (delay.mean_ps, delay.rising_ps, delay.falling_ps) == pytest.approx((85.0, 85.0, 85.0), abs=1e-6)
+    assert delay.pairs > 100
+
+
+def test_data_delay_by_direction():
+    shifts = {m: 10 for m in rising_edges(1, 400)} | {m: -10 for m in falling_edges(1, 400)}
+    delay = data_delay(GRID, bit_wave(0), bit_wave(70, shifts), settle_ns=8)
+    assert (delay.rising_ps, delay.falling_ps) == pytest.approx((80.0, 60.0), abs=1e-6)
+    assert (delay.least_ps, delay.greatest_ps) == pytest.approx((60.0, 80.0), abs=1e-6)
+    assert delay.mean_ps == pytest.approx(70.0, abs=0.2)
+
+
+@pytest.mark.parametrize("early, late, least, greatest", [(15, -25, 45.0, 85.0), (-25, 15, 45.0, 85.0)])
+def test_data_delay_least_and_greatest(early, late, least, greatest):
+    edges = rising_edges()
+    delay = data_delay(GRID, bit_wave(0), bit_wave(70, {edges[3]: early, edges[-3]: late}), settle_ns=8)
+    assert (delay.least_ps, delay.greatest_ps) == pytest.approx((least, greatest), abs=1e-6)
+
+
+def test_data_delay_beyond_a_bit():
+    assert data_delay(GRID, bit_wave(0), bit_wave(170), settle_ns=8).mean_ps == pytest.approx(170.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay_ps, window", [(170, (0, 150)), (70, (100, 300)), (170, (0, 100))])
+def test_data_delay_outside_its_window_is_not_aliased(delay_ps, window):
+    with pytest.raises(MeasureError, match="no shift"):
+        data_delay(GRID, bit_wave(0), bit_wave(delay_ps), window_ps=window, settle_ns=8)
+
+
+def test_data_delay_of_inverted_data_fails():
+    with pytest.raises(MeasureError, match="no shift"):
+        data_delay(GRID, bit_wave(0), -bit_wave(70), settle_ns=8)
+
+
+def test_data_delay_with_a_glitch_fails():
+    quiet = next(m for m in range(100, 300) if source_bit(m) == 1 and source_bit(m + 1) == 1)
+    delayed = bit_wave(70)
+    delayed[(GRID > (100 * quiet + 100) * 1e-12) & (GRID < (100 * quiet + 125) * 1e-12)] = -0.2
+    with pytest.raises(MeasureError, match="no shift|fall in one bit"):
+        data_delay(GRID, bit_wave(0), delayed, settle_ns=8)
+
+
+@pytest.mark.parametrize("reference, delayed, settle_ns, message", [
+    ("wave", "wave", 39.5, "at least 8"),
+    ("flat", "wave", 8, "reference crossings"),
+    ("wave", "flat", 8, "delayed crossings"),
+])
+def test_data_delay_needs_crossings(reference, delayed, settle_ns, message):
+    waves = {"wave": bit_wave(0), "flat": np.zeros(len(GRID))}
+    with pytest.raises(MeasureError, match=message):
+        data_delay(GRID, waves[reference], waves[delayed] if delayed == "flat" else bit_wave(70), settle_ns=settle_ns)
+
+
+def clock_wave(rising_ps, falling_ps, changes=None):
+    """The latch clock with each rising crossing rising_ps later and each falling one falling_ps later.
+
+    changes maps a crossing index m (at 30 + 100 m ps) to its own delay.
+    """
+    count = END_PS // 100 + 2
+    crossings_ps = [CLOCK5_FIRST_PS + 100 * m + (changes or {}).get(m, rising_ps if m % 2 == 0 else falling_ps)
+                    for m in range(-1, count)]
+    return levels(crossings_ps, [0.15 if m % 2 == 0 else -0.15 for m in range(-1, len(crossings_ps) - 2)], 20)
+
+
+def test_clock_delay_of_lane(lane):
+    delay = clock_delay(lane.time, lane.differential(("ckp", "ckn")), lane.differential(("clkp", "clkn")), settle_ns=8)
+    assert (delay.mean_ps, delay.least_ps, delay.greatest_ps) == pytest.approx((45.0, 45.0, 45.0), abs=1e-6)
+    assert delay.pairs > 300
+
+
+def test_clock_delay_by_direction():
+    delay = clock_delay(GRID, clock_wave(0, 0), clock_wave(40, 55), settle_ns=8)
+    assert (delay.rising_ps, delay.falling_ps, delay.mean_ps) == pytest.approx((40.0, 55.0, 47.5), abs=0.05)
+
+
+@pytest.mark.parametrize("early, late", [(60, 30), (30, 60)])
+def test_clock_delay_least_and_greatest(early, late):
+    delay = clock_delay(GRID, clock_wave(0, 0), clock_wave(45, 45, {100: early, 350: late}), settle_ns=8)
+    assert (delay.least_ps, delay.greatest_ps) == pytest.approx((30.0, 60.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("delayed, window, message", [
+    ("inverted", (0, 100), "0 crossings"),
+    ("plain", (0, 250), "2 crossings"),
+    ("stopped", (0, 100), "0 crossings"),
+])
+def test_clock_delay_pairing_fails(delayed, window, message):
+    wave = clock_wave(45, 45)
+    if delayed == "inverted":
+        wave = -wave
+    elif delayed == "stopped":
+        wave = np.where(GRID > 20e-9, 0.15, wave)
+    with pytest.raises(MeasureError, match=message):
+        clock_delay(GRID, clock_wave(0, 0), wave, window_ps=window, settle_ns=8)
+
+
+def test_clock_delay_needs_crossings():
+    with pytest.raises(MeasureError, match="at least 8"):
+        clock_delay(GRID, clock_wave(0, 0), clock_wave(45, 45), settle_ns=39.6)
+
+
+# stage 2 eye
+
+def stage2_table(tmp_path, overrides=None):
+    columns = build_lane()
+    stage2 = data_wave(STAGE2_AHEAD_PS, 0.12, -0.12, overrides=overrides)
+    columns["v(s2p)"], columns["v(s2n)"] = 2.0 + stage2 / 2, 2.0 - stage2 / 2
+    return read_table(write_table(tmp_path / "lane.dat", columns))
+
+
+def stage2_eye(table, offset_ps=30):
+    instants = sampling_instants(table.time, table.differential(("clkp", "clkn")), offset_ps, 8)[0]
+    return shifted_eye_height(table.time, table.differential(("s2p", "s2n")), table.differential(("eyep", "eyen")),
+                              instants, settle_ns=8)
+
+
+def test_stage2_eye_of_lane(lane):
+    eye = stage2_eye(lane)
+    assert (eye.height_mv, eye.delay_ps, eye.samples) == pytest.approx((240.0, 40.0, 320), abs=1e-6)
+    # unshifted, the sample lands 20 ps into the 60 ps ramp to the next bit
+    assert eye_height(lane, ("s2p", "s2n"), offset_ps=30, settle_ns=8).height_mv == pytest.approx(80.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("weak_one, weak_zero", [(0, -1), (-1, 0)])
+def test_stage2_eye_takes_weakest_one_and_zero(tmp_path, weak_one, weak_zero):
+    ones, zeros = eye_positions(1), eye_positions(0)
+    eye = stage2_eye(stage2_table(tmp_path, {ones[weak_one]: 0.09, zeros[weak_zero]: -0.07}))
+    assert eye.height_mv == pytest.approx(160.0, abs=1e-6)
+
+
+def test_stage2_eye_of_swapped_pair_fails(lane):
+    instants = sampling_instants(lane.time, lane.differential(("clkp", "clkn")), 30, 8)[0]
+    with pytest.raises(MeasureError, match="no shift"):
+        shifted_eye_height(lane.time, lane.differential(("s2n", "s2p")), lane.differential(("eyep", "eyen")),
+                           instants, settle_ns=8)
+
+
+# model against transistors
+
+@pytest.mark.parametrize("model, transistor, percent", [(240.0, 200.0, 20.0), (160.0, 200.0, 20.0), (210.0, 200.0, 5.0)])
+def test_error_percentage(model, transistor, percent):
+    assert error_pct(model, transistor) == pytest.approx(percent, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor, message", [
+    (200.0, 0.0, "not positive"),
+    (200.0, -50.0, "not positive"),
+    (float("nan"), 200.0, "not a finite"),
+    (200.0, float("inf"), "not a finite"),
+])
+def test_error_percentage_refuses(model, transistor, message):
+    with pytest.raises(MeasureError, match=message):
+        error_pct(model, transistor)
+
+
+@pytest.mark.parametrize("rising, falling, worst", [((45.0, 3.0), (55.0, -8.0), 3.0), ((55.0, -8.0), (45.0, 3.0), 3.0),
+                                                    ((45.0, 9.0), (55.0, -8.0), 4.0)])
+def test_sampling_error_takes_the_worse_direction(rising, falling, worst):
+    clock = DelayResult(50.0, rising[0], falling[0], 45.0, 55.0, 20)
+    centre = CentreResult(0.0, rising[1], falling[1])
+    assert sampling_error_ps(50.0, clock, centre) == pytest.approx(worst, abs=1e-9)
+
+
 # energy
 
 def energy_table(tmp_path, vcc_sign=-1.0):
@@ -527,19 +828,55 @@ def test_cli_prints_figures(tmp_path):
     result = run_cli(*cli_arguments(path))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures)[:7] == ["bit_errors", "bits_compared", "word_errors", "word_bits_compared",
-                                 "eye_height_mv", "energy_pj_per_bit", "latency_analog_ns"]
     assert figures["bit_errors"] == "0"
     assert figures["bits_compared"] == "127"
     assert figures["word_errors"] == "0"
     assert figures["word_bits_compared"] == "80"
+    assert figures["word_delay_words"] == "1"
+    assert float(figures["release_margin_ps"]) == pytest.approx(200.0, abs=1e-3)
     assert float(figures["eye_height_mv"]) == pytest.approx(400.0, abs=1e-3)
     assert float(figures["energy_pj_per_bit"]) == pytest.approx(18.18, rel=1e-5)
     assert float(figures["latency_analog_ns"]) == pytest.approx(7.58, abs=1e-5)
-    names = list(figures)
-    assert names[names.index("eye_samples") + 1:names.index("eye_samples") + 3] == ["eye_left_ps", "eye_right_ps"]
     assert float(figures["eye_left_ps"]) == pytest.approx(50.0, abs=1e-3)
     assert float(figures["eye_right_ps"]) == pytest.approx(50.0, abs=1e-3)
+    assert float(figures["eye_centre_ps"]) == pytest.approx(0.0, abs=1e-3)
+    # without the optional inputs the latency and the delays are not printed, and the reason is given
+    assert "latency_ns" not in figures and "data_delay_ps" not in figures
+    assert "not measured: latency_ns: no RTL latency given" in result.stderr
+
+
+def test_cli_model_comparison(tmp_path):
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
+    result = run_cli(*arguments, "--eye", "eyep,eyen", "--eye-clock", "clkp,clkn", "--pad", "padp,padn",
+                     "--clock-pad", "ckp,ckn", "--stage2", "s2p,s2n", "--rtl-latency-ns", "12.8", "--model-eye-mv", "380",
+                     "--model-stage2-eye-mv", "250", "--model-data-delay-ps", "80", "--model-clock-delay-ps", "52")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    expected = {
+        "latency_ns": 20.38, "data_delay_ps": 85.0, "clock_delay_ps": 45.0, "stage2_eye_mv": 240.0,
+        "stage2_delay_ps": 40.0, "eye_height_error_pct": 5.0, "stage2_eye_error_pct": 100 * 10 / 240,
+        "data_delay_error_ps": 5.0, "clock_delay_error_ps": 7.0, "sampling_error_ps": 7.0,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_cli_leaves_out_what_it_cannot_measure(tmp_path):
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane(flip=(6, 3))))
+    result = run_cli(*arguments, "--pad", "padp,padq", "--rtl-latency-ns", "12.8", "--model-data-delay-ps", "80")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["word_errors"] == "1"
+    assert figures["bit_errors"] == "0"
+    for name in ("latency_analog_ns", "latency_ns", "data_delay_ps", "data_delay_error_ps"):
+        assert name not in figures
+    notes = result.stderr.splitlines()
+    assert notes[0] == "not measured: latency_analog_ns: the tree's words hold 1 wrong bits, so no word can be timed"
+    assert notes[1] == "not measured: latency_ns: the analog part of the latency is missing"
+    assert "no column 'padq'" in notes[2]
+    # no note may read as an ngspice error or as a figure
+    assert not any(line.lower().startswith("error") or " = " in line for line in notes)
 
 
 def test_cli_eye_margins(tmp_path):
@@ -552,14 +889,33 @@ def test_cli_eye_margins(tmp_path):
     assert float(figures["eye_right_ps"]) == pytest.approx(70.0, abs=1e-3)
 
 
+@pytest.mark.parametrize("option, pair, figure", [
+    ("--pad", "padp,padq", "data_delay_ps"),
+    ("--clock-pad", "ckp,ckq", "clock_delay_ps"),
+    ("--stage2", "s2p,s2q", "stage2_eye_mv"),
+    ("--reset", "rst", "word_errors"),
+])
+def test_cli_names_a_missing_column(tmp_path, option, pair, figure):
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
+    result = run_cli(*arguments, option, pair, "--rtl-latency-ns", "12.8")
+    assert result.returncode == 0, result.stderr
+    assert f"{figure} = " not in result.stdout
+    assert f"no column '{pair.split(',')[-1]}'" in result.stderr
+
+
 @pytest.mark.parametrize("change", [
     ("--data", "absent.dat"),
     ("--order", "dd0,dd1,dd2,dd9"),
     ("--data", str(CASES / "garbled_number.dat")),
+    ("--eye", "eyep"),
+    ("--data-delay-range-ps", "300,0"),
 ])
 def test_cli_fails_on_bad_input(tmp_path, change):
     arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
-    arguments[arguments.index(change[0]) + 1] = change[1]
+    if change[0] in arguments:
+        arguments[arguments.index(change[0]) + 1] = change[1]
+    else:
+        arguments += change
     result = run_cli(*arguments)
     assert result.returncode == 2
     assert result.stdout == ""
