@@ -36,8 +36,10 @@ xmndr dr dr gnd gnd sg13_lv_nmos w=10u l=2u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u p
 xmnout out dr gnd gnd sg13_lv_nmos w=10u l=2u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * hysteresis, on while released
+* A resistor sets the current from the inverter's threshold at out. A vbn copy would grow with temperature and
+* push the hot assert level up, where the rectified level is already lowest.
 xmsw out quiet hys gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmhys hys vbn gnd gnd sg13_lv_nmos w=5u l=1u ng=1 m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xrhys hys gnd gnd rppd w=1u l=68u b=0
 
 * output inverters
 xmpi1 quiet out vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Signal detect on rx_afe: PRBS7 of stepped amplitude through the channel, sd_raw watched for its edges.
+
+As the sd bench it searches the assert and release amplitudes. With --limits it checks one mismatch sample at
+the limits only, asserted at 20 mVppd and released at 5 mVppd. A mismatch sample runs at the code that the
+logic's trim search finds on it.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools import prbs, sdsearch  # noqa: E402
+from tools.offset import OffsetError, check_log  # noqa: E402
+
+HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp"]
+BENCH_PARTS = ["benches/channel.sp"]
+NOMINAL_CODE = 32
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"error: {name} is not set; run this bench through signoff")
+    return value
+
+
+def hierarchy_text():
+    """The hierarchy files without their .include lines: the leaf blocks come from $SIGNOFF_NETLIST."""
+    parts = []
+    for name in HIERARCHY:
+        parts.append(re.sub(r"(?im)^\s*\.include\s.*$", "", (ROOT / name).read_text()))
+    return "\n".join(parts)
+
+
+def trim_code(header, netlist, folder, vddl):
+    """The code that the logic's search finds on this sample, from a table of operating points."""
+    from benches import trim
+    try:
+        found = trim.trim(folder, header, netlist, vddl)
+    except OffsetError as error:
+        sys.exit(f"error: trim search: {error}")
+    if found.status != "ok":
+        sys.exit(f"error: the trim search failed ({found.status}), edges {found.edges}")
+    return found.code
+
+
+def deck(name, header, netlist, source, code, end_ns, stop, vddl):
+    trims = "\n".join(f"vt{bit} t{bit} 0 {{{(code >> bit) & 1}*vddl}}" for bit in range(6))
+    half = vddl / 2
+    fall = f"""if rise_s < {end_ns - 0.01}e-9
+  delete all
+  stop when v(sd_raw) < {half}
+  resume
+end
+let fall_s = time[length(time)-1]
+let fall_sd = v(sd_raw)[length(time)-1]
+echo "fall_s = $&fall_s"
+echo "fall_sd = $&fall_sd"
+""" if stop == "fall" else ""
+    return f"""* signal detect
+.include "{header}"
+.include "{netlist}"
+{hierarchy_text()}
+{''.join((ROOT / name).read_text() for name in BENCH_PARTS)}
+.include "{source}"
+
+.subckt sync_gate a vdd gnd
+xmn y a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends sync_gate
+
+* supplies and reference
+vvcc vcc 0 {{vdd}}
+vvdd vdd 0 {{vddl}}
+iiref 0 iref 100u
+riref iref 0 1meg
+ciref iref 0 1p
+
+* tia through 50 ohm, coupling and channel
+rtiap tiap srcp 50
+rtian tian srcn 50
+ccoup srcp chp 100n
+ccoun srcn chn 100n
+xchannel chp chn padp padn channel
+xplatep padp 0 padcap
+xplaten padn 0 padcap
+
+* controls
+{trims}
+vloop loop_en 0 {{vddl}}
+
+* clock held at one level, so the samplers load o4 without switching
+vckcm ckcm 0 {{0.725*vdd}}
+vckp ckgp ckcm 0.3
+vckn ckgn ckcm -0.3
+rckp ckgp ckp 50
+rckn ckgn ckn 50
+
+* slice
+xafe padp padn o4p o4n s2p s2n t0 t1 t2 t3 t4 t5 loop_en ofs_hi ofs_lo iref vbn vbnh vcas vcc vdd 0 rx_afe
+xrect s2p s2n sig ref vbn vcc 0 sd_rect
+xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
+
+* real loads: samplers, synchroniser inputs of the logic
+xclk ckp ckn clkp clkn vbn vbnh vcc 0 clk_buf
+xsamp o4p o4n clkp clkn rp rn fp fn vbn vcc 0 samplers
+xsyhi ofs_hi vdd 0 sync_gate
+xsylo ofs_lo vdd 0 sync_gate
+xsysd sd_raw vdd 0 sync_gate
+
+* gear, because the trapezoidal rule stops on a time step too small in stage 1's cascode on some mismatch
+* samples at ss_hot
+.option itl1=5000 itl6=500 method=gear
+
+.control
+stop when v(sd_raw) > {half}
+tran 20p {end_ns:.3f}n
+let rise_s = time[length(time)-1]
+let rise_sd = v(sd_raw)[length(time)-1]
+echo "rise_s = $&rise_s"
+echo "rise_sd = $&rise_sd"
+{fall}set wr_singlescale
+wrdata {name}.dat v(sig) v(ref) v(sd_raw)
+.endc
+.end
+"""
+
+
+def edge(text, name, end_ns, rising, half):
+    """Time in ns at which the run stopped on this edge, or None when it ran to its end."""
+    time_match = re.search(rf"^{name}_s = (\S+)", text, re.M)
+    level_match = re.search(rf"^{name}_sd = (\S+)", text, re.M)
+    if not (time_match and level_match):
+        raise sdsearch.SearchError(f"the run printed no {name} time")
+    try:
+        time_ns, level = float(time_match[1]) * 1e9, float(level_match[1])
+    except ValueError:
+        raise sdsearch.SearchError(f"the {name} time or level is not a number") from None
+    if not (math.isfinite(time_ns) and math.isfinite(level)):
+        raise sdsearch.SearchError(f"the {name} time or level is not finite")
+    if time_ns >= end_ns - 0.01:
+        return None
+    if (level > half) != rising or "condition met" not in text:
+        raise sdsearch.SearchError(f"the transient ended at {time_ns:.3f} ns with sd_raw at {level:.3f} V, not on a {name}")
+    return time_ns
+
+
+class Response:
+    """Runs each set of segments as one transient of the slice at the given trim code."""
+
+    def __init__(self, header, netlist, folder, code, vddl):
+        self.header, self.netlist, self.folder, self.code, self.vddl = header, netlist, Path(folder), code, vddl
+        self.count = 0
+
+    def __call__(self, segments, stop):
+        self.count += 1
+        name = f"sd{self.count}"
+        source = self.folder / f"{name}.inc"
+        times, volts = sdsearch.source_corners(segments)
+        source.write_text(f"vtiap tiap 0 {prbs.pwl_text(times, volts)}\nvtian tian 0 {prbs.pwl_text(times, volts, scale=-1.0)}\n")
+        end_ns = sdsearch.starts_ns(segments)[-1]
+        (self.folder / f"{name}.sp").write_text(deck(name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl))
+
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0:
+            raise sdsearch.SearchError(f"ngspice exit {done.returncode}; see {log}")
+        try:
+            check_log(text, str(log))
+        except OffsetError as error:
+            raise sdsearch.SearchError(str(error)) from None
+
+        half = self.vddl / 2
+        rise = edge(text, "rise", end_ns, True, half)
+        fall = edge(text, "fall", end_ns, False, half) if stop == "fall" and rise is not None else None
+        levels = ", ".join(f"{segment.mvppd:g}" for segment in segments)
+        print(f"# run {self.count} at code {self.code}, levels {levels} mVppd: rise {rise} ns, fall {fall} ns", file=sys.stderr)
+        return sdsearch.Edges(rise, fall)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--limits", action="store_true", help="check the limits only, for mismatch samples")
+    parser.add_argument("--code", type=int, help="trim code for a hand run, in place of the trim search")
+    args = parser.parse_args(argv)
+
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    vddl = float(environment("SIGNOFF_VDDL"))
+
+    # without mismatch the chain has no offset, and code 32 is the DAC's zero
+    if args.code is not None:
+        code = args.code
+    elif os.environ.get("SIGNOFF_SEED"):
+        code = trim_code(header, netlist, folder, vddl)
+    else:
+        code = NOMINAL_CODE
+    if not (isinstance(code, int) and 0 <= code <= 63):
+        sys.exit(f"error: trim code {code!r} is not one of 0 to 63")
+    print(f"trim_code = {code}")
+    response = Response(header, netlist, folder, code, vddl)
+
+    try:
+        if args.limits:
+            asserted, released, assert_ns, release_ns = sdsearch.check_limits(response)
+            print(f"asserted_at_{sdsearch.LIMIT_ASSERT} = {int(asserted)}")
+            print(f"assert_time_ns = {assert_ns:.3f}")
+            print(f"released_at_{sdsearch.LIMIT_RELEASE} = {int(released)}")
+            if release_ns is not None:
+                print(f"release_time_ns = {release_ns:.3f}")
+        else:
+            assert_mvppd, release_mvppd, hysteresis_db = sdsearch.search(response)
+            print(f"assert_mvppd = {assert_mvppd:g}")
+            print(f"deassert_mvppd = {release_mvppd:g}")
+            print(f"hysteresis_db = {hysteresis_db:.3f}")
+    except sdsearch.SearchError as error:
+        sys.exit(f"error: {error}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
