@@ -1,6 +1,7 @@
 demlarx chain small-signal gain and bandwidth, offset loop closed
 .include ../circuits/rx_afe.sp
 .include ../circuits/sd_rect.sp
+.include ../circuits/cml_deser.sp
 .include channel.sp
 
 * supplies and reference
@@ -32,9 +33,16 @@ ven loop_en 0 dc {vddl}
 xafe inp inn o4p o4n s2p s2n t0 t1 t2 t3 t4 t5 loop_en ofs_hi ofs_lo iref vbn vbnh vcas vcc vdd 0 rx_afe
 xrect s2p s2n sig ref vbn vcc 0 sd_rect
 
-* sampler data pairs, synchroniser inputs
-csampp o4p 0 30f
-csampn o4n 0 30f
+* samplers with their clock path, the clock held high at the pads
+* A held clock leaves one master tracking and the other holding, which is the load that stage 4 sees
+* in either half of a clock period.
+vckp ckgp 0 dc {0.725*vdd + 0.3}
+vckn ckgn 0 dc {0.725*vdd - 0.3}
+rckp ckgp ckp 50
+rckn ckgn ckn 50
+xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
+
+* synchroniser inputs
 chi ofs_hi 0 2f
 clo ofs_lo 0 2f
 

@@ -1,30 +1,36 @@
 * package trace and pad plate
+* written by benches/channel_ladder.py; edit the script, not this file
+* 20 sections, 2 ohm at dc, skin term fitted for 3 dB at 5 GHz, tan delta 0.02
 
 .subckt channel_half in out
 r0 in n1 0.05
-l0 n1 n2 44.5p
-r1 n2 n3 0.388
-l1 n2 n3 123.5p
-r2 n3 n4 0.141
-l2 n3 n4 11.23p
-r3 n4 n5 0.705
-l3 n4 n5 14.02p
-r4 n5 n6 0.936
-l4 n5 n6 4.66p
-r5 n6 out 3.757
-l5 n6 out 4.67p
+l0 n1 n2 58.75p
+r1 n2 n3 0.2452
+l1 n2 n3 312.3p
+r2 n3 n4 0.03636
+l2 n3 n4 11.57p
+r3 n4 n5 0.5022
+l3 n4 n5 39.97p
+r4 n5 n6 0.6478
+l4 n5 n6 12.89p
+r5 n6 n7 1.189
+l5 n6 n7 5.913p
+r6 n7 out 6.786
+l6 n7 out 8.437p
 .ends channel_half
 
 .subckt channel_shunt node
-c0 node 0 60f
-rd1 node d1 82.6k
-cd1 d1 0 1.93f
-rd2 node d2 30.5k
-cd2 d2 0 1.05f
-rd3 node d3 4.81k
-cd3 d3 0 1.32f
-rd4 node d4 899
-cd4 d4 0 1.42f
+c0 node 0 47f
+rd1 node d1 503.5k
+cd1 d1 0 1.581f
+rd2 node d2 217.9k
+cd2 d2 0 0.7303f
+rd3 node d3 29.44k
+cd3 d3 0 1.081f
+rd4 node d4 7.488k
+cd4 d4 0 0.8502f
+rd5 node d5 925.2
+cd5 d5 0 1.376f
 .ends channel_shunt
 
 .subckt channel_section in out
@@ -55,7 +61,7 @@ x18 s17 s18 channel_section
 x19 s18 s19 channel_section
 x20 s19 s20 channel_section
 
-* the ladder carries the loss and 57 ps, the ideal line the rest of the delay
+* the ladder carries the loss and 47 ps, the ideal line the rest of the delay
 tdelay s20 0 out 0 z0=50 td=25p rel=10
 .ends channel_line
 

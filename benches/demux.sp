@@ -16,60 +16,9 @@ rref iref 0 1meg
 cref iref 0 1p
 xbias iref vbn vbnh vcas vcc vdd 0 bias
 
-* prbs7 data at collector level, 300 mV a side through 50 ohm, bit n starts at 0.5 ns + n x 100 ps
+* prbs7 data at collector level, 300 mV a side through 50 ohm
 vdcm dcm 0 {vdd-0.15}
-vdp sdp dcm pwl(
-+ 0p {hs} 1179p {hs} 1221p {-hs} 1779p {-hs} 1821p {hs} 1879p {hs} 1921p {-hs}
-+ 2379p {-hs} 2421p {hs} 2579p {hs} 2621p {-hs} 2979p {-hs} 3021p {hs} 3079p {hs}
-+ 3121p {-hs} 3179p {-hs} 3221p {hs} 3279p {hs} 3321p {-hs} 3579p {-hs} 3621p {hs}
-+ 3979p {hs} 4021p {-hs} 4179p {-hs} 4221p {hs} 4279p {hs} 4321p {-hs} 4579p {-hs}
-+ 4621p {hs} 4679p {hs} 4721p {-hs} 4779p {-hs} 4821p {hs} 4979p {hs} 5021p {-hs}
-+ 5179p {-hs} 5221p {hs} 5479p {hs} 5521p {-hs} 5579p {-hs} 5621p {hs} 5679p {hs}
-+ 5721p {-hs} 5779p {-hs} 5821p {hs} 5879p {hs} 5921p {-hs} 6079p {-hs} 6121p {hs}
-+ 6579p {hs} 6621p {-hs} 6679p {-hs} 6721p {hs} 6779p {hs} 6821p {-hs} 7179p {-hs}
-+ 7221p {hs} 7479p {hs} 7521p {-hs} 7779p {-hs} 7821p {hs} 7879p {hs} 7921p {-hs}
-+ 8079p {-hs} 8121p {hs} 8179p {hs} 8221p {-hs} 8379p {-hs} 8421p {hs} 8579p {hs}
-+ 8621p {-hs} 8679p {-hs} 8721p {hs} 8879p {hs} 8921p {-hs} 8979p {-hs} 9021p {hs}
-+ 9079p {hs} 9121p {-hs} 9179p {-hs} 9221p {hs} 9379p {hs} 9421p {-hs} 9479p {-hs}
-+ 9521p {hs} 9879p {hs} 9921p {-hs} 9979p {-hs} 10021p {hs} 10179p {hs} 10221p {-hs}
-+ 10479p {-hs} 10521p {hs} 10679p {hs} 10721p {-hs} 10779p {-hs} 10821p {hs} 10879p {hs}
-+ 10921p {-hs} 11079p {-hs} 11121p {hs} 11179p {hs} 11221p {-hs} 11279p {-hs} 11321p {hs}
-+ 11579p {hs} 11621p {-hs} 11679p {-hs} 11721p {hs} 11979p {hs} 12021p {-hs} 12179p {-hs}
-+ 12221p {hs} 12379p {hs} 12421p {-hs} 12579p {-hs} 12621p {hs} 12679p {hs} 12721p {-hs}
-+ 12779p {-hs} 12821p {hs} 12879p {hs} 12921p {-hs} 12979p {-hs} 13021p {hs} 13079p {hs}
-+ 13121p {-hs} 13179p {-hs} 13221p {hs} 13879p {hs} 13921p {-hs} 14479p {-hs} 14521p {hs}
-+ 14579p {hs} 14621p {-hs} 15079p {-hs} 15121p {hs} 15279p {hs} 15321p {-hs} 15679p {-hs}
-+ 15721p {hs} 15779p {hs} 15821p {-hs} 15879p {-hs} 15921p {hs} 15979p {hs} 16021p {-hs}
-+ 16279p {-hs} 16321p {hs} 16679p {hs} 16721p {-hs} 16879p {-hs} 16921p {hs} 16979p {hs}
-+ 17021p {-hs} 17279p {-hs} 17321p {hs} 17379p {hs} 17421p {-hs} 17479p {-hs} 17521p {hs}
-+ 17679p {hs} 17721p {-hs} 17879p {-hs} 17921p {hs}
-+ )
-vdn dcm sdn pwl(
-+ 0p {hs} 1179p {hs} 1221p {-hs} 1779p {-hs} 1821p {hs} 1879p {hs} 1921p {-hs}
-+ 2379p {-hs} 2421p {hs} 2579p {hs} 2621p {-hs} 2979p {-hs} 3021p {hs} 3079p {hs}
-+ 3121p {-hs} 3179p {-hs} 3221p {hs} 3279p {hs} 3321p {-hs} 3579p {-hs} 3621p {hs}
-+ 3979p {hs} 4021p {-hs} 4179p {-hs} 4221p {hs} 4279p {hs} 4321p {-hs} 4579p {-hs}
-+ 4621p {hs} 4679p {hs} 4721p {-hs} 4779p {-hs} 4821p {hs} 4979p {hs} 5021p {-hs}
-+ 5179p {-hs} 5221p {hs} 5479p {hs} 5521p {-hs} 5579p {-hs} 5621p {hs} 5679p {hs}
-+ 5721p {-hs} 5779p {-hs} 5821p {hs} 5879p {hs} 5921p {-hs} 6079p {-hs} 6121p {hs}
-+ 6579p {hs} 6621p {-hs} 6679p {-hs} 6721p {hs} 6779p {hs} 6821p {-hs} 7179p {-hs}
-+ 7221p {hs} 7479p {hs} 7521p {-hs} 7779p {-hs} 7821p {hs} 7879p {hs} 7921p {-hs}
-+ 8079p {-hs} 8121p {hs} 8179p {hs} 8221p {-hs} 8379p {-hs} 8421p {hs} 8579p {hs}
-+ 8621p {-hs} 8679p {-hs} 8721p {hs} 8879p {hs} 8921p {-hs} 8979p {-hs} 9021p {hs}
-+ 9079p {hs} 9121p {-hs} 9179p {-hs} 9221p {hs} 9379p {hs} 9421p {-hs} 9479p {-hs}
-+ 9521p {hs} 9879p {hs} 9921p {-hs} 9979p {-hs} 10021p {hs} 10179p {hs} 10221p {-hs}
-+ 10479p {-hs} 10521p {hs} 10679p {hs} 10721p {-hs} 10779p {-hs} 10821p {hs} 10879p {hs}
-+ 10921p {-hs} 11079p {-hs} 11121p {hs} 11179p {hs} 11221p {-hs} 11279p {-hs} 11321p {hs}
-+ 11579p {hs} 11621p {-hs} 11679p {-hs} 11721p {hs} 11979p {hs} 12021p {-hs} 12179p {-hs}
-+ 12221p {hs} 12379p {hs} 12421p {-hs} 12579p {-hs} 12621p {hs} 12679p {hs} 12721p {-hs}
-+ 12779p {-hs} 12821p {hs} 12879p {hs} 12921p {-hs} 12979p {-hs} 13021p {hs} 13079p {hs}
-+ 13121p {-hs} 13179p {-hs} 13221p {hs} 13879p {hs} 13921p {-hs} 14479p {-hs} 14521p {hs}
-+ 14579p {hs} 14621p {-hs} 15079p {-hs} 15121p {hs} 15279p {hs} 15321p {-hs} 15679p {-hs}
-+ 15721p {hs} 15779p {hs} 15821p {-hs} 15879p {-hs} 15921p {hs} 15979p {hs} 16021p {-hs}
-+ 16279p {-hs} 16321p {hs} 16679p {hs} 16721p {-hs} 16879p {-hs} 16921p {hs} 16979p {hs}
-+ 17021p {-hs} 17279p {-hs} 17321p {hs} 17379p {hs} 17421p {-hs} 17479p {-hs} 17521p {hs}
-+ 17679p {hs} 17721p {-hs} 17879p {-hs} 17921p {hs}
-+ )
+.include demux_source.inc
 rdp sdp dp 50
 rdn sdn dn 50
 
@@ -96,6 +45,13 @@ cqbb qbb 0 10f
 cqck qck 0 40f
 
 .control
+* both div2 phases
+* The second run starts the clock one 5 GHz period later, which moves div2's phase against the data while
+* the sampling instants stay where they were. div2_phase_step_ps shows that the other phase was reached,
+* because after the reset the operating point can also settle with div2 in its other state.
+set previous_phase = -1
+repeat 2
+
 tran 1p 16.5n 0 2p
 
 * A failed or shortened transient prints no figures, so that every row it feeds fails.
@@ -108,6 +64,10 @@ else
 meas tran ivcc avg i(vvcc) from=4n to=16n
 let vcc_current_ma = -1000*ivcc
 echo "vcc_current_ma = $&vcc_current_ma"
+meas tran clkp_pp pp v(xdut.clkp) from=4n to=16n
+meas tran clkn_pp pp v(xdut.clkn) from=4n to=16n
+let clock_swing_mv = 1000*min(clkp_pp, clkn_pp)
+echo "clock_swing_mv = $&clock_swing_mv"
 linearize
 
 let tw0 = 3n
@@ -162,6 +122,21 @@ let tck = vecmin(xck*(xck gt tpad) + (xck le tpad))
 if tck < 1
   let clock_delay_ps = (tck - tpad)*1e12
   echo "clock_delay_ps = $&clock_delay_ps"
+end
+
+* div2 phase, first rising c2 crossing after the pad clock edge, modulo 400 ps
+let tc2 = vecmin(xc2r*(xc2r gt tpad) + (xc2r le tpad))
+if tc2 < 1
+  let lag = tc2 - tpad
+  let div2_phase_ps = (lag - 400p*floor(lag/400p))*1e12
+  echo "div2_phase_ps = $&div2_phase_ps"
+  let previous = $previous_phase
+  if previous ge 0
+    let step = abs(div2_phase_ps - previous)
+    let div2_phase_step_ps = min(step, 400 - step)
+    echo "div2_phase_step_ps = $&div2_phase_step_ps"
+  end
+  set previous_phase = "$&div2_phase_ps"
 end
 
 * setup and hold margins
@@ -266,6 +241,10 @@ let bits_checked = 4*slots
 echo "stream_errors = $&stream_errors"
 echo "bits_checked = $&bits_checked"
 
+end
+
+alterparam clock_phase = 316p
+reset
 end
 .endc
 

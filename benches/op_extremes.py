@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Extreme HBT voltages and least tail drain-source voltage over the op bench's operating points.
-
-Run by signoff after benches/op.sp, on the files that the deck leaves in $SIGNOFF_DIR.
-"""
 
 import argparse
 import math
@@ -20,8 +16,8 @@ POINTS = {"zero": "op_zero.txt", "drive": "op_drive.txt"}
 CONDUCTING_VBE = 0.7
 
 HBT_MODEL = "npn13g2"
-TAIL_MODEL = "sg13g2_lv_nmos"
-TAIL_GATE = "vbn"
+# bias line of each kind of current source: lv tails on vbn, hv sinks on vbnh
+SOURCE_GATES = {"sg13g2_lv_nmos": "vbn", "sg13g2_hv_nmos": "vbnh"}
 MOS_MODEL = re.compile(r"sg13g2_(lv|hv)_(nmos|pmos)")
 # the kit's rppd, rhigh and rsil each wrap one r3_cmc element, nr1 n1 bulk n2 dt
 KIT_RESISTOR = ".nr1"
@@ -57,7 +53,7 @@ def model_index(tokens, model):
 
 
 def read_listing(path):
-    """Collector, base, emitter of every npn13G2 and drain, gate, source of every tail."""
+    """Collector, base, emitter of every npn13G2 and drain, gate, source of every current source."""
     if not path.is_file():
         raise InputError(f"{path} is missing")
     hbts, mosfets = [], []
@@ -82,7 +78,7 @@ def read_listing(path):
             index = model_index(tokens, model)
             if index is None or index < 5:
                 raise InputError(f"{path}:{number}: no drain, gate, source and bulk before the model")
-            mosfets.append((Device(short_name(tokens[0]), tuple(tokens[1:4])), model == TAIL_MODEL))
+            mosfets.append((Device(short_name(tokens[0]), tuple(tokens[1:4])), model))
 
         elif kind == "n" and tokens[0].endswith(KIT_RESISTOR) and len(tokens) > 3:
             other_nodes.update((tokens[1], tokens[3]))
@@ -93,13 +89,18 @@ def read_listing(path):
     if not hbts:
         raise InputError(f"{path}: no npn13G2 instance found")
     tails = current_sources(mosfets, other_nodes)
-    if not tails:
-        raise InputError(f"{path}: no lv nmos with its gate on {TAIL_GATE} found")
+    for model, gate in SOURCE_GATES.items():
+        if not any(device.nodes[1] == gate for device in tails):
+            raise InputError(f"{path}: no {model[7:]} current source with its gate on {gate} found")
     return hbts, tails
 
 
+def read_hbts(path):
+    return read_listing(path)[0]
+
+
 def current_sources(mosfets, other_nodes):
-    """Every lv nmos on vbn, less the switched ones.
+    """Every lv nmos on vbn and hv nmos on vbnh, less diodes and the switched ones.
 
     A source whose drain meets nothing but the source of one other mosfet sits under a switch, as the
     sd_cmp hysteresis source does, and its drain falls to ground by design while the switch is open.
@@ -111,9 +112,9 @@ def current_sources(mosfets, other_nodes):
         if source != drain:
             channels.setdefault(source, []).append(device)
     tails = []
-    for device, lv_nmos in mosfets:
-        drain = device.nodes[0]
-        if not lv_nmos or device.nodes[1] != TAIL_GATE:
+    for device, model in mosfets:
+        drain, gate, _ = device.nodes
+        if SOURCE_GATES.get(model) != gate or drain == gate:
             continue
         neighbours = [other for other in channels[drain] if other is not device]
         switched = len(neighbours) == 1 and neighbours[0].nodes[2] == drain and neighbours[0].nodes[1] != drain
@@ -199,7 +200,7 @@ def describe(reading, roles):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="extreme HBT voltages and least current-source vds of the op bench")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--worst", type=int, default=1, help="devices listed for each figure")
     arguments = parser.parse_args(argv)

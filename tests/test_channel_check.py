@@ -183,3 +183,54 @@ def test_ngspice_without_results_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     assert cc.main(["--plot", str(tmp_path / "loss.png")]) != 0
+
+
+# ladder generator
+
+import channel_ladder as ladder  # noqa: E402
+
+
+def bare(**values):
+    empty = np.array([])
+    fields = dict(r0=0.0, l0=0.0, skin_r=empty, skin_l=empty, c0=0.0, dielectric_r=empty, dielectric_c=empty)
+    fields.update(values)
+    return ladder.Ladder(**fields)
+
+
+def test_committed_channel_is_the_generator_output():
+    assert ladder.OUTPUT.read_text() == ladder.deck_text(ladder.design())
+
+
+def test_generated_ladder_loss_on_target():
+    assert ladder.loss_db(ladder.rounded(ladder.design())) == pytest.approx(ladder.TARGET_LOSS_DB, abs=0.01)
+
+
+def test_empty_ladder_passes_everything():
+    assert np.allclose(ladder.s21(bare(), np.array([1e9, 1e10])), 1.0)
+
+
+def test_series_resistance_divides():
+    # 40 halves of 2.5 ohm make 100 ohm between 50 ohm ports
+    assert ladder.s21(bare(r0=2.5), np.array([1e6]))[0] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_shunt_capacitance_falls_with_frequency():
+    low, high = np.abs(ladder.s21(bare(c0=50e-15), np.array([1e8, 2e10])))
+    assert low == pytest.approx(1.0, abs=1e-3)
+    assert high < 0.9 * low
+
+
+def test_loss_grows_with_the_skin_term():
+    assert ladder.loss_db(ladder.build(20.0)) > ladder.loss_db(ladder.build(10.0))
+
+
+@pytest.mark.parametrize("value, text", [(57e-15, "57f"), (71.25e-12, "71.25p"), (55770.0, "55.77k"), (0.05, "0.05")])
+def test_spice_values(value, text):
+    assert ladder.spice(value) == text
+
+
+def test_unreachable_loss_fails(monkeypatch):
+    monkeypatch.setattr(ladder, "TARGET_LOSS_DB", 80.0)
+    with pytest.raises(ladder.LadderError):
+        ladder.design()
+    assert ladder.main(["--out", os.devnull]) != 0

@@ -113,6 +113,31 @@ def test_source_into_diode_load_kept(folder, capsys):
     assert figures(output.out)["tail_vds_min"] == pytest.approx(0.2)
 
 
+def test_hv_sink_counted(folder, capsys):
+    edit(folder / op_extremes.POINTS["drive"], "hs = 3.3000000000e-01", "hs = 2.5000000000e-01")
+    code, output = run(folder, capsys)
+    assert code == 0
+    assert figures(output.out)["tail_vds_min"] == pytest.approx(0.25)
+    assert " at xe.xmsink (drive;" in worst_lines(output.out)["tail_vds_min"]
+
+
+def test_hv_sink_in_zero_point_counted(folder, capsys):
+    edit(folder / op_extremes.POINTS["zero"], "hs = 4.5000000000e-01", "hs = 2.6000000000e-01")
+    code, output = run(folder, capsys)
+    assert code == 0
+    assert figures(output.out)["tail_vds_min"] == pytest.approx(0.26)
+    assert " at xe.xmsink (zero;" in worst_lines(output.out)["tail_vds_min"]
+
+
+def test_diode_on_vbnh_left_out(folder, capsys):
+    # xe.xmref is the mirror's own diode, whose vds is vbnh
+    for point in op_extremes.POINTS.values():
+        edit(folder / point, "vbnh = 7.0000000000e-01", "vbnh = 1.0000000000e-01")
+    code, output = run(folder, capsys)
+    assert code == 0
+    assert figures(output.out)["tail_vds_min"] == pytest.approx(0.28)
+
+
 def test_run_folder_from_environment(folder):
     script = ROOT / "benches" / "op_extremes.py"
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
@@ -175,6 +200,15 @@ def test_no_tail_fails(folder, capsys):
     code, output = run(folder, capsys)
     assert code != 0
     assert "vbn" in output.err
+
+
+def test_no_hv_sink_fails(folder, capsys):
+    listing = folder / op_extremes.LISTING
+    lines = [line for line in listing.read_text().splitlines() if "xe.xmsink" not in line]
+    listing.write_text("\n".join(lines) + "\n")
+    code, output = run(folder, capsys)
+    assert code != 0
+    assert "vbnh" in output.err
 
 
 def test_no_run_folder_fails(monkeypatch, capsys):
