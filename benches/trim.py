@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+
+import importlib
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.offset import OffsetError, check_log, read_columns  # noqa: E402
+
+HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp"]
+BENCH_PARTS = ["benches/channel.sp"]
+CODES = 64
+
+
+@dataclass
+class Trim:
+    code: int
+    edges: tuple
+    status: str
+    table: list = field(repr=False)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise OffsetError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def hierarchy_text():
+    # leaf blocks come from $SIGNOFF_NETLIST
+    parts = [re.sub(r"(?im)^\s*\.include\s.*$", "", (ROOT / name).read_text()) for name in HIERARCHY]
+    return "\n".join(parts)
+
+
+def bits(code):
+    if not 0 <= code < CODES:
+        raise OffsetError(f"code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def set_code(code):
+    bits(code)
+    return f"alter vcode dc = {code}"
+
+
+def code_sources(vddl):
+    # a dc sweep of vcode steps through the codes, each point from its neighbour's solution
+    lines = []
+    for bit in range(6):
+        level = f"(v(code) + 0.5) / {2 ** bit}"
+        lines.append(f"bt{bit} t{bit} 0 v = {vddl} * (floor({level}) - 2 * floor({level} / 2))")
+    return "\n".join(lines)
+
+
+# 30 fF stand in for the sampler data pairs. With the clock held at the pads, a latch that the clock
+# keeps regenerating is bistable, and on a tt mismatch sample the null sweep's operating point then
+# failed gmin and source stepping.
+SAMPLER_LOAD = """csampp o4p 0 30f
+csampn o4n 0 30f"""
+
+
+def afe_deck(header, netlist, vddl, control, source=None):
+    drive = f'.include "{source}"' if source else "vtiap tiap 0 dc 0\nvtian tian 0 dc 0"
+    return f"""* rx_afe offset and trim
+.include "{header}"
+.include "{netlist}"
+{hierarchy_text()}
+{''.join((ROOT / name).read_text() for name in BENCH_PARTS)}
+
+* supplies and reference
+vvcc vcc 0 {{vdd}}
+vvdd vdd 0 {{vddl}}
+iiref 0 iref 100u
+riref iref 0 1meg
+ciref iref 0 1p
+
+* tia through 50 ohm, coupling and channel
+{drive}
+rtiap tiap srcp 50
+rtian tian srcn 50
+ccoup srcp chp 100n
+ccoun srcn chn 100n
+xchannel chp chn padp padn channel
+xplatep padp 0 padcap
+xplaten padn 0 padcap
+
+* added input offset, 10 uA gives about 1 mV across the terminations
+iofs padn padp dc 0
+
+* controls
+vcode code 0 dc 32
+{code_sources(vddl)}
+vloop loop_en 0 dc 0
+
+xafe padp padn o4p o4n s2p s2n t0 t1 t2 t3 t4 t5 loop_en ofs_hi ofs_lo iref vbn vbnh vcas vcc vdd 0 rx_afe
+
+* loads: signal detect on stage 2, sampler data pairs, synchronisers
+xrect s2p s2n sig ref vbn vcc 0 sd_rect
+xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
+{SAMPLER_LOAD}
+chi ofs_hi 0 2f
+clo ofs_lo 0 2f
+
+.control
+set numdgt=9
+{control}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise OffsetError(f"ngspice exit {done.returncode}; see {log}")
+    check_log(output, str(log))
+    return output
+
+
+def sweep_control(vddl, name="table", downward=False):
+    span = f"{CODES - 1} 0 -1" if downward else f"0 {CODES - 1} 1"
+    return "\n".join([
+        f"alter vloop dc = {vddl}",
+        f"dc vcode {span}",
+        "let control = v(xafe.ctlp) - v(xafe.ctln)",
+        "let sense = v(xafe.e4p) - v(xafe.e4n)",
+        "set wr_singlescale",
+        f"wrdata {name}.dat v(ofs_hi) v(ofs_lo) control sense",
+    ])
+
+
+def partial_rows(path):
+    """The rows that a sweep wrote before it stopped, by code."""
+    try:
+        columns = read_columns(path, 5)
+    except (OSError, OffsetError):
+        return {}
+    return {round(row[0]): row for row in zip(*columns)}
+
+
+def merge_sweeps(upward, downward):
+    """Codes from the upward sweep up to where it stopped, the rest from the downward one."""
+    rows = {**downward, **upward}
+    missing = [code for code in range(CODES) if code not in rows]
+    if missing:
+        raise OffsetError(f"no operating point from either side at code {missing[0]}")
+    return [rows[code] for code in range(CODES)]
+
+
+def parse_table(path, vddl):
+    codes, high, low, _, _ = read_columns(path, 5)
+    if codes != [float(code) for code in range(CODES)]:
+        raise OffsetError(f"{path}: the sweep holds {len(codes)} points, not codes 0 to {CODES - 1}")
+    return [(code, int(high[code] > vddl / 2), int(low[code] > vddl / 2)) for code in range(CODES)]
+
+
+def closed_point(path, code):
+    """(ef4 output, integrator output) with the loop closed at code, from the sweep's data.
+
+    A fresh closed-loop operating point failed every stepping on a tt mismatch sample that the sweep,
+    starting from its neighbour's solution, solved at every code.
+    """
+    codes, _, _, control, sense = read_columns(path, 5)
+    if codes != [float(index) for index in range(CODES)]:
+        raise OffsetError(f"{path}: the sweep holds {len(codes)} points, not codes 0 to {CODES - 1}")
+    bits(code)
+    return sense[code], control[code]
+
+
+def search(table):
+    try:
+        search_table = importlib.import_module("benches.search_table")
+    except ImportError as error:
+        raise OffsetError(f"the logic's trim search can't be loaded: {error}") from None
+    try:
+        result = search_table.run_search(table)
+    except (ValueError, search_table.BenchError) as error:
+        raise OffsetError(f"the logic's trim search: {error}") from None
+    return Trim(result.code, (result.edge_hi, result.edge_lo), result.status, table)
+
+
+def trim(folder=None, header=None, netlist=None, vddl=None):
+    """rx_ctrl's search on this sample's table of closed-loop operating points, one a code.
+
+    The loop is slow, so each operating point is where it settles. Arguments left out come from signoff's
+    environment. A failed operating point or search error raises OffsetError; a failed search returns its status.
+    """
+    folder = Path(folder or environment("SIGNOFF_DIR"))
+    header = header or environment("SIGNOFF_HEADER")
+    netlist = netlist or environment("SIGNOFF_NETLIST")
+    vddl = float(vddl or environment("SIGNOFF_VDDL"))
+    try:
+        run_ngspice(folder, "trim", afe_deck(header, netlist, vddl, sweep_control(vddl)))
+    except OffsetError as error:
+        # a code that fails from below is stepped to once more from above
+        print(f"retry trim from code 63: {error}")
+        upward = partial_rows(folder / "table.dat")
+        try:
+            run_ngspice(folder, "trim_down", afe_deck(header, netlist, vddl, sweep_control(vddl, "table_down", True)))
+        except OffsetError as again:
+            print(f"trim from code 63: {again}")
+        rows = merge_sweeps(upward, partial_rows(folder / "table_down.dat"))
+        (folder / "table.dat").write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+    return search(parse_table(folder / "table.dat", vddl))
+
+
+def main():
+    try:
+        result = trim()
+    except OffsetError as error:
+        sys.exit(f"error: {error}")
+    print(f"trim_code = {result.code}")
+    print(f"trim_hi_fall_code = {result.edges[0]}")
+    print(f"trim_lo_rise_code = {result.edges[1]}")
+    print(f"trim status {result.status}")
+    if result.status != "ok":
+        sys.exit(f"error: the trim search failed ({result.status})")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,117 @@
+import shutil
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import trim  # noqa: E402
+from tools.offset import OffsetError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_code_bits():
+    assert trim.bits(32) == [0, 0, 0, 0, 0, 1]
+    assert trim.bits(13) == [1, 0, 1, 1, 0, 0]
+    with pytest.raises(OffsetError):
+        trim.bits(64)
+
+
+def test_table_levels_and_edges():
+    table = trim.parse_table(CASES / "offset_table.dat", 1.2)
+    assert len(table) == 64
+    assert table[29] == (29, 1, 0) and table[30] == (30, 0, 0)
+    assert table[34] == (34, 0, 0) and table[35] == (35, 0, 1)
+
+
+def test_table_threshold_follows_the_supply():
+    table = trim.parse_table(CASES / "offset_table.dat", 2.6)
+    assert all(high == 0 and low == 0 for _, high, low in table)
+
+
+@pytest.mark.parametrize("name", ["offset_table_short.dat", "offset_table_garbled.dat", "offset_table_codes.dat"])
+def test_bad_table_fails(name):
+    with pytest.raises(OffsetError):
+        trim.parse_table(CASES / name, 1.2)
+
+
+@pytest.fixture
+def logic(monkeypatch):
+    """A stand-in for the logic's search that records its table and returns a fixed answer."""
+    seen = []
+
+    def run_search(rows):
+        seen.append(list(rows))
+        if len(rows) != 64:
+            raise ValueError("the table has the wrong length")
+        return types.SimpleNamespace(code=33, edge_hi=30, edge_lo=36, status="ok", lit=False)
+
+    module = types.ModuleType("benches.search_table")
+    module.run_search = run_search
+    module.BenchError = RuntimeError
+    monkeypatch.setitem(sys.modules, "benches.search_table", module)
+    return seen
+
+
+def test_search_passes_the_table_and_returns_its_answer(logic):
+    table = trim.parse_table(CASES / "offset_table.dat", 1.2)
+    found = trim.search(table)
+    assert logic == [table]
+    assert (found.code, found.edges, found.status) == (33, (30, 36), "ok")
+
+
+def test_search_error_fails(logic):
+    with pytest.raises(OffsetError, match="wrong length"):
+        trim.search([(0, 1, 0)])
+
+
+def test_real_search_on_known_table():
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is needed for the logic's search")
+    found = trim.search(trim.parse_table(CASES / "offset_table.dat", 1.2))
+    assert (found.code, found.edges, found.status) == (32, (30, 35), "ok")
+
+
+def test_search_without_the_logic_fails(monkeypatch):
+    monkeypatch.setitem(sys.modules, "benches.search_table", None)
+    with pytest.raises(OffsetError, match="can't be loaded"):
+        trim.search([(code, 0, 0) for code in range(64)])
+
+
+def test_closed_point_of_a_code():
+    sense, control = trim.closed_point(CASES / "offset_table.dat", 33)
+    assert sense == pytest.approx(-0.0033)
+    assert control == pytest.approx(0.67 - 0.05 * 33)
+    with pytest.raises(OffsetError):
+        trim.closed_point(CASES / "offset_table.dat", 64)
+    with pytest.raises(OffsetError):
+        trim.closed_point(CASES / "offset_table_short.dat", 33)
+
+
+def rows(codes):
+    return {code: (float(code), 1.2, 0.0, 0.1, -0.001) for code in codes}
+
+
+def test_sweeps_merge_from_both_sides():
+    merged = trim.merge_sweeps(rows(range(0, 4)), rows(range(63, 2, -1)))
+    assert [row[0] for row in merged] == [float(code) for code in range(64)]
+
+
+def test_code_failed_from_both_sides_fails():
+    with pytest.raises(OffsetError, match="code 4"):
+        trim.merge_sweeps(rows(range(0, 4)), rows(range(63, 4, -1)))
+
+
+def test_partial_rows_of_a_stopped_sweep():
+    found = trim.partial_rows(CASES / "offset_table_short.dat")
+    assert 14 not in found and len(found) == 63
+    assert trim.partial_rows(CASES / "offset_absent.dat") == {}
+
+
+def test_trim_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(OffsetError, match="SIGNOFF_DIR"):
+        trim.trim()
