@@ -327,11 +327,38 @@ def test_release_one_edge_off_fails(tmp_path, bits, release_ps):
     assert words.word_errors == 0
 
 
+@pytest.mark.parametrize("edges_after, errors", [(2, 0), (1, None), (3, None)])
+def test_release_counted_from_a_falling_edge(tmp_path, bits, edges_after, errors):
+    # these streams are sampled at the rising edges, so the falling edge 100 ps after rst_n owns the
+    # sample of rising edge 9, and the first word starts at 11
+    table = lane_table(tmp_path, release_ps=RELEASE_PS - 100)
+    words = compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8, release_edges=edges_after,
+                          release_on="falling")
+    if errors is None:
+        assert words.word_errors > 20
+    else:
+        assert words.word_errors == errors
+        assert list(words.first_index[:2] + bits.first_edge) == [11, 19]
+        assert words.release_margin_ps == pytest.approx(100.0, abs=1e-6)
+
+
+def test_release_next_to_a_falling_edge_is_refused(tmp_path, bits):
+    # rst_n rises 30 ps before a falling edge, which the rising-edge count does not see
+    table = lane_table(tmp_path, release_ps=RELEASE_PS - 30)
+    with pytest.raises(MeasureError, match="rises 30 ps from a falling ck25 edge"):
+        compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8, release_edges=2, release_on="falling")
+
+
+def test_release_direction_is_checked(lane, bits):
+    with pytest.raises(MeasureError, match="neither rising nor falling"):
+        release_edge(lane, bits, release_on="both")
+
+
 @pytest.mark.parametrize("release_ps, margin", [(3700, 30), (3360, 30), (3430, 100)])
 def test_release_near_an_edge_is_refused(tmp_path, bits, release_ps, margin):
     table = lane_table(tmp_path, release_ps=release_ps)
     if margin < 100:
-        with pytest.raises(MeasureError, match=f"rises {margin} ps from a ck25 edge"):
+        with pytest.raises(MeasureError, match=f"rises {margin} ps from a rising ck25 edge"):
             compare_words(table, bits, "dd0", offset_ps=200, settle_ns=8)
     else:
         assert release_edge(table, bits).margin_ps == pytest.approx(margin, abs=1e-6)

@@ -235,26 +235,39 @@ class Release:
     margin_ps: float
 
 
-def release_edge(table, bits, reset="rst_n", vdd=1.2, guard_ps=RELEASE_GUARD_PS, edges_after=RELEASE_EDGES):
+def release_edge(table, bits, reset="rst_n", vdd=1.2, guard_ps=RELEASE_GUARD_PS, edges_after=RELEASE_EDGES,
+                 release_on="rising"):
     """Index into bits.clock_edges of the rising edge whose stream sample starts the tree's first word.
 
-    That is the edge edges_after after the first one that follows the rise of reset.
-    The rise must lie at least guard_ps from every clock edge, because the synchroniser
-    may otherwise resolve on either side.
+    The reference is the first clock edge of the release_on direction after the rise of reset,
+    and the first word starts edges_after stream samples after that edge's own sample, the first
+    one taken no earlier than a quarter period before it. The rise
+    must lie at least guard_ps from every edge of that direction, because the synchroniser may
+    otherwise resolve on either side.
     """
+    if release_on not in ("rising", "falling"):
+        raise MeasureError(f"release edge direction {release_on!r} is neither rising nor falling")
     rises = crossings(table.time, table.column(reset), vdd / 2, True, CMOS_HYSTERESIS * vdd)
     if len(rises) != 1:
         raise MeasureError(f"{reset} rises {len(rises)} times, and the tree's word boundary needs exactly one release")
     rise = rises[0]
     edges = bits.clock_edges
-    after = int(np.searchsorted(edges, rise, side="right"))
-    if after == 0 or after + edges_after >= len(edges):
-        raise MeasureError(f"{bits.clock} has no rising edge before the {reset} rise at {rise * 1e9:.4g} ns or too few after it")
-    margin = min(edges[after] - rise, rise - edges[after - 1]) * 1e12
+    references = edges if release_on == "rising" else \
+        crossings(table.time, table.column(bits.clock), vdd / 2, False, CMOS_HYSTERESIS * vdd)
+    after = int(np.searchsorted(references, rise, side="right"))
+    if after == 0 or after >= len(references):
+        raise MeasureError(f"{bits.clock} has no {release_on} edge before or after the {reset} rise at {rise * 1e9:.4g} ns")
+    margin = min(references[after] - rise, rise - references[after - 1]) * 1e12
     if margin < guard_ps:
-        raise MeasureError(f"{reset} rises {margin:.0f} ps from a {bits.clock} edge, closer than {guard_ps:g} ps, "
-                           f"so the edge that releases the tree is not known")
-    return Release(after + edges_after, float(rise), float(margin))
+        raise MeasureError(f"{reset} rises {margin:.0f} ps from a {release_on} {bits.clock} edge, closer than "
+                           f"{guard_ps:g} ps, so the edge that releases the tree is not known")
+
+    # the reference edge's own stream sample is the first one taken no earlier than a quarter period before it
+    offset = bits.instants[0] - edges[bits.first_edge]
+    own = int(np.searchsorted(edges + offset, references[after] - 0.25 * np.median(np.diff(edges))))
+    if own + edges_after >= len(edges):
+        raise MeasureError(f"{bits.clock} has too few edges after the {reset} rise at {rise * 1e9:.4g} ns")
+    return Release(own + edges_after, float(rise), float(margin))
 
 
 @dataclass
@@ -270,7 +283,7 @@ class WordResult:
 
 def compare_words(table, bits, stream, outputs=tuple(f"q{index}" for index in range(WORD_BITS)), clock="ck312",
                   vdd=1.2, offset_ps=0.0, settle_ns=0.0, max_word_delay=4, reset="rst_n", guard_ps=RELEASE_GUARD_PS,
-                  release_edges=RELEASE_EDGES):
+                  release_edges=RELEASE_EDGES, release_on="rising"):
     """Compare the tree's words with its input stream as predicted from the PRBS7 alignment.
 
     outputs lists the tree outputs from the earliest bit to the latest, read offset_ps
@@ -291,7 +304,7 @@ def compare_words(table, bits, stream, outputs=tuple(f"q{index}" for index in ra
         raise MeasureError("too few stream samples to place the tree's words")
     lane = bits.order.index(stream)
     count = len(bits.order)
-    release = release_edge(table, bits, reset, vdd, guard_ps, release_edges)
+    release = release_edge(table, bits, reset, vdd, guard_ps, release_edges, release_on)
     boundary = release.edge - bits.first_edge
 
     threshold = vdd / 2
@@ -778,8 +791,10 @@ def parser():
                        help="words read this many whole words after the latest complete one are tried (default 4)")
     words.add_argument("--reset", default="rst_n", metavar="NAME", help="reset column, rising once (default rst_n)")
     words.add_argument("--release-edges", type=int, default=RELEASE_EDGES, metavar="EDGES",
-                       help="the tree's first word starts with the stream sample of the converter clock's rising edge this "
-                            f"many after the first one that follows the reset rise (default {RELEASE_EDGES})")
+                       help="the tree's first word starts this many stream samples after the sample at the first "
+                            f"converter clock edge that follows the reset rise (default {RELEASE_EDGES})")
+    words.add_argument("--release-on", choices=["rising", "falling"], default="rising",
+                       help="direction of the converter clock edge that the release is counted from (default rising)")
 
     eye = result.add_argument_group("eye at the sampler input")
     eye.add_argument("--eye", type=pair_argument, default=["eyep", "eyen"], metavar="P,N", help="sampler input pair (default eyep,eyen)")
@@ -865,7 +880,8 @@ def measure(args):
     words = figures.attempt(
         ["word_errors", "word_bits_compared", "word_delay_words", "release_margin_ps"],
         lambda: compare_words(table, bits, args.tree_stream, args.word, args.word_clock, args.vdd, args.word_offset_ps,
-                              args.settle_ns, args.max_word_delay, args.reset, release_edges=args.release_edges),
+                              args.settle_ns, args.max_word_delay, args.reset, release_edges=args.release_edges,
+                              release_on=args.release_on),
         lambda result: (result.word_errors, result.word_bits_compared, result.delay_words, result.release_margin_ps))
     count = max(math.ceil((time[-1] - args.first_bit_ns * 1e-9) * bit_rate) + 1, 1)
     starts = args.first_bit_ns * 1e-9 + np.arange(count) / bit_rate
