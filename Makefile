@@ -4,7 +4,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := lane ac op demux sd tree loop channel
+BENCHES := lane model logic ac op demux sd tree loop channel
 
 .PHONY: venv test unit signoff eye chain sources offset-samples loop-sensitivity $(BENCHES)
 
@@ -39,6 +39,7 @@ chain: venv
 sources: venv
 	$(PYTHON) benches/demux_source.py
 	$(PYTHON) benches/channel_ladder.py
+	$(PYTHON) benches/tree_source.py
 
 # redraws doc/lane_eye_tt.png from the last make lane
 eye: venv
@@ -48,10 +49,11 @@ eye: venv
 SAMPLES ?= 300
 SAMPLE_CORNERS ?= tt ss_hot ss_cold ff_cold
 offset-samples: venv
-	-for corner in $(SAMPLE_CORNERS); do \
-		signoff sim -j 2 --out build/offset-samples/$$corner $(CONFIG) offset_samples --corner $$corner --samples $(SAMPLES); \
-	done
-	$(PYTHON) tools/offset_samples.py build/offset-samples $(SAMPLE_CORNERS) --samples $(SAMPLES)
+	status=0; for corner in $(SAMPLE_CORNERS); do \
+		signoff sim -j 2 --out build/offset-samples/$$corner $(CONFIG) offset_samples --corner $$corner --samples $(SAMPLES) || status=1; \
+	done; \
+	$(PYTHON) tools/offset_samples.py build/offset-samples $(SAMPLE_CORNERS) --samples $(SAMPLES) || status=1; \
+	exit $$status
 
 # with-data loop sensitivity at 25 and 800 mVppd, one corner
 loop-sensitivity: venv

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lane: PRBS7 through channel and pads to the four 2.5 Gb/s streams and one 1:8 tree.
-
-Run by signoff as a command bench. It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes its deck and
-results into $SIGNOFF_DIR and prints figures as 'name = number'.
-"""
-
+import argparse
 import os
 import re
 import subprocess
@@ -13,7 +8,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import characterise  # noqa: E402
+import logic  # noqa: E402
+import model_eye  # noqa: E402
 from tools import lanemeasure, prbs  # noqa: E402
 
 HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp", "circuits/cml_deser.sp", "circuits/cmos_deser.sp"]
@@ -23,20 +22,37 @@ BENCH_PARTS = ["benches/channel.sp"]
 BITS = 280
 SETTLE_NS = 9.0
 STOP_NS = prbs.LEAD_IN * 1e9 + BITS * 0.1
-
-# found by a phase scan of the transistor lane at tt
-CLOCK_PHASE_PS = 30.0
-# trim code until the logic finds it on the model
-TRIM_CODE = 32
-RESET_RELEASE_NS = 3.0
+# rst_n rises between two falling ck25 edges, and the tree's first word holds the samples of the third to the
+# tenth falling edge after it
+RESET_RELEASE_NS = 3.2
+RELEASE_ON = "falling"
+RELEASE_EDGES = 3
 
 # converter 0 carries bit 4k (demux_b's b output), then 4k+1 (demux_a's b), 4k+2 (demux_b's a), 4k+3 (demux_a's a)
 STREAM_ORDER = ["dd0", "dd1", "dd2", "dd3"]
 # the trees sample on the falling edge of ck25, half a 2.5 GHz period after the data change
 STREAM_OFFSET_PS = 200.0
 EYE = ["o4p", "o4n"]
-EYE_CLOCK = ["xcml.clkp", "xcml.clkn"]
-PROBES = [*STREAM_ORDER, "ck25", *(f"q{index}" for index in range(8)), "ck312", *EYE, *EYE_CLOCK]
+STAGE2 = ["s2p", "s2n"]
+PAD = ["padp", "padn"]
+CLOCK_PAD = ["ckp", "ckn"]
+# sampler_r's master latch decides where its track and hold emitters cross
+DECISION = ["xcml.xsamp.xmr.et", "xcml.xsamp.xmr.eh"]
+LATCH_CLOCK = ["xcml.clkp", "xcml.clkn"]
+# the logic's capture flops, 150 um of route on each word bit and 300 um to its clock root, on their own supply
+WORD_LOADS = "\n".join([
+    "vvrtl vrtl 0 {vddl}",
+    *(f"xcap{bit} qr{bit} qb{bit} ckr q{bit} vrtl vrtl 0 sg13g2_dfrbp_1\ncwq{bit} q{bit} 0 15f" for bit in range(8)),
+    "cwck ck312 0 30f",
+    "xroot ckr ck312 vrtl 0 sg13g2_buf_8",
+    "* the clock tree below the root buffer, 32 flops and their wiring",
+    "ctree ckr 0 150f",
+])
+MODEL_VIN_MVPPD = 25.0
+PROBES = [*STREAM_ORDER, "ck25", *(f"q{index}" for index in range(8)), "ck312", "rst_n", *EYE, *STAGE2, *PAD,
+          *CLOCK_PAD, *DECISION, *LATCH_CLOCK]
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|gmin stepping failed|"
+                      r"source stepping failed|no convergence", re.IGNORECASE | re.MULTILINE)
 
 
 def environment(name):
@@ -47,7 +63,6 @@ def environment(name):
 
 
 def hierarchy_text():
-    """The hierarchy files without their .include lines: the leaf blocks come from $SIGNOFF_NETLIST."""
     parts = []
     for name in HIERARCHY:
         text = (ROOT / name).read_text()
@@ -55,10 +70,8 @@ def hierarchy_text():
     return "\n".join(parts)
 
 
-def deck(header, netlist, source, vddl):
-    code = [(TRIM_CODE >> bit) & 1 for bit in range(6)]
-    trims = "\n".join(f"vt{bit} t{bit} 0 {{{value}*vddl}}" for bit, value in enumerate(code))
-    probes = " ".join(f"v({name})" for name in PROBES) + " i(vvcc) i(vvdd) i(vvddt)"
+def deck(header, netlist, source, code, phase_ps, control):
+    trims = "\n".join(f"vt{bit} t{bit} 0 {{{(code >> bit) & 1}*vddl}}" for bit in range(6))
     return f"""* lane
 .include "{header}"
 .include "{netlist}"
@@ -83,15 +96,15 @@ xchannel chp chn padp padn channel
 xplatep padp 0 padcap
 xplaten padn 0 padcap
 
-* controls
+* controls, trim code from the logic on the model
 {trims}
 vloop loop_en 0 {{vddl}}
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {{vddl}})
 
-* 5 GHz clock, 50 ohm a side, common mode at the clock termination's tap
+* 5 GHz clock, 50 ohm a side, common mode at the clock termination's tap, phase from the model's eye centre
 vckcm ckcm 0 {{0.725*vdd}}
-vckp ckgp ckcm pulse(-0.3 0.3 {CLOCK_PHASE_PS}p 33p 33p 67p 200p)
-vckn ckgn ckcm pulse(0.3 -0.3 {CLOCK_PHASE_PS}p 33p 33p 67p 200p)
+vckp ckgp ckcm pulse(-0.3 0.3 {phase_ps:.2f}p 33p 33p 67p 200p)
+vckn ckgn ckcm pulse(0.3 -0.3 {phase_ps:.2f}p 33p 33p 67p 200p)
 rckp ckgp ckp 50
 rckn ckgn ckn 50
 
@@ -103,57 +116,130 @@ xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cm
 xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck312
 + dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
 
-* a dynamic node of the tree's latches has no DC path while its gate is off, so the operating point needs
-* rshunt; 1 Tohm from each node draws at most 2.6 pA. gmin and source stepping need more than the default
-* iterations for the whole slice, at ff_cold most of all. Plain trapezoidal integration, and gear too,
-* stall at 69 ps at ss_hot (timestep too small), so the trapezoidal rule is damped slightly
-.option rshunt=1e12 itl1=5000 itl6=500 method=trap xmu=0.49
+* capture of the word
+{WORD_LOADS}
 
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=7
-op
-let integrator_start_mv = 1000*(v(xafe.ctlp) - v(xafe.ctln))
-echo "integrator_start_mv = $&integrator_start_mv"
-tran 1p {STOP_NS:.3f}n 0 4p
-wrdata lane.dat {probes}
-.endc
+* a dynamic node of the tree's latches has no DC path while its gate is off, so the operating point needs
+* rshunt; 1 Tohm from each node draws at most 2.6 pA. Plain Newton iterations from zero can overflow an
+* HBT's self-heating node, so the operating point goes straight to gmin stepping from a nodeset near the
+* bias core's own solution. Plain trapezoidal integration, and gear too, stall at 69 ps at ss_hot
+* (timestep too small), so the trapezoidal rule is damped slightly
+.option rshunt=1e12 noopiter method=trap xmu=0.49
+.nodeset v(iref)=1.05 v(xafe.xchain.xbias.qbase)=0.8 v(xafe.xchain.xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
+{control}
 .end
 """
 
 
-def main():
+def integrator_control():
+    return """.control
+op
+let ctln = v(xafe.ctln)
+echo "ctln_v = $&ctln"
+.endc"""
+
+
+def lane_control(ctlp, ctln, probes):
+    # the integrator starts from the model's with-data state, not from the dark operating point
+    return f""".ic v(xafe.ctlp)={ctlp:.6f} v(xafe.ctln)={ctln:.6f}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=7
+tran 1p {STOP_NS:.3f}n 0 4p
+let integrator_start_mv = 1000*(v(xafe.ctlp)[0] - v(xafe.ctln)[0])
+echo "integrator_start_mv = $&integrator_start_mv"
+wrdata lane.dat {probes}
+.endc"""
+
+
+def ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    bad = FAILURES.search(output)
+    if done.returncode != 0 or bad:
+        print("\n".join(output.splitlines()[-20:]))
+        sys.exit(f"error: ngspice {name} failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
+    return output
+
+
+def echoed(text, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        sys.exit(f"error: {name} printed {len(found)} times")
+    return float(found[0])
+
+
+def model_side(folder, header, netlist, amplitude):
+    try:
+        params = characterise.characterise(folder / "char", header, netlist, os.environ, vin_mvppd=amplitude)
+        bringup = logic.bringup(params, folder / "logic")
+        latency = logic.latency_test(folder / "latency")
+        eye = model_eye.model_eye(params, folder / "model", amplitude, bringup.code)
+    except (characterise.CharacteriseError, logic.BenchError, model_eye.ModelError, lanemeasure.MeasureError) as error:
+        sys.exit(f"error: {error}")
+    figures = {
+        "trim_code": bringup.code,
+        "model_integrator_mv": bringup.integrator_mv,
+        "clock_phase_ps": eye.clock_phase_ps,
+        "model_eye_mv": eye.eye_height_mv,
+        "model_stage2_eye_mv": eye.eye_height_s2_mv,
+        "model_data_delay_ps": eye.data_delay_ps,
+        "model_clock_delay_ps": eye.clock_delay_ps,
+        "model_sampling_ps": eye.decision_delay_ps,
+        "model_eye_left_ps": eye.eye_left_ps,
+        "model_eye_right_ps": eye.eye_right_ps,
+        "rtl_latency_ns": latency["rtl_latency_ns"],
+    }
+    print("\n".join(lanemeasure.figure_lines(figures.items())), flush=True)
+    return bringup, eye, latency["rtl_latency_ns"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/lane.py")
+    parser.add_argument("--model-only", action="store_true", help="stop after the model and the logic")
+    args = parser.parse_args(argv)
+
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    amplitude = float(environment("SIGNOFF_VIN_MVPPD"))
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    amplitude = float(os.environ.get("SIGNOFF_VIN_MVPPD") or MODEL_VIN_MVPPD) if args.model_only else \
+        float(environment("SIGNOFF_VIN_MVPPD"))
     vddl = float(environment("SIGNOFF_VDDL"))
+
+    bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude)
+    if args.model_only:
+        return 0
 
     source = folder / "tia.inc"
     prbs.write_nrz_source(source, BITS, amplitude)
-    (folder / "lane.sp").write_text(deck(header, netlist, source, vddl))
-
-    log = folder / "lane.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small", line)]
-    if done.returncode != 0 or errors or not (folder / "lane.dat").is_file():
-        print("\n".join(text.splitlines()[-20:]))
-        sys.exit(f"error: ngspice failed (exit {done.returncode}); see {log}")
-    start = re.search(r"integrator_start_mv = (\S+)", text)
-    if not start:
-        sys.exit("error: the integrator start state was not printed")
-    print(f"integrator_start_mv = {float(start[1]):.3f}")
+    probes = " ".join(f"v({name})" for name in PROBES) + " i(vvcc) i(vvdd) i(vvddt)"
+    text = ngspice(folder, "lane_op", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
+                                            integrator_control()))
+    ctln = echoed(text, "ctln_v")
+    ctlp = ctln + bringup.integrator_mv / 1000
+    text = ngspice(folder, "lane", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
+                                        lane_control(ctlp, ctln, probes)))
+    print(f"integrator_start_mv = {echoed(text, 'integrator_start_mv'):.3f}", flush=True)
 
     arguments = [
         "--data", str(folder / "lane.dat"), "--order", ",".join(STREAM_ORDER), "--vdd", str(vddl),
-        "--settle-ns", str(SETTLE_NS), "--offset-ps", str(STREAM_OFFSET_PS), "--supply", f"i(vvcc):{environment('SIGNOFF_VDD')}",
-        "--supply", f"i(vvdd):{vddl}", "--tree-supply", f"i(vvddt):{vddl}",
-        "--eye", ",".join(EYE), "--eye-clock", ",".join(EYE_CLOCK),
+        "--settle-ns", str(SETTLE_NS), "--offset-ps", str(STREAM_OFFSET_PS),
+        "--supply", f"i(vvcc):{environment('SIGNOFF_VDD')}", "--supply", f"i(vvdd):{vddl}",
+        "--tree-supply", f"i(vvddt):{vddl}",
+        "--eye", ",".join(EYE), "--eye-clock", ",".join(DECISION),
+        "--reset", "rst_n", "--release-on", RELEASE_ON, "--release-edges", str(RELEASE_EDGES),
+        "--pad", ",".join(PAD), "--clock-pad", ",".join(CLOCK_PAD), "--clock-delay-to", ",".join(LATCH_CLOCK),
+        "--stage2", ",".join(STAGE2),
+        "--rtl-latency-ns", f"{rtl_latency_ns}",
+        "--model-eye-mv", f"{eye.eye_height_mv}", "--model-stage2-eye-mv", f"{eye.eye_height_s2_mv}",
+        "--model-data-delay-ps", f"{eye.data_delay_ps}", "--model-clock-delay-ps", f"{eye.clock_delay_ps}",
+        "--model-sampling-ps", f"{eye.decision_delay_ps}",
     ]
-    sys.exit(lanemeasure.main(arguments))
+    return lanemeasure.main(arguments)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

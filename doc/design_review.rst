@@ -32,14 +32,16 @@ Findings of the first review
      - serious
      - Pairs and followers of every stage are four separate Nx=1 instances a side. DAC LSB 0.4 mV, range
        +/-12.8 mV. Fine range +/-4 codes.
-     - ``residual_offset`` over 10 samples at four corners (offset bench not built yet, pending).
+     - ``residual_offset`` and ``loop_amp_offset`` over 10 samples at four corners (``offset`` bench). The
+       300-sample run of ``make offset-samples`` sizes the DAC, rows ``dac_range_tt`` to ``dac_range_ff_cold``.
    * - DR-3
      - The loop senses the average of a limited signal, so its sensitivity falls to about 8 at 25 mVppd and 0.25
        at 800 mVppd. A search on a lit line centres far off, and squelch keeps that code.
      - serious
      - Search only on a dark line, checked at the end codes. A lit line keeps the register's code with the loop
        closed and is searched at the first dark period. The model's loop averages the limited output.
-     - Logic bench cases lit at reset (logic not built yet, pending).
+     - ``logic`` bench cases ``lit_25mvppd`` and ``lit_800mvppd``, and the model's loop test
+       ``test_loop_follows_an_offset_with_data``.
    * - DR-4
      - div2's edges fall with sampler_r's output changes, so demux_a samples within about 10 ps of its data
        moving and its streams can hold bits 0, -1, 2, 1. A rotation-only checker never locks on that.
@@ -55,7 +57,9 @@ Findings of the first review
      - Data delay and clock delay are model parameters from each corner's characterisation.
      - The lane prints the time from its sampling instant to both eye edges (rows ``sample_left_margin`` and
        ``sample_right_margin``, at least 15 ps). The ``demux`` bench prints the clock delay from the clock pad to
-       the sampler. Model against transistor delays (model not built yet, pending).
+       the sampler. The lane compares the model's data and clock delays with the transistors' (rows
+       ``model_data_delay`` and ``model_clock_delay``) and the model's sampling instant with the transistor eye
+       centre (``model_sampling_instant``).
    * - DR-6
      - Four first-order stages of 15 GHz give about 6.2 GHz with the pad pole, not 8 GHz.
      - moderate
@@ -73,25 +77,28 @@ Findings of the first review
        late shifts its bits by four, which no rotation recovers.
      - moderate
      - Two-flop synchroniser on the 2.5 GHz clock, then a local release flop per tree on the same edge.
-     - Release sweep of the four divider chains at ss_cold and ff_cold (not run yet, pending).
+     - ``make tree-release-sweep`` at ss_hot, ss_cold and ff_cold with mismatch seeds, run in part (pending
+       ``tree_release_sweep``). Tree rows ``tree_release_setup`` and ``tree_release_hold`` at every corner.
    * - DR-9
      - rst_n stops the tree dividers and clk312, so a synchronous reset in rx_ctrl is never applied.
      - moderate
      - rx_ctrl resets asynchronously and releases through a synchroniser on clk312. Benches stop clk312 in
        reset.
-     - Icarus reset test (logic not built yet, pending).
+     - Icarus reset test with clk312 stopped in reset, rows ``logic_reset`` and ``logic_reset_bits``.
    * - DR-10
      - At 25 mVppd the chain output is far over its limit, so model and transistors both show the clip level
        and a model 9 dB low still agrees.
      - moderate
      - The model is also compared where nothing clips (stage 2's eye height and the sampling instant).
-     - Model goals (not built yet, pending).
+     - Lane rows ``model_stage2_eye`` and ``model_sampling_instant``. The planted fault that the rows must
+       catch comes with the flow's faults and is not written yet (pending ``fault_circuit_model``).
    * - DR-11
      - With 25 mVppd of data a 10 mV loop-amplifier offset pins the integrator. A 30 ns lane from the dark
        operating point never shows it.
      - moderate
      - Loop-amplifier offset at most 2 mV. The lane starts from the with-data integrator state.
-     - The lane prints its integrator start state. Chain transient per mV of offset (not run yet, pending).
+     - The lane starts its integrator from the model's with-data state and prints it. ``loop_amp_offset`` over
+       mismatch samples. Chain transient per mV of offset is ``make loop-sensitivity``, not run yet (pending).
 
 Cases of the second reading
 ---------------------------
@@ -110,29 +117,170 @@ Cases of the second reading
        the next dark line the rectifier sees that offset as 16.8 mVppd, so sd_raw stays high and the postponed
        search never starts.
      - serious
-     - The rectifier input is AC-coupled, so a DC offset can't hold sd_raw. rx_ctrl must also run the trim search on
-       a lit line before data are accepted, and repeat it at the next dark period.
-     - A hand run of sd_rect with 400 mV of DC difference at s2 and no signal left sd_raw low. It was run on an
-       earlier preamp and not repeated on the final one, and it is no project bench yet. The logic bench case lit
-       at reset with 10 mV of offset is not built yet (pending).
+     - The preamp input of sd_rect is AC-coupled, so a DC offset can't hold sd_raw. rx_ctrl runs the trim search
+       on a lit line before data are accepted, and repeats it at the next dark period.
+     - ``logic`` case ``lit_25mvppd`` with 10 mV of chain offset. The hand run with 400 mV of DC difference at s2
+       was made on an earlier preamp and not repeated on the AC-coupled one.
    * - R2-2
      - On a dark line with a large offset the end code leaves about 1 mV, the loop nulls it, and the chain's
        noise toggles the words, so the line is called lit and never trimmed. Noiseless transients can't show it.
      - serious
-     - rx_ctrl must check codes 0, 32 and 63 and call the line lit only where two or more toggle. The logic
-       bench adds noise.
-     - Logic bench with noise (not built yet, pending).
+     - rx_ctrl checks codes 0, 16, 32, 48 and 63 and calls the line lit only where two or more toggle. The
+       logic bench adds noise.
+     - ``logic`` case ``dark_noise_high_offset`` (+11.6 mV, 0.5 mV rms of input-referred noise).
    * - R2-3
      - Rectifier and replica mismatch (10 % area per instance) gives about 3.2 mV sigma against 1.3 mV of
        margin at 5 mVppd, so a third of parts would not release.
      - serious
      - Rectifier and replica built from several instances, comparator offset budgeted between 5 and
        20 mVppd.
-     - ``sd`` bench over mismatch samples at every corner (not run yet, pending).
+     - ``sd_limits`` rows ``sd_asserted_20mv`` and ``sd_released_5mv`` over 10 samples at every corner, and
+       ``make sd-mismatch`` for the full search.
    * - R2-4
      - ef4's offset adds to the loop amplifier's. With one HBT a side it has 4.5 mV sigma at 95 C, which
        becomes 1.6 mV at the input with 25 mVppd of data, and the dark-line offset bench hides it.
      - serious
      - ef4, like every follower, is four Nx=1 instances a side. Residual offset is measured with 25 mVppd of
        data.
-     - ``residual_offset`` with data on mismatch samples (offset bench not built yet, pending).
+     - ``residual_offset`` with 25 mVppd of data on mismatch samples (``offset`` bench).
+
+Findings on the first transistor lane
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - sd_rect's tap followers and preamp were DC-coupled to stage 2, so a stage-2 offset pinned the preamp and
+       some mismatch samples never asserted.
+     - serious
+     - The preamp input is AC-coupled through cap_cmim with rhigh bias from the taps' mean. Tap followers (2 a
+       side), preamp pair and rectifier (4 a side) and replica (8) are separate Nx=1 instances. The hysteresis
+       current is set by an rppd resistor.
+     - ``sd`` bench on rx_afe with PRBS7 through the channel at four corners (``sd_assert``, ``sd_release``,
+       ``sd_hysteresis``). ``sd_limits`` rows over 10 samples at every corner, each at its trimmed code.
+   * - R3-2
+     - tree8's divide-by-8 ring clocked at 2.5 GHz ran at 5.2 ns at the slow corners.
+     - serious
+     - Single-phase divide-by-2 on the falling ck25 edge, a two-flop ring at 1.25 GHz and a flop that retimes the
+       word clock. Every divider flop is cleared by reset.
+     - Tree rows ``tree_divider_slack``, ``tree_word_setup``, ``tree_word_hold``, ``tree_retime_setup`` and
+       ``tree_retime_hold`` at every corner, and ``prbs_word`` in the lane.
+   * - R3-3
+     - tree_rst's release flops took sync2 through transmission gates and could resolve one edge late, and only
+       the first synchroniser flop was cleared by rst_n.
+     - serious
+     - sync2 and the release flops are cleared by rst_n, the release inputs pass a gate, and the synchroniser and
+       release flops run on the falling ck25 edge.
+     - Tree rows ``tree_release_setup``, ``tree_release_hold`` and ``tree_words`` at every corner. The release
+       sweep is ``make tree-release-sweep`` (run in part).
+   * - R3-4
+     - The lane's word check searched the tree's delay in one-bit steps, so a boundary slipped by one bit passed
+       and the latency followed the wrong delay.
+     - serious
+     - The word check tries only whole-word delays from the boundary that the release fixes, and no latency is
+       printed while a word is wrong.
+     - ``test_word_boundary_slipped_by_one_bit_fails``, ``test_release_one_edge_off_fails``,
+       ``test_release_counted_from_a_falling_edge`` and ``test_one_wrong_bit_fails_words_and_latency``.
+   * - R3-5
+     - The loop bench recorded a failed operating point as data and swept the window around code 32 only. The
+       DAC covered about 3 sigma of the chain offset.
+     - serious
+     - The code table is a DC sweep, so a failed point fails the run, with a sweep from code 63 down as the
+       retry. The window sweep runs around the found code. The 300-sample run gives 3.04 mV sigma at tt and
+       3.92 mV at ss_hot, and the DAC reaches at least 4.0 sigma at every corner, so its size was kept.
+     - ``loop`` bench rows ``dac_monotonic``, ``dac_range_*``, ``fine_range_*`` and ``window_width``.
+       ``offset`` bench printing each sample's code, edges and failed searches. ``make offset-samples``.
+   * - R3-6
+     - benches/tree.sp chose its stimulus from temper and vdd in behavioural sources and had no rows.
+     - moderate
+     - PWL sources from the project's PRBS generator through 50 ohm into CML latches held transparent, the same at
+       every corner, with the logic's capture flops and clock root as load.
+     - Tree rows at every corner, ``tests/test_tree_source.py``.
+
+Lesser points of the same reading:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - point
+     - fix
+     - covered by
+   * - The ac bench loaded stage 4 with 30 fF.
+     - Stage 4 drives the real samplers of cml_deser with the clock held.
+     - ``stage_bandwidth_4``.
+   * - tail_vds left out the hv sinks on vbnh.
+     - op_extremes counts every lv NMOS on vbn and hv NMOS on vbnh, and fails if either kind is missing.
+     - ``tail_vds``, ``test_hv_sink_counted``.
+   * - The slowest corner's clock swing at the latches was close to 300 mV.
+     - It is a row.
+     - ``clock_swing``.
+   * - div2 always started in the same phase.
+     - The demux bench runs a second time with the clock 200 ps later.
+     - ``demux_div2_phases``. With ff transistors and wcs passives both runs landed in one phase (hand run).
+   * - The bias core spreads the tail currents by about 5 % sigma.
+     - Measured, not fixed. 200 samples at ss_hot give 4.7 % on the tail and 5.1 % on the sink, about 1.3 dB of
+       gain sigma against 2.4 dB of margin. Smaller-spread cores failed the loop or op benches at crossings.
+     - Hand sample run, recorded here. Still open.
+   * - An 800 mVppd chain transient with gear integration stopped.
+     - The chain bench uses the trapezoidal rule with xmu=0.49.
+     - ``overload_800mv``.
+   * - The op bench can't reach the AC-coupled rectifier and comparator at full input.
+     - Their HBT voltages are taken in the 800 mVppd chain transient.
+     - ``sd_vce_max_800mv``, ``sd_vce_min_800mv``, ``sd_vbc_max_800mv``.
+   * - The lane started from the dark operating point.
+     - The lane starts its integrator from the model's with-data state.
+     - The lane prints ``integrator_start_mv``.
+   * - PRBS PWLs and the channel's ladder had no generator.
+     - benches/demux_source.py, benches/tree_source.py and benches/channel_ladder.py write them.
+     - ``tests/test_chain_sources.py``, ``tests/test_tree_source.py``, ``tests/test_channel_check.py``.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P-1
+     - The word clock's retiming flop could take the ring's output one 2.5 GHz edge late at ss_hot.
+     - serious
+     - The retiming flop has its own setup and hold rows, and the release sweep includes ss_hot.
+     - ``tree_retime_setup`` and ``tree_retime_hold`` at every corner. ``make tree-release-sweep``.
+   * - P-2
+     - A lit bring-up at 800 mVppd on an ordinary part moves both window edges by about 8 mV, so the search
+       fails and data are never accepted.
+     - serious
+     - A lit search that fails keeps the register's code with the loop closed, accepts data and searches at the
+       first dark period.
+     - ``logic`` case ``lit_800mvppd``. Data are accepted, but its dark search fails at tt, because -12.6 mV of
+       chain offset lies beyond what the tt DAC can centre (listed miss).
+   * - P-3
+     - The crossing x* alone misses the held chain's own offset at the found code.
+     - serious
+     - The offset bench also finds x0 by a DC sweep without data in the same held state and reports x* - x0.
+     - ``residual_offset``, ``test_residual_for_either_sign_of_chain_offset``.
+   * - P-4
+     - Full signal-detect searches over mismatch at four corners cost several CPU hours.
+     - serious
+     - Each sample checks only the limits in short transients. The full search is a make target.
+     - ``sd_asserted_20mv``, ``sd_released_5mv``, ``make sd-mismatch``.
+   * - P-5
+     - A circuit fault in a block that the model characterises moves the model with it, so agreement rows
+       can't catch it.
+     - serious
+     - The circuit fault is to be planted in a block simulated from its schematic and caught by an absolute row
+       of the model bench.
+     - Not written yet (pending ``fault_circuit_model``).

@@ -876,17 +876,32 @@ def test_cli_model_comparison(tmp_path):
     arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
     result = run_cli(*arguments, "--eye", "eyep,eyen", "--eye-clock", "clkp,clkn", "--pad", "padp,padn",
                      "--clock-pad", "ckp,ckn", "--stage2", "s2p,s2n", "--rtl-latency-ns", "12.8", "--model-eye-mv", "380",
-                     "--model-stage2-eye-mv", "250", "--model-data-delay-ps", "80", "--model-clock-delay-ps", "52")
+                     "--model-stage2-eye-mv", "250", "--model-data-delay-ps", "80", "--model-clock-delay-ps", "52",
+                     "--model-sampling-ps", "40")
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
     expected = {
-        "latency_ns": 20.38, "data_delay_ps": 85.0, "clock_delay_ps": 45.0, "stage2_eye_mv": 240.0,
-        "stage2_delay_ps": 40.0, "eye_height_error_pct": 5.0, "stage2_eye_error_pct": 100 * 10 / 240,
-        "data_delay_error_ps": 5.0, "clock_delay_error_ps": 7.0, "sampling_error_ps": 7.0,
+        "latency_ns": 20.38, "data_delay_ps": 85.0, "clock_delay_ps": 45.0, "decision_delay_ps": 45.0,
+        "stage2_eye_mv": 240.0, "stage2_delay_ps": 40.0, "eye_height_error_pct": 5.0,
+        "stage2_eye_error_pct": 100 * 10 / 240, "data_delay_error_ps": 5.0, "clock_delay_error_ps": 7.0,
+        "sampling_error_ps": 5.0,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_cli_clock_delay_to_another_pair(tmp_path):
+    # the latch pair taken inverted gives no delay inside the window, so clock_delay_ps is left out
+    # while the decision delay to the eye clock stands
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
+    result = run_cli(*arguments, "--eye", "eyep,eyen", "--eye-clock", "clkp,clkn", "--clock-pad", "ckp,ckn",
+                     "--clock-delay-to", "clkn,clkp", "--model-clock-delay-ps", "52")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["decision_delay_ps"]) == pytest.approx(45.0, abs=1e-3)
+    assert "clock_delay_ps" not in figures and "clock_delay_error_ps" not in figures
+    assert "not measured: clock_delay_ps" in result.stderr
 
 
 def test_cli_leaves_out_what_it_cannot_measure(tmp_path):

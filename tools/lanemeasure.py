@@ -810,7 +810,9 @@ def parser():
     delays = result.add_argument_group("delays and stage 2, each measured only when its pair is given")
     delays.add_argument("--pad", type=pair_argument, metavar="P,N", help="data pad pair, for data_delay_ps to the sampler input (e.g. padp,padn)")
     delays.add_argument("--clock-pad", type=pair_argument, metavar="P,N",
-                        help="clock pad pair, for clock_delay_ps to the --eye-clock pair (e.g. ckp,ckn)")
+                        help="clock pad pair, for decision_delay_ps to the --eye-clock pair and clock_delay_ps (e.g. ckp,ckn)")
+    delays.add_argument("--clock-delay-to", type=pair_argument, metavar="P,N",
+                        help="latch clock pair that clock_delay_ps is measured to (default the --eye-clock pair)")
     delays.add_argument("--stage2", type=pair_argument, metavar="P,N", help="stage 2 output pair, for stage2_eye_mv (e.g. s2p,s2n)")
     delays.add_argument("--data-delay-range-ps", type=window_argument, default=DATA_DELAY_PS, metavar="MIN,MAX",
                         help="data delays tried, pad to sampler input and stage 2 to sampler input, ps "
@@ -823,7 +825,9 @@ def parser():
     model.add_argument("--model-stage2-eye-mv", type=float, metavar="MV", help="model eye height at stage 2, for stage2_eye_error_pct")
     model.add_argument("--model-data-delay-ps", type=float, metavar="PS", help="model data delay, for data_delay_error_ps")
     model.add_argument("--model-clock-delay-ps", type=float, metavar="PS",
-                       help="model clock delay, for clock_delay_error_ps and sampling_error_ps")
+                       help="model clock delay from the clock pad to the --clock-delay-to pair, for clock_delay_error_ps")
+    model.add_argument("--model-sampling-ps", type=float, metavar="PS",
+                       help="model sampling instant after the clock pad's crossing, for sampling_error_ps")
 
     energy = result.add_argument_group("energy")
     energy.add_argument("--supply", type=supply_argument, action="append", required=True, metavar="CURRENT:VOLTAGE",
@@ -913,10 +917,17 @@ def measure(args):
             lambda: data_delay(time, table.differential(args.pad), table.differential(args.eye), 1 / bit_rate,
                                args.data_delay_range_ps, args.settle_ns),
             lambda result: (result.mean_ps, result.least_ps, result.greatest_ps))
+    latch = None
     if args.clock_pad:
         clock = figures.attempt(
-            ["clock_delay_ps", "clock_delay_least_ps", "clock_delay_greatest_ps"],
+            ["decision_delay_ps"],
             lambda: clock_delay(time, table.differential(args.clock_pad), table.differential(args.eye_clock),
+                                args.clock_delay_range_ps, args.settle_ns),
+            lambda result: (result.mean_ps,))
+        latch = figures.attempt(
+            ["clock_delay_ps", "clock_delay_least_ps", "clock_delay_greatest_ps"],
+            lambda: clock_delay(time, table.differential(args.clock_pad),
+                                table.differential(args.clock_delay_to or args.eye_clock),
                                 args.clock_delay_range_ps, args.settle_ns),
             lambda result: (result.mean_ps, result.least_ps, result.greatest_ps))
     if args.stage2:
@@ -942,10 +953,11 @@ def measure(args):
                         lambda value: (value,))
     if args.model_clock_delay_ps is not None:
         figures.attempt(["clock_delay_error_ps"],
-                        lambda: abs(args.model_clock_delay_ps - need(clock, "the transistor clock delay (--clock-pad)").mean_ps),
+                        lambda: abs(args.model_clock_delay_ps - need(latch, "the transistor clock delay (--clock-pad)").mean_ps),
                         lambda value: (value,))
+    if args.model_sampling_ps is not None:
         figures.attempt(["sampling_error_ps"],
-                        lambda: sampling_error_ps(args.model_clock_delay_ps, need(clock, "the transistor clock delay (--clock-pad)"),
+                        lambda: sampling_error_ps(args.model_sampling_ps, need(clock, "the transistor decision delay (--clock-pad)"),
                                                   need(centre, "the transistor eye centre")),
                         lambda value: (value,))
 
