@@ -69,7 +69,9 @@ def null_control(code, vddl, near):
 
 
 def null_sweep(folder, header, netlist, vddl, code, near):
-    trimming.run_ngspice(folder, "null", trimming.afe_deck(header, netlist, vddl, null_control(code, vddl, near)))
+    control = null_control(code, vddl, near)
+    trimming.run_started(folder, "null", lambda start: trimming.afe_deck(header, netlist, vddl, control, start=start),
+                         trimming.SWEEP_STARTS)
     if not near:
         return offset.read_columns(Path(folder) / "null.dat", 3)
     up = offset.read_columns(Path(folder) / "null_up.dat", 3)
@@ -97,7 +99,8 @@ def data_average(folder, header, netlist, vddl, code, current, name, amplitude=A
         "set wr_singlescale",
         f"wrdata {name}.dat e4",
     ])
-    trimming.run_ngspice(folder, name, trimming.afe_deck(header, netlist, vddl, control, source))
+    trimming.run_started(folder, name, lambda start: trimming.afe_deck(header, netlist, vddl, control, source, start),
+                         trimming.TRANSIENT_STARTS)
     time, values = offset.read_columns(Path(folder) / f"{name}.dat", 2)
     mean, _ = offset.period_average(time, values, AVERAGE_START, PERIOD, PERIODS)
     return mean

@@ -10,7 +10,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,11 +17,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import prbs, sdsearch  # noqa: E402
-from tools.offset import OffsetError, check_log  # noqa: E402
+from benches.trim import GMIN_FIRST, TRANSIENT_STARTS, run_started  # noqa: E402
+from tools.offset import OffsetError  # noqa: E402
 
 HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp"]
 BENCH_PARTS = ["benches/channel.sp"]
 NOMINAL_CODE = 32
+# The limit check only asks whether sd_raw changes inside each 200-bit segment. At ss_hot sample 1, reltol 1e-3
+# moved the rise by 58 ps and the fall by 5 ps and cut the transient from about 130 to 43 CPU seconds.
+LIMITS_RELTOL = 1e-3
 
 
 def environment(name):
@@ -52,9 +55,10 @@ def trim_code(header, netlist, folder, vddl):
     return found.code
 
 
-def deck(name, header, netlist, source, code, end_ns, stop, vddl):
+def deck(name, header, netlist, source, code, end_ns, stop, vddl, reltol=None, start=GMIN_FIRST):
     trims = "\n".join(f"vt{bit} t{bit} 0 {{{(code >> bit) & 1}*vddl}}" for bit in range(6))
     half = vddl / 2
+    tolerance = f"option reltol={reltol:g}\n" if reltol else ""
     fall = f"""if rise_s < {end_ns - 0.01}e-9
   delete all
   stop when v(sd_raw) < {half}
@@ -118,10 +122,11 @@ xsysd sd_raw vdd 0 sync_gate
 
 * gear, because the trapezoidal rule stops on a time step too small in stage 1's cascode on some mismatch
 * samples at ss_hot
-.option itl1=5000 itl6=500 method=gear
+.option method=gear
+{start}
 
 .control
-stop when v(sd_raw) > {half}
+{tolerance}stop when v(sd_raw) > {half}
 tran 20p {end_ns:.3f}n
 let rise_s = time[length(time)-1]
 let rise_sd = v(sd_raw)[length(time)-1]
@@ -156,8 +161,9 @@ def edge(text, name, end_ns, rising, half):
 class Response:
     """Runs each set of segments as one transient of the slice at the given trim code."""
 
-    def __init__(self, header, netlist, folder, code, vddl):
+    def __init__(self, header, netlist, folder, code, vddl, reltol=None):
         self.header, self.netlist, self.folder, self.code, self.vddl = header, netlist, Path(folder), code, vddl
+        self.reltol = reltol
         self.count = 0
 
     def __call__(self, segments, stop):
@@ -167,16 +173,9 @@ class Response:
         times, volts = sdsearch.source_corners(segments)
         source.write_text(f"vtiap tiap 0 {prbs.pwl_text(times, volts)}\nvtian tian 0 {prbs.pwl_text(times, volts, scale=-1.0)}\n")
         end_ns = sdsearch.starts_ns(segments)[-1]
-        (self.folder / f"{name}.sp").write_text(deck(name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl))
-
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise sdsearch.SearchError(f"ngspice exit {done.returncode}; see {log}")
         try:
-            check_log(text, str(log))
+            text = run_started(self.folder, name, lambda start: deck(
+                name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl, self.reltol, start), TRANSIENT_STARTS)
         except OffsetError as error:
             raise sdsearch.SearchError(str(error)) from None
 
@@ -208,7 +207,7 @@ def main(argv=None):
     if not (isinstance(code, int) and 0 <= code <= 63):
         sys.exit(f"error: trim code {code!r} is not one of 0 to 63")
     print(f"trim_code = {code}")
-    response = Response(header, netlist, folder, code, vddl)
+    response = Response(header, netlist, folder, code, vddl, LIMITS_RELTOL if args.limits else None)
 
     try:
         if args.limits:

@@ -66,7 +66,19 @@ SAMPLER_LOAD = """csampp o4p 0 30f
 csampn o4n 0 30f"""
 
 
-def afe_deck(header, netlist, vddl, control, source=None):
+# An HBT's self-heating node can overflow while an operating point is sought (NaN in the temperature limiting
+# function), and the steppings then start from that state. Which start converges depends on the sample and the
+# analysis, so a deck whose analysis fails runs once more from the other one. The dc sweeps converged best through
+# the plain Newton iterations, the transients straight from gmin stepping (noopiter). Both keep the iteration
+# limits at their defaults and a nodeset near the bias core's own solution.
+START_POINT = ".nodeset v(iref)=1.05 v(xafe.xchain.xbias.qbase)=0.8 v(xafe.xchain.xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05"
+NEWTON_FIRST = START_POINT
+GMIN_FIRST = f".option noopiter\n{START_POINT}"
+SWEEP_STARTS = (NEWTON_FIRST, GMIN_FIRST)
+TRANSIENT_STARTS = (GMIN_FIRST, NEWTON_FIRST)
+
+
+def afe_deck(header, netlist, vddl, control, source=None, start=GMIN_FIRST):
     drive = f'.include "{source}"' if source else "vtiap tiap 0 dc 0\nvtian tian 0 dc 0"
     return f"""* rx_afe offset and trim
 .include "{header}"
@@ -108,6 +120,8 @@ xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
 chi ofs_hi 0 2f
 clo ofs_lo 0 2f
 
+{start}
+
 .control
 set numdgt=9
 {control}
@@ -127,6 +141,17 @@ def run_ngspice(folder, name, text):
         raise OffsetError(f"ngspice exit {done.returncode}; see {log}")
     check_log(output, str(log))
     return output
+
+
+def run_started(folder, name, deck, starts):
+    """Runs deck(start) from each start in turn until one passes; the last failure is raised."""
+    for index, start in enumerate(starts):
+        try:
+            return run_ngspice(folder, name if index == 0 else f"{name}_start{index}", deck(start))
+        except OffsetError as error:
+            if index == len(starts) - 1:
+                raise
+            print(f"retry {name} from another start: {error}")
 
 
 def sweep_control(vddl, name="table", downward=False):
@@ -201,14 +226,16 @@ def trim(folder=None, header=None, netlist=None, vddl=None):
     header = header or environment("SIGNOFF_HEADER")
     netlist = netlist or environment("SIGNOFF_NETLIST")
     vddl = float(vddl or environment("SIGNOFF_VDDL"))
+    # a code that fails from its neighbour's solution is solved afresh, and with noopiter that failed at tt
+    # sample 2, code 46, so the sweep's retry is the other side's sweep from the plain Newton start
     try:
-        run_ngspice(folder, "trim", afe_deck(header, netlist, vddl, sweep_control(vddl)))
+        run_ngspice(folder, "trim", afe_deck(header, netlist, vddl, sweep_control(vddl), start=NEWTON_FIRST))
     except OffsetError as error:
         # a code that fails from below is stepped to once more from above
         print(f"retry trim from code 63: {error}")
         upward = partial_rows(folder / "table.dat")
         try:
-            run_ngspice(folder, "trim_down", afe_deck(header, netlist, vddl, sweep_control(vddl, "table_down", True)))
+            run_ngspice(folder, "trim_down", afe_deck(header, netlist, vddl, sweep_control(vddl, "table_down", True), start=NEWTON_FIRST))
         except OffsetError as again:
             print(f"trim from code 63: {again}")
         rows = merge_sweeps(upward, partial_rows(folder / "table_down.dat"))

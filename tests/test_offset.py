@@ -22,6 +22,15 @@ def test_failed_operating_point_fails():
         offset.check_log((CASES / "offset_failed_op.log").read_text())
 
 
+def test_operating_point_after_a_self_heating_overflow_fails():
+    text = (CASES / "offset_nan_op.log").read_text()
+    with pytest.raises(OffsetError, match="timestep too small"):
+        offset.check_log(text)
+    quiet = "\n".join(line for line in text.splitlines() if "imestep too small" not in line and "simulated" not in line)
+    with pytest.raises(OffsetError, match="1 of 2"):
+        offset.check_log(quiet)
+
+
 def test_operating_point_rescued_by_true_gmin_passes():
     offset.check_log((CASES / "offset_recovered_op.log").read_text())
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 import types
@@ -7,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import trim  # noqa: E402
+from benches import sd, trim  # noqa: E402
 from tools.offset import OffsetError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -115,3 +116,66 @@ def test_trim_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(OffsetError, match="SIGNOFF_DIR"):
         trim.trim()
+
+
+
+def subcircuit_of(text, instance):
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == instance:
+            return [word for word in words if "=" not in word][-1]
+    raise AssertionError(f"no instance {instance}")
+
+
+def has_node(text, path):
+    *instances, node = path.split(".")
+    for instance in instances:
+        text = (ROOT / "circuits" / f"{subcircuit_of(text, instance)}.sp").read_text()
+    return any(node in line.split()[1:] for line in text.splitlines() if line[:1].lower() in "xqmrv")
+
+
+def start_nodes(text):
+    return [name for line in text.splitlines() if line.startswith(".nodeset") for name in re.findall(r"v\(([\w.]+)\)", line)]
+
+
+@pytest.mark.parametrize("deck", ["trim", "sd"])
+def test_start_point_names_nodes_of_the_deck(deck):
+    if deck == "trim":
+        text = trim.afe_deck("header", "netlist", 1.2, "op")
+    else:
+        text = sd.deck("sd1", "header", "netlist", "source", 32, 10.0, "fall", 1.2)
+    assert ".option noopiter" in text and "itl1" not in text and "itl6" not in text
+    nodes = start_nodes(text)
+    assert len(nodes) == 5
+    for node in nodes:
+        assert has_node(text, node), node
+    assert not has_node(text, "xafe.xchain.xbias.qbias")
+    if deck == "trim":
+        sweep = trim.afe_deck("header", "netlist", 1.2, "op", start=trim.NEWTON_FIRST)
+        assert "noopiter" not in sweep and start_nodes(sweep) == nodes
+    with pytest.raises(AssertionError, match="xbase"):
+        has_node(text, "xafe.xchain.xbase.qbase")
+
+
+def test_failed_start_runs_once_more_from_the_other(monkeypatch, tmp_path):
+    runs = []
+
+    def run(folder, name, text):
+        runs.append((name, text))
+        if "noopiter" in text:
+            raise OffsetError("source stepping failed")
+        return "log"
+
+    monkeypatch.setattr(trim, "run_ngspice", run)
+    assert trim.run_started(tmp_path, "null", lambda start: start, trim.TRANSIENT_STARTS) == "log"
+    assert [name for name, _ in runs] == ["null", "null_start1"]
+    assert "noopiter" not in runs[1][1]
+
+
+def test_failure_from_every_start_fails(monkeypatch, tmp_path):
+    def run(folder, name, text):
+        raise OffsetError(f"{name} failed")
+
+    monkeypatch.setattr(trim, "run_ngspice", run)
+    with pytest.raises(OffsetError, match="data0_start1 failed"):
+        trim.run_started(tmp_path, "data0", lambda start: start, trim.SWEEP_STARTS)
