@@ -25,6 +25,11 @@ vramp rampsig refq dc 0
 xramp rampsig refq sd_ramp vbn vcc vdd 0 sd_cmp
 cramp sd_ramp 0 5f
 
+* Plain Newton iterations from zero meet a singular matrix in the quiet rectifier at ss_hot, so the
+* operating point goes straight to gmin stepping from a nodeset near the bias core's own solution.
+.option noopiter
+.nodeset v(iref)=1.05 v(xbias.qbase)=0.8 v(xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
+
 .control
 set wr_singlescale
 set wr_vecnames

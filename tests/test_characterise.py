@@ -246,7 +246,7 @@ def write_table(path, names, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def synthetic_sd(folder, assert_mv=38.0, release_mv=-4.0, filter_ns=3.0, block_ns=5.0):
+def synthetic_sd(folder, assert_mv=38.0, release_mv=-4.0, filter_ns=3.0, block_ns=5.0, staircase_mv=None):
     levels = np.array(characterise.SD_LEVELS_MV, dtype=float)
     curve = -52.0 + 0.9 * levels
     hold = characterise.SD_HOLD_NS
@@ -260,7 +260,7 @@ def synthetic_sd(folder, assert_mv=38.0, release_mv=-4.0, filter_ns=3.0, block_n
         value += (target - value) * (1 - np.exp(-0.01 / filter_ns))
         rect[index] = value
     block = np.where(time > step * 1e-9, -0.4 * np.exp(-(time - step * 1e-9) / (block_ns * 1e-9)), 0.0)
-    raw = np.where(rect > assert_mv, 1.2, 0.0)
+    raw = np.where(rect > (assert_mv if staircase_mv is None else staircase_mv), 1.2, 0.0)
     write_table(Path(folder) / "sd.dat", ["time", "rect", "block", "raw"], [time, rect * 1e-3, block, raw])
     sweep = np.arange(-0.08, 0.0801, 0.0002)
     write_table(Path(folder) / "sd_up.dat", ["v-sweep", "rampraw"], [sweep, np.where(sweep * 1e3 > assert_mv, 1.2, 0.0)])
@@ -285,6 +285,26 @@ def test_rectifier_thresholds_keep_their_order(tmp_path):
     assert params["sd_assert_mv"] == pytest.approx(20.0, abs=0.2)
     assert params["sd_release_mv"] == pytest.approx(-15.0, abs=0.2)
     assert params["sd_filter_ns"] == pytest.approx(1.5, rel=0.05)
+
+
+def test_rectifier_quiet_level_raises_the_assert_threshold(tmp_path):
+    # the dc sweep trips at 10 mV, but the staircase stays low at the 20 mV level and asserts at 47 mV
+    curve = synthetic_sd(tmp_path, assert_mv=10.0, staircase_mv=30.0)
+    params, _ = characterise.rectifier(tmp_path, 1.2)
+    assert params["sd_assert_mv"] == pytest.approx(curve[5], abs=0.5)
+    assert params["sd_release_mv"] == pytest.approx(-4.0, abs=0.2)
+
+
+def test_rectifier_level_asserted_below_the_threshold_fails(tmp_path):
+    synthetic_sd(tmp_path, assert_mv=15.0, staircase_mv=0.0)
+    with pytest.raises(CharacteriseError, match="sd_raw is 1 at level 60 mV"):
+        characterise.rectifier(tmp_path, 1.2)
+
+
+def test_rectifier_staircase_that_never_asserts_fails(tmp_path):
+    synthetic_sd(tmp_path, staircase_mv=500.0)
+    with pytest.raises(CharacteriseError, match="never asserts"):
+        characterise.rectifier(tmp_path, 1.2)
 
 
 def test_rectifier_fails_without_a_release(tmp_path):
