@@ -85,9 +85,10 @@ ARRIVAL_GUESS_PS = 180.0
 
 # deserializer, driven at the sampler input
 DESER_LEAD_IN_NS = 0.05
-# the first word after the release is the cleared register, the second holds data
+# the first word after the release is the cleared register, and at the slow corners the second can hold
+# samples from before the release, so the run covers a third
 DESER_RELEASE_NS = 0.2
-DESER_STOP_NS = 7.3
+DESER_STOP_NS = 10.5
 DESER_LEVEL_MV = 280.0
 DESER_STREAM_SHIFT = 31
 DESER_MAX_DELAY_NS = 8.0

@@ -1,0 +1,73 @@
+# Sweeps outside CI
+
+The sweeps below take longer than CI allows. Each is a make target, and its result is recorded here with the
+circuits it ran on. Every figure comes from the schematic with the mismatch models of ihp-sg13g2 0.3.0 where
+samples are named. A sweep that was cut short says so.
+
+## Chain offset before trim
+
+`make offset-samples` runs the chain with the loop held at code 32 on 300 mismatch samples a corner and prints
+the input-referred offset. It ran on the circuits of commit 35d08f2, with stage 4 loaded by 30 fF in place of
+the samplers. The DAC is sized from it to at least 3.6 sigma at every corner (rows `dac_range_tt` to
+`dac_range_ff_cold`).
+
+| corner | samples | mean (mV) | sigma (mV) | worst (mV) | 3.6 sigma (mV) | DAC range, loop bench (mV) |
+|---|---|---|---|---|---|---|
+| tt | 300 | 0.20 | 3.04 | 10.32 | 10.95 | -12.82 / +12.42 |
+| ss_hot | 300 | 0.27 | 3.92 | 13.47 | 14.10 | -16.60 / +16.09 |
+| ss_cold | 300 | 0.19 | 2.71 | 9.22 | 9.74 | -12.35 / +11.95 |
+| ff_cold | 298 | 0.16 | 2.40 | -8.14 | 8.63 | -9.99 / +9.67 |
+
+At ff_cold two samples (268 and 289) found no operating point at the first point of the sweep and are left out.
+Sample 35 at tt was first refused by an earlier log check although its operating point had converged, and was
+run again by itself.
+
+## Signal detect over mismatch
+
+`make sd-mismatch SD_CORNERS=ss_hot SD_SAMPLES=3` searched assert and release in 2 mVppd steps on three samples at
+ss_hot, each at its trimmed code, on the circuits of commit 8ee03ca. The search over ten samples at every corner
+was not run.
+
+| sample | code | assert (mVppd) | release (mVppd) |
+|---|---|---|---|
+| 1 | 32 | 16 | 10 |
+| 2 | 37 | 16 | 10 |
+| 3 | 30 | 18 | 12 |
+
+Sample 3 lies outside the planned band (assert 10 to 16, release 6 to 10) and inside the specification's limits.
+
+## Release of the four trees
+
+`make tree-release-sweep` moves the release of rst_n over 400 ps in 10 ps steps against four transistor trees at
+ss_hot, ss_cold and ff_cold, one mismatch seed a step, and checks that the four divide-by-8 outputs stay in phase.
+Only 11 of its 123 runs were made (ss_hot 2, ss_cold 9, on the circuits of commit fefcb98). In all of them the
+four trees' first clk312 edges lay within 9.5 to 19.8 ps of each other. One ss_cold sample started the whole
+deserializer one 2.5 GHz period later than its neighbouring steps.
+
+## Bias core spread
+
+A hand run of 200 mismatch samples of the bias core at ss_hot (not a make target) gave 4.7 % sigma on the tail
+current and 5.1 % on the follower sinks. At about 0.28 dB of gain per percent of tail current this is about
+1.3 dB of gain sigma against 2.4 dB of margin to the gain row.
+
+## Crossed corners
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, outside CI and
+on the circuits of commit 6840f8a. X1 is slow and cold at high supply (`--corner ss_cold --at vdd=2.625 --at
+vddl=1.26`) and X2 fast and hot at low supply (`--corner ff_cold --at temp=95 --at vdd=2.375 --at vddl=1.14`).
+X3 (ff MOS and bcs HBT with wcs resistors and capacitors, -20 C, 2.625 V) and X4 (ss MOS and wcs HBT with bcs
+resistors and capacitors, 95 C, 2.375 V) were run with an edited corner header, because signoff refuses `at` on
+res, cap and hbt for a deck that does not read them.
+
+| bench | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| ac: gain (dB), bandwidth (GHz), lower cutoff (MHz), stage 4 (GHz) | 43.07, 15.26, 0.581, 35.1 | 43.49, 19.65, 0.808, 44.4 | 48.49, 18.90, 0.864, 41.9 | 38.56, 15.69, 0.513, 36.8 |
+| demux: clock swing (mV), least setup / hold (ps), stream errors, div2 phase step (ps) | 324.9, 108.8 / 88.3, 0, 200 | 452.9, 105.9 / 91.7, 0, 200 | 351.8, 106.5 / 91.0, 0, 0.02 | 408.2, 108.3 / 88.5, 0, 200 |
+| loop: LSB (mV), DAC range (mV), fine range (LSB), window (codes) | 0.384, -12.3 / +11.9, +4.45 / -4.04, 5 | 0.448, -14.3 / +13.9, +3.86 / -3.93, 5 | 0.302, -9.65 / +9.34, +4.50 / -4.16, 4 | 0.543, -17.4 / +16.8, +3.98 / -3.52, 5 |
+| op: vce max / min (V), vbc max (V), tail vds (V) | 1.516 / 0.693, 0.185, 0.394 | 1.224 / 0.529, 0.249, 0.389 | no operating point at zero input | 1.278 / 0.560, 0.260, 0.343 |
+| chain at 800 mVppd: errors / bits, eye margins (ps), clock swing (mV) | 0 / 127, 33.1 / 59.4, 325 | 0 / 127, 37.8 / 54.0, 454 | 0 / 127, 36.1 / 56.2, 351 | 0 / 127, 34.0 / 57.6, 408 |
+
+No block stopped working at a crossing. The thin cases are the gain at X4 (0.56 dB over its limit), the fine range
+of -3.52 steps at X4, and X3, where the op bench found no operating point at zero input (before the op bench's
+nodeset) and the demux bench's second run landed in the same div2 phase. The tree, sd and offset benches were not
+run at the crossings.
