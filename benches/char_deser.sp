@@ -30,7 +30,8 @@ xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck
 + dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
 
 * the lane's operating-point and integration options
-.option rshunt=1e12 itl1=5000 itl6=500 method=trap xmu=0.49
+.option rshunt=1e12 noopiter method=trap xmu=0.49
+.nodeset v(iref)=1.05 v(xbias.qbase)=0.8 v(xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
 
 * Only the word's clock edge is timed, to a few ps, so the step may grow to 10 ps between edges.
 

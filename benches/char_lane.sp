@@ -53,7 +53,8 @@ xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
 xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
 
 * the lane's operating-point and integration options
-.option rshunt=1e12 itl1=5000 itl6=500 method=trap xmu=0.49
+.option rshunt=1e12 noopiter method=trap xmu=0.49
+.nodeset v(iref)=1.05 v(xafe.xchain.xbias.qbase)=0.8 v(xafe.xchain.xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
 
 .control
 set wr_singlescale
