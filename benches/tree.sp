@@ -89,6 +89,22 @@ ctree ckr 0 150f
 * core's own solution (ss_cold does not converge without it)
 .option rshunt=1e12 noopiter
 .nodeset v(iref)=1.05 v(xbias.qbase)=0.8 v(xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
+* every hbt's thermal node starts at zero rise, because with the present tree_rst and c2c the
+* gmin steps at tt otherwise drive the bias core's self-heating to nan
+.nodeset v(xbias.xqunit.t)=0 v(xbias.xqwide1.t)=0 v(xbias.xqwide2.t)=0 v(xbias.xqwide3.t)=0
++ v(xbias.xqwide4.t)=0 v(xbias.xqwide5.t)=0 v(xbias.xqwide6.t)=0 v(xbias.xqwide7.t)=0
++ v(xbias.xqwide8.t)=0 v(xdeser.xcv0.xq1.t)=0 v(xdeser.xcv0.xq2.t)=0 v(xdeser.xcv0.xq3.t)=0
++ v(xdeser.xcv0.xq4.t)=0 v(xdeser.xcv1.xq1.t)=0 v(xdeser.xcv1.xq2.t)=0 v(xdeser.xcv1.xq3.t)=0
++ v(xdeser.xcv1.xq4.t)=0 v(xdeser.xcv2.xq1.t)=0 v(xdeser.xcv2.xq2.t)=0 v(xdeser.xcv2.xq3.t)=0
++ v(xdeser.xcv2.xq4.t)=0 v(xdeser.xcv3.xq1.t)=0 v(xdeser.xcv3.xq2.t)=0 v(xdeser.xcv3.xq3.t)=0
++ v(xdeser.xcv3.xq4.t)=0 v(xdeser.xcvk.xq1.t)=0 v(xdeser.xcvk.xq2.t)=0 v(xdeser.xcvk.xq3.t)=0
++ v(xdeser.xcvk.xq4.t)=0 v(xdrv0.xq1.t)=0 v(xdrv0.xq2.t)=0 v(xdrv0.xq3.t)=0 v(xdrv0.xq4.t)=0
++ v(xdrv0.xq5.t)=0 v(xdrv0.xq6.t)=0 v(xdrv1.xq1.t)=0 v(xdrv1.xq2.t)=0 v(xdrv1.xq3.t)=0
++ v(xdrv1.xq4.t)=0 v(xdrv1.xq5.t)=0 v(xdrv1.xq6.t)=0 v(xdrv2.xq1.t)=0 v(xdrv2.xq2.t)=0
++ v(xdrv2.xq3.t)=0 v(xdrv2.xq4.t)=0 v(xdrv2.xq5.t)=0 v(xdrv2.xq6.t)=0 v(xdrv3.xq1.t)=0
++ v(xdrv3.xq2.t)=0 v(xdrv3.xq3.t)=0 v(xdrv3.xq4.t)=0 v(xdrv3.xq5.t)=0 v(xdrv3.xq6.t)=0
++ v(xdrvk.xq1.t)=0 v(xdrvk.xq2.t)=0 v(xdrvk.xq3.t)=0 v(xdrvk.xq4.t)=0 v(xdrvk.xq5.t)=0
++ v(xdrvk.xq6.t)=0
 
 .control
 set wr_singlescale
