@@ -3,8 +3,10 @@
 The slice receives 10 Gb/s NRZ from an optical module's TIA, limits it in a four-stage npn13G2 CML chain on
 2.5 V and samples it at half rate with a 5 GHz clock. Two CML 1:2 demultiplexers give four 2.5 Gb/s streams,
 which five CML-to-CMOS converters (four data, one clock) hand to four 1.2 V CMOS 1:8 trees. The trees divide
-their own clocks and deliver d[31:0] at 312.5 Mb/s with clk312. Every figure here comes from the schematic
-and names its bench; no block is drawn yet.
+their own clocks and deliver d[31:0] at 312.5 Mb/s with clk312. The logic (rx_ctrl) captures d[31:0], pairs two
+words into a 64-bit word at 156.25 MHz, and trains the slice: it finds the trim code of the offset DAC, watches
+signal detect, squelches the output while the line is dark and checks PRBS7. No block is drawn yet, so every
+transistor figure here comes from the schematic, and each names its bench and run.
 
 ## Ports
 
@@ -42,6 +44,70 @@ checker's rotation search absorbs. Tree n delivers its stream's bits on d[8n+7:8
 earliest bit. The trees sample on the falling edge of the 2.5 GHz CMOS clock, half a period after the data
 change, and load their word register on the falling edge of clk312, so d[31:0] is stable around the rising
 edge of clk312, where the logic registers it.
+
+## Logic
+
+rx_ctrl (rtl/) runs its control on clk156, which it divides from clk312 in one flop. It registers d[31:0] on the
+rising edge of clk312 and pairs two words into word[63:0] on clk156, with word[32h + 4j + n] = d_h[8n + j], so
+word[0] holds the earliest serial bit and h = 0 the earlier word of the pair. The first word of a pair is taken on
+the clk312 edge where clk156 rises and the second where it falls, which gives the word register half a clk156
+period of setup and hold. The data path has no synchroniser and no FIFO. ofs_hi, ofs_lo and sd_raw each pass two
+flops on clk156. Reset is applied at once and released by two flops on clk312, and clk156 stays low in reset.
+
+| port | direction | function |
+|---|---|---|
+| clk312 | in | tree 0's word clock |
+| rst_n | in | asserts asynchronously, released by two flops on clk312 |
+| d[31:0] | in | the trees' words, registered on the rising edge of clk312 |
+| ofs_hi, ofs_lo, sd_raw | in | asynchronous, each through two flops on clk156 |
+| trim[5:0] | out | DAC code, 32 after reset |
+| loop_en | out | 0 in idle and bias settle, 1 otherwise |
+| clk156 | out | clk312 divided by two |
+| word[63:0], word_valid | out | registered on clk156, zero and not valid outside the run state |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write on the rising edge of clk156 |
+| reg_rdata[15:0] | out | registered, valid one clk156 cycle after reg_addr |
+
+### Registers
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x0001 | [0] enable, [1] force search (self-clearing), [2] trim override, [3] clear errors (self-clearing) |
+| 0x1 | STATUS | ro | | [3:0] state, [7:4] failure cause, [8] trim done, [9] lit, [10] signal (debounced), [11] search pending, [12] checker locked |
+| 0x2 | TRIM | rw | 32 | [5:0] code, written by the sequencer after a search |
+| 0x3 | EDGES | ro | 0x4040 | [6:0] lowest code with ofs_hi low, [14:8] lowest code with ofs_lo high, 64 where not found |
+| 0x4 | ERRORS | ro | 0 | PRBS7 errors, saturating at 65535 |
+| 0x5 | SD_ASSERT | rw | 512 | clk156 cycles of sd_raw high before the signal asserts (3.3 us) |
+| 0x6 | SD_RELEASE | rw | 32 | clk156 cycles of sd_raw low before it releases (205 ns) |
+| 0x7 | SETTLE | rw | 625 | cycles after each code change on a dark line and in the lit check (4.0 us) |
+| 0x8 | SETTLE_LIT | rw | 1250 | cycles after each code change in a lit search (8.0 us) |
+| 0x9 | BIAS | rw | 1563 | bias settle (10.0 us) |
+| 0xA | TIMEOUT | rw | 64 | time-out of every waiting state but wait for signal, in units of 256 cycles (105 us) |
+| 0xB | SIGNAL_TIMEOUT | rw | 0xFFFF | wait-for-signal time-out, in units of 4096 cycles (1.72 s) |
+
+States are 0 idle, 1 bias, 2 lit check, 3 ofs_hi search, 4 ofs_lo search, 5 loop track, 6 wait for signal, 7 run
+and 8 fail. Failure causes 1 to 6 are time-outs in bias, lit check, the two searches, loop track and wait for
+signal, 7 and 8 an ofs_hi or ofs_lo edge not found in codes 1 to 63, and 9 an inverted window. Only a force search
+or a toggle of enable leaves the fail state.
+
+### Training sequence
+
+After reset the sequencer holds code 32 with the loop open for the bias settle time. It then closes the loop and
+sets codes 0, 16, 32, 48 and 63 in turn, and after the settle time at each code it watches 32 words. The line is
+called lit where words with mixed bits appear at two or more of these codes, or where signal detect asserts
+during the search. One binary search finds the lowest code with ofs_hi low and a second the lowest code with
+ofs_lo high, and the mean of the two, rounded down, is set. On a dark line a missing edge or an inverted window
+ends in the fail state, and loop track must then see both flags low before its time-out.
+
+A line that is lit at bring-up is searched all the same before data are accepted. A successful lit search writes
+TRIM and a failed one keeps the register's code with the loop closed, and in both cases the search is marked
+pending and data are accepted. The first release of signal detect in the run state starts the search again, and
+its dark result is kept. While the signal is absent the word is held at zero and the trim is kept. The PRBS7
+checker finds the rotation of the 64-bit word itself, locks, and counts errors in ERRORS.
+
+### Latency of the logic
+
+From the clk312 edge that captures a word of d to the clk156 edge that registers it in word[63:0] takes 6.4 ns
+for the first word of a pair and 3.2 ns for the second (``logic`` bench, Icarus).
 
 ## Blocks
 
