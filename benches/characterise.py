@@ -148,9 +148,29 @@ def run_decks(folder, decks):
         process.wait()
         stream.close()
         text = (folder / f"{name}.log").read_text(errors="replace")
-        check_log(name, text, process.returncode, marker)
+        try:
+            check_log(name, text, process.returncode, marker)
+        except CharacteriseError as error:
+            text = retry_start(folder, name, marker, error)
         logs[name] = text
     return logs
+
+
+def retry_start(folder, name, marker, error):
+    """Run a deck whose operating point failed from noopiter once more from plain Newton iterations."""
+    deck = (folder / f"{name}.sp").read_text()
+    if "noopiter" not in deck:
+        raise error
+    retry = f"{name}_start1"
+    (folder / f"{retry}.sp").write_text(deck.replace("noopiter", "itl1=5000 itl6=500"))
+    with open(folder / f"{retry}.log", "w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{retry}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = (folder / f"{retry}.log").read_text(errors="replace")
+    try:
+        check_log(retry, text, done.returncode, marker)
+    except CharacteriseError as second:
+        raise CharacteriseError(f"{error}; from plain Newton iterations too: {second}") from None
+    return text
 
 
 def table(folder, name):

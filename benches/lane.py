@@ -153,17 +153,28 @@ wrdata lane.dat {probes}
 .endc"""
 
 
+# A start that suits one corner can fail at another, so a deck whose operating point fails runs once more from
+# plain Newton iterations with raised limits. A run that fails from both starts fails the lane.
+STARTS = [".option rshunt=1e12 noopiter method=trap xmu=0.49",
+          ".option rshunt=1e12 itl1=5000 itl6=500 method=trap xmu=0.49"]
+
+
 def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    bad = FAILURES.search(output)
-    if done.returncode != 0 or bad:
-        print("\n".join(output.splitlines()[-20:]))
-        sys.exit(f"error: ngspice {name} failed ({bad[0] if bad else f'exit {done.returncode}'}); see {log}")
-    return output
+    failures = []
+    for attempt, start in enumerate(STARTS):
+        deck_name = name if attempt == 0 else f"{name}_start{attempt}"
+        (folder / f"{deck_name}.sp").write_text(text.replace(STARTS[0], start))
+        log = folder / f"{deck_name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        bad = FAILURES.search(output)
+        if done.returncode == 0 and not bad:
+            return output
+        failures.append(f"{log} ({bad[0] if bad else f'exit {done.returncode}'})")
+        print(f"retry {name} from another start: {failures[-1]}", file=sys.stderr)
+    sys.exit(f"error: ngspice {name} failed from every start: {'; '.join(failures)}")
 
 
 def echoed(text, name):

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -367,3 +368,38 @@ def test_sweep_table_fails_on_a_garbled_table(tmp_path, text):
     (tmp_path / "bad.dat").write_text(text)
     with pytest.raises(CharacteriseError):
         characterise.sweep_table(tmp_path, "bad.dat")
+
+
+def fake_ngspice(monkeypatch, output):
+    decks = []
+
+    def run(arguments, cwd, stdout, stderr):
+        decks.append((Path(cwd) / arguments[-1]).read_text())
+        stdout.write(output)
+        return SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(characterise.subprocess, "run", run)
+    return decks
+
+
+def test_failed_start_runs_once_from_plain_newton(tmp_path, monkeypatch):
+    (tmp_path / "char_x.sp").write_text(".option rshunt=1e12 noopiter\n")
+    decks = fake_ngspice(monkeypatch, "x_done = 1\n")
+    text = characterise.retry_start(tmp_path, "char_x", "x_done = 1", CharacteriseError("char_x: gmin stepping failed"))
+    assert text == "x_done = 1\n"
+    assert len(decks) == 1 and "itl1=5000 itl6=500" in decks[0] and "noopiter" not in decks[0]
+
+
+def test_failure_from_both_starts_fails(tmp_path, monkeypatch):
+    (tmp_path / "char_x.sp").write_text(".option noopiter\n")
+    fake_ngspice(monkeypatch, "Warning: source stepping failed\n")
+    with pytest.raises(CharacteriseError, match="gmin stepping failed; from plain Newton iterations too"):
+        characterise.retry_start(tmp_path, "char_x", "x_done = 1", CharacteriseError("char_x: gmin stepping failed"))
+
+
+def test_deck_without_a_second_start_keeps_its_failure(tmp_path, monkeypatch):
+    (tmp_path / "char_x.sp").write_text(".option reltol=1e-4\n")
+    decks = fake_ngspice(monkeypatch, "x_done = 1\n")
+    with pytest.raises(CharacteriseError, match="first failure"):
+        characterise.retry_start(tmp_path, "char_x", "x_done = 1", CharacteriseError("first failure"))
+    assert decks == []

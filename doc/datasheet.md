@@ -43,7 +43,9 @@ div2's phase at power-up is arbitrary and shifts all four streams by two serial 
 checker's rotation search absorbs. Tree n delivers its stream's bits on d[8n+7:8n], with d[8n] holding the
 earliest bit. The trees sample on the falling edge of the 2.5 GHz CMOS clock, half a period after the data
 change, and load their word register on the falling edge of clk312, so d[31:0] is stable around the rising
-edge of clk312, where the logic registers it.
+edge of clk312, where the logic registers it. clk312 stays low while rst_n is low. rst_n is synchronised on the
+falling edges of the 2.5 GHz clock, and the first word after its release holds the samples of the third to the
+tenth falling edge after rst_n rises, when rst_n rises at least 100 ps from a falling edge.
 
 ## Logic
 
@@ -122,15 +124,15 @@ for the first word of a pair and 3.2 ns for the second (``logic`` bench, Icarus)
 | sum_pair | fine-loop pair on the same nodes | fine range about +/-4 LSB |
 | ofs_amp | loop amplifier with rhigh and cap_cmim integrator | lower cutoff 0.68 MHz, 0.42 to 1.14 MHz over corners (``ac`` bench) |
 | win_cmp | two comparators at +/-W on the integrator output | edges at codes 30 and 35 (``loop`` bench) |
-| sd_rect, sd_cmp | AC-coupled full-wave rectifier with replica, comparator with switched hysteresis | assert 13, release 8 mVppd (``sd`` bench), 11 to 18 and 6 to 10 over corners |
+| sd_rect, sd_cmp | preamp AC-coupled from stage 2 and biased from the taps' mean, full-wave rectifier of four Nx=1 a side with a replica of eight, comparator with hysteresis set by an rppd resistor | assert 13, release 8 mVppd (``sd`` bench), 11 to 18 and 6 to 10 over corners |
 | clk_buf | termination, two CML stages, follower | 377 mV single-ended at the latches |
 | cml_latch | HBT CML latch, swing 0.21 V, hold capacitor | building block of samplers, retime, div2, demuxes |
 | samplers, retime | two master-slave flip-flops on opposite edges, one retime latch | clock pad to decision 16 ps (``demux`` bench) |
 | div2 | CML divide-by-two, leaves the balanced state by itself | toggles on the 5 GHz falling edge |
 | demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107 ps, hold 90 ps (``demux`` bench) |
 | c2c | two followers, hv PMOS pair, mirrors and inverters | 272 ps, data to clock mismatch 3 ps (``tree`` bench) |
-| tree8 | latch-based 1:8 with its own /2 /4 /8 | setup 237 ps, hold 159 ps (``tree`` bench) |
-| tree_rst | two-flop synchroniser of rst_n, one release flop a tree | |
+| tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 237 ps, hold 159 ps (``tree`` bench) |
+| tree_rst | two-flop synchroniser of rst_n and one release flop a tree, all on the falling 2.5 GHz edge and cleared by rst_n | |
 | tree_load | input load of a tree for the three trees that the lane does not simulate | |
 
 ## Operating figures
