@@ -138,18 +138,32 @@ for the first word of a pair and 3.2 ns for the second (``logic`` bench, Icarus)
 ## Operating figures
 
 The lane bench carries PRBS7 at 10 Gb/s from 25 mVppd through the channel, pads and every block on transistors,
-with one transistor tree and three tree loads, starting from the settled operating point with trim code 32 and
-the loop closed. Each corner simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. The
-figures below come from `signoff sim signoff/lane.toml lane` at each corner on the schematic.
+with one transistor tree loaded by the logic's capture flops and three tree loads. It first characterises the
+blocks at the corner, runs the logic's bring-up on the model for the trim code, takes the clock phase at the
+model's eye centre, and starts the transistor run from the model's with-data integrator state. Each corner
+simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. The figures below come from one
+`signoff sim signoff/lane.toml lane` run a corner on the schematic while this release was prepared (tt on the
+tree of commit fefcb98, ss_cold and ff_cold with the trial tree_rst later withdrawn). At ss_hot the
+characterisation stopped in the deserializer deck, so the lane has no figures there yet.
 
-| corner | bit errors (distinct bits) | tree word errors (bits) | eye height at sampler (mV) | sampling instant to eye edges (ps) | power, four trees (mW) | energy (pJ/bit) | analog latency (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 (127) | 0 (56) | 577 | 37 / 54 | 173.6 | 17.4 | 6.04 |
-| ss_hot | 0 (127) | 12 (32) | 661 | 33 / 58 | 174.3 | 17.4 | see note |
-| ss_cold | 0 (127) | 11 (32) | 478 | 34 / 57 | 127.8 | 12.8 | see note |
-| ff_cold | 0 (127) | 0 (56) | 517 | 41 / 50 | 177.8 | 17.8 | 5.90 |
+| corner | trim code | clock phase (ps) | bit errors (distinct bits) | tree word errors (bits) | eye height, model / transistors (mV) | sampling instant to eye edges (ps) | energy (pJ/bit) | latency (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 32 | 41.4 | 0 (127) | 0 (56) | 552 / 572 | 50.1 / 41.9 | 17.95 | 12.64 |
+| ss_cold | 32 | 40.5 | 0 (127) | 0 (56) | 456 / 473 | 45.8 / 45.8 | | 12.89 |
+| ff_cold | 32 | 36.8 | 0 (127) | 0 (56) | | 48.0 / 42.0 | 18.49 | 12.43 |
 
-The tree's divider runs with a 5.2 ns period instead of 3.2 ns at both slow corners, so its words are wrong
-there and the latency figure, which follows the word alignment, has no meaning at those corners. The analog
-latency runs from the source time of a word's first bit, which includes the channel's 82 ps, to the clk312 edge
-that samples the word. The RTL's capture and gearbox cycles are not added yet.
+The latency runs from the source time of a word's first bit, which includes the channel's 82 ps, to the clk312
+edge that samples the word, plus the logic's 6.4 ns from that edge to the 64-bit word. It is not stated while a
+tree word is wrong.
+
+## Real-number model
+
+model/ holds one SystemVerilog module for each analog block under the top slice_model. benches/characterise.py
+simulates the blocks at the corner on the schematic and writes every parameter into the run folder, where the
+model reads it at time 0 (+params). The coarse view steps once a bit for the logic's training runs (300 us in about
+5 s under Verilator), and the fine view steps every picosecond for waveforms and eyes. Its loop averages the
+limited output, so its sensitivity falls from the small-signal gain to about 10 at 25 mVppd and 0.19 at
+800 mVppd (tt). The parameters at each corner are written to characterise.figures in the run folder of the lane
+bench. At tt the stage gains are 3.44 to 3.51 at 100 MHz with swings of 270 to 278 mV, the DAC step is 0.401 mV,
+the data delay from pad to sampler input is 30.8 ps and the clock delay from the clock pad to the latch clock
+15.2 ps (characterisation at tt while the model was written).
