@@ -28,7 +28,7 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
-No whole `signoff run` has completed on the current commit yet. The figures below come from runs of single
+No whole `signoff run` has completed on the current commit yet. The last whole CI run that completed, on the earlier first-lane commit, took 1699 s on 8 cores, and the present benches cost more (the lane with its characterisation about 25 CPU minutes a corner). The figures below come from runs of single
 benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) made while this commit was prepared, each on the
 schematic, and the figures of the model are marked as such. Rows that are not met, or not built yet, are listed in
 `signoff/pending`, which CI prints. The lane simulates 280 bits a corner, so its error counts prove no low error
