@@ -11,21 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import lanemeasure, prbs  # noqa: E402
+from tools import lanemeasure, prbs, spicerun  # noqa: E402
 
 HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp", "circuits/cml_deser.sp", "circuits/cmos_deser.sp"]
 BENCH_PARTS = ["benches/channel.sp"]
 PARALLEL = 2
 UNIT_PS = 1e12 / prbs.BIT_RATE
 SOURCE_HALF_EDGE_PS = 16.5
-
-# A failed operating point or measure leaves stale vectors behind. ngspice warns of a failed dynamic gmin
-# stepping before it falls back to the next method, so only a failure of the last one counts.
-FAILURES = re.compile(
-    r"singular matrix|source stepping failed|could not be simulated|op failed|timestep too small|"
-    r"^\s*(error|fatal)\b|measure.*failed|no convergence|simulation\(s\) aborted",
-    re.IGNORECASE | re.MULTILINE,
-)
 
 # dc sweeps and fits
 STAGES = 4
@@ -125,11 +117,11 @@ def deck_text(template, header, netlist, fills=None):
 
 
 def check_log(name, text, returncode, marker):
-    bad = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
-    if returncode != 0 or bad or marker not in text:
+    try:
+        spicerun.check_log(text, name, returncode, marker)
+    except spicerun.SpiceError as error:
         tail = "\n".join(text.splitlines()[-15:])
-        reason = bad[0] if bad else (f"exit {returncode}" if returncode else f"no '{marker}' line")
-        raise CharacteriseError(f"{name}: {reason}\n{tail}")
+        raise CharacteriseError(f"{error}\n{tail}") from None
 
 
 def run_decks(folder, decks):
@@ -161,16 +153,10 @@ def retry_start(folder, name, marker, error):
     deck = (folder / f"{name}.sp").read_text()
     if "noopiter" not in deck:
         raise error
-    retry = f"{name}_start1"
-    (folder / f"{retry}.sp").write_text(deck.replace("noopiter", "itl1=5000 itl6=500"))
-    with open(folder / f"{retry}.log", "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{retry}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = (folder / f"{retry}.log").read_text(errors="replace")
     try:
-        check_log(retry, text, done.returncode, marker)
-    except CharacteriseError as second:
+        return spicerun.run(folder, f"{name}_start1", deck.replace("noopiter", "itl1=5000 itl6=500"), marker)
+    except spicerun.SpiceError as second:
         raise CharacteriseError(f"{error}; from plain Newton iterations too: {second}") from None
-    return text
 
 
 def table(folder, name):

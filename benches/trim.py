@@ -3,7 +3,6 @@
 import importlib
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.offset import OffsetError, check_log, read_columns  # noqa: E402
+from tools import spicerun  # noqa: E402
+from tools.offset import OffsetError, read_columns  # noqa: E402
 
 HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp"]
 BENCH_PARTS = ["benches/channel.sp"]
@@ -131,27 +131,19 @@ set numdgt=9
 
 
 def run_ngspice(folder, name, text):
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise OffsetError(f"ngspice exit {done.returncode}; see {log}")
-    check_log(output, str(log))
-    return output
+    try:
+        return spicerun.run(folder, name, text)
+    except spicerun.SpiceError as error:
+        raise OffsetError(str(error)) from None
 
 
 def run_started(folder, name, deck, starts):
-    """Runs deck(start) from each start in turn until one passes; the last failure is raised."""
-    for index, start in enumerate(starts):
-        try:
-            return run_ngspice(folder, name if index == 0 else f"{name}_start{index}", deck(start))
-        except OffsetError as error:
-            if index == len(starts) - 1:
-                raise
-            print(f"retry {name} from another start: {error}")
+    """Runs deck(start) from each start in turn until one passes."""
+    try:
+        return spicerun.run_started(folder, name, deck, starts,
+                                    runner=lambda where, deck_name, text, marker: run_ngspice(where, deck_name, text))
+    except spicerun.SpiceError as error:
+        raise OffsetError(str(error)) from None
 
 
 def sweep_control(vddl, name="table", downward=False):

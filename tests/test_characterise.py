@@ -66,12 +66,20 @@ def test_group_delay_of_a_pure_delay():
 @pytest.mark.parametrize("line", [
     "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed",
     "Error: Transient op failed, timestep too small",
-    "doing analysis\nsingular matrix:  check node xafe.n1",
+    "doing analysis\nsingular matrix:  check node xafe.n1\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed",
     "measure tran x failed!",
 ])
 def test_check_log_fails_on_a_failed_operating_point(line):
     with pytest.raises(CharacteriseError):
         characterise.check_log("deck", f"start\n{line}\nchain_done = 1\n", 0, "chain_done = 1")
+
+
+def test_check_log_passes_a_singular_matrix_that_a_stepping_solved():
+    text = ("start\nsingular matrix:  check node xafe.n1\nNote: Starting dynamic gmin stepping\n"
+            "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\nchain_done = 1\n")
+    characterise.check_log("deck", text, 0, "chain_done = 1")
 
 
 def test_check_log_needs_the_end_marker_and_a_clean_exit():

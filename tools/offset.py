@@ -2,35 +2,21 @@ import math
 import re
 import statistics
 
-# a failed analysis or meas leaves the previous vectors in place
-FAILURES = re.compile(
-    r"timestep too small|simulation\(s\) aborted|interrupted due to error|no such vector|no convergence|"
-    r"meas\w*\s+\w+\s+\S+.*failed|^\s*(error|fatal)\b",
-    re.IGNORECASE | re.MULTILINE,
-)
-STEPPING = re.compile(r"starting dynamic gmin stepping", re.IGNORECASE)
-CONVERGED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+from tools import spicerun
+
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-class OffsetError(RuntimeError):
+class OffsetError(spicerun.SpiceError):
     pass
 
 
 def check_log(text, what="ngspice"):
-    """Fail on an aborted analysis, an error, a failed meas, or an operating point that no stepping rescued.
-
-    ngspice falls back from dynamic gmin stepping to true gmin and then source stepping, and each operating
-    point that needs them ends in exactly one completed stepping. The order of its messages in a log is
-    not reliable, because stdout is buffered and stderr is not, so the two are counted.
-    """
-    found = FAILURES.search(text)
-    if found:
-        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
-        raise OffsetError(f"{what}: {line.strip()}")
-    started, converged = len(STEPPING.findall(text)), len(CONVERGED.findall(text))
-    if converged < started:
-        raise OffsetError(f"{what}: {started - converged} of {started} operating points failed gmin and source stepping")
+    """Fail on an aborted analysis, an error, a failed meas, or an operating point that no stepping rescued."""
+    try:
+        spicerun.check_log(text, what)
+    except spicerun.SpiceError as error:
+        raise OffsetError(str(error)) from None
 
 
 def figures(text):
