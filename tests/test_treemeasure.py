@@ -106,6 +106,18 @@ def test_release_edge_and_guard():
         tm.release_edge(1100e-12, falls)
 
 
+def test_release_sample_follows_the_source_map():
+    ck25 = 1e-9 + 400e-12 * np.arange(12)
+    # the sample edges start one ck25 edge late, as at ss_hot where the clock chain is longer
+    sources = ck25[1:10]
+    assert tm.release_sample(sources, ck25[4]) == 3
+    assert tm.release_sample(ck25[0:9], ck25[4]) == 4
+    with pytest.raises(tm.MeasureError):
+        tm.release_sample(sources, ck25[0])
+    with pytest.raises(tm.MeasureError):
+        tm.release_sample(np.concatenate([sources, sources[3:4]]), ck25[4])
+
+
 # words
 
 def stream_case(count=64, seed=5):

@@ -202,6 +202,19 @@ def release_edge(rst_n_rise, clock_falls, guard=RELEASE_GUARD):
     return after
 
 
+def release_sample(sources, releasing):
+    """Index of the tree's sample edge that comes from the releasing ck25 edge.
+
+    sources[i] is the ck25 edge that sample edge i comes from. The tree's clock chain can be longer than a
+    period, so the sample edges recorded may start one or more ck25 edges late, and an index into the ck25
+    edges is not an index into the sample edges.
+    """
+    found = np.flatnonzero(sources == releasing)
+    if found.size != 1:
+        raise MeasureError(f"{found.size} sample edges come from the releasing ck25 edge, one expected")
+    return int(found[0])
+
+
 @dataclass
 class WordCheck:
     errors: int
@@ -315,12 +328,9 @@ def measure(table, vdd, settle):
     sources = source_edges(ckfall, ck25_falls, data_chain)
     instants = sources - float(np.mean(clock[False]))
     stream = np.interp(instants, table.time, table.column("d0p") - table.column("d0n")) > 0
-    boundary_start = int(np.flatnonzero(sources == ck25_falls[first])[0]) if np.any(sources == ck25_falls[first]) else None
-    if boundary_start is None:
-        raise MeasureError("no ckfall edge follows the releasing ck25 edge")
+    boundary_start = release_sample(sources, ck25_falls[first])
     shift0 = cmos_edges(table, TREE + "shift0", vdd)
     update = float(np.median([moment - ckfall[ckfall < moment][-1] for moment in shift0[shift0 > running]]))
-    boundary_start = first
     rises = cmos_edges(table, "ck312", vdd, True)
     loads = loads[loads < rises[-1]]
     words, used = [], []
