@@ -2,7 +2,6 @@ demlarx offset loop and trim DAC, rx_afe at dc and ac
 .include ../circuits/rx_afe.sp
 .include ../circuits/sd_rect.sp
 .include ../circuits/sd_cmp.sp
-.include ../circuits/cml_deser.sp
 .include channel.sp
 
 * supplies and reference
@@ -38,14 +37,16 @@ ven loop_en 0 dc 0
 
 xafe inp inn o4p o4n s2p s2n t0 t1 t2 t3 t4 t5 loop_en ofs_hi ofs_lo iref vbn vbnh vcas vcc vdd 0 rx_afe
 
-* loads: signal detect on stage 2, samplers with their clock path held at the pads, synchronisers
+* loads: signal detect on stage 2, 30 fF for the sampler data pairs, synchronisers
+* With the samplers' clock held at the pads, the latch that the clock leaves in hold is bistable, and at tt the
+* held-loop code sweep then failed every stepping at code 46, and an operating point at code 59 from scratch;
+* with 30 fF in their place it converged at every code. The rows here are dc rows of the loop and the DAC,
+* which the samplers' base currents move by far less than the DAC's resolution, and the offset bench loads
+* stage 4 the same way. The ac bench keeps the real samplers.
 xrect s2p s2n sig ref vbn vcc 0 sd_rect
 xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
-vckp ckgp 0 dc {0.725*vdd + 0.3}
-vckn ckgn 0 dc {0.725*vdd - 0.3}
-rckp ckgp ckp 50
-rckn ckgn ckn 50
-xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
+csampp o4p 0 30f
+csampn o4n 0 30f
 chi ofs_hi 0 2f
 clo ofs_lo 0 2f
 
