@@ -2,7 +2,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import characterise  # noqa: E402
 import logic  # noqa: E402
 import model_eye  # noqa: E402
-from tools import lanemeasure, prbs  # noqa: E402
+from tools import lanemeasure, prbs, spicerun  # noqa: E402
 
 HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp", "circuits/cml_deser.sp", "circuits/cmos_deser.sp"]
 BENCH_PARTS = ["benches/channel.sp"]
@@ -23,10 +22,15 @@ BITS = 280
 SETTLE_NS = 9.0
 STOP_NS = prbs.LEAD_IN * 1e9 + BITS * 0.1
 # rst_n rises between two falling ck25 edges, and the tree's first word holds the samples of the third to the
-# tenth falling edge after it
-RESET_RELEASE_NS = 3.2
+# tenth falling edge after it. Its crossing at 3.265 ns lies 135 to 145 ps from the nearest falling ck25 edge at
+# every corner (those edges fall at 3.004 ns at ff_cold to 3.125 ns at ss_hot and 400 ps later); at 3.225 ns it
+# came 97 ps after ss_hot's edge, inside the measurement's 100 ps guard.
+RESET_RELEASE_NS = 3.24
 RELEASE_ON = "falling"
 RELEASE_EDGES = 3
+# the integrator is held at the model's with-data state until then
+PRESET_NS = 0.5
+OP_RAW = "lane_op.raw"
 
 # converter 0 carries bit 4k (demux_b's b output), then 4k+1 (demux_a's b), 4k+2 (demux_b's a), 4k+3 (demux_a's a)
 STREAM_ORDER = ["dd0", "dd1", "dd2", "dd3"]
@@ -51,8 +55,6 @@ WORD_LOADS = "\n".join([
 MODEL_VIN_MVPPD = 25.0
 PROBES = [*STREAM_ORDER, "ck25", *(f"q{index}" for index in range(8)), "ck312", "rst_n", *EYE, *STAGE2, *PAD,
           *CLOCK_PAD, *DECISION, *LATCH_CLOCK]
-FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|gmin stepping failed|"
-                      r"source stepping failed|no convergence", re.IGNORECASE | re.MULTILINE)
 
 
 def environment(name):
@@ -131,23 +133,36 @@ xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck
 """
 
 
-def integrator_control():
-    return """.control
+def op_control():
+    return f""".control
 op
-let ctln = v(xafe.ctln)
-echo "ctln_v = $&ctln"
+set filetype=ascii
+write {OP_RAW} all
 .endc"""
 
 
-def lane_control(ctlp, ctln, probes):
-    # the integrator starts from the model's with-data state, not from the dark operating point
-    return f""".ic v(xafe.ctlp)={ctlp:.6f} v(xafe.ctln)={ctln:.6f}
+def lane_control(initial, integrator_mv, probes):
+    # The transient starts from the dark operating point that lane_op solved: every named node is held at its
+    # value while the transient's own operating point is found (at ss_hot that one failed every stepping from
+    # the bias core's nodeset alone).
+    # The integrator starts from the model's with-data state, not from the dark operating point (DR-11). A switch
+    # ties ctlp to ctln plus the model's integrator voltage from the first picosecond to PRESET_NS of the lead-in
+    # and then opens, so the transient moves the integrator from the dark state. 10 ohm against the 4 pF
+    # integrator settles in well under a nanosecond; open, the switch leaves 1 Tohm.
+    return f"""{initial}
+eicp icp 0 xafe.ctln 0 1
+vicp icp icq {-integrator_mv / 1000:.6f}
+vpreset preset 0 pwl(0 0 1p 1 {PRESET_NS}n 1 {PRESET_NS + 0.01}n 0)
+spreset icq xafe.ctlp preset 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=7
 tran 1p {STOP_NS:.3f}n 0 4p
-let integrator_start_mv = 1000*(v(xafe.ctlp)[0] - v(xafe.ctln)[0])
+meas tran preset_ctlp find v(xafe.ctlp) at={PRESET_NS}n
+meas tran preset_ctln find v(xafe.ctln) at={PRESET_NS}n
+let integrator_start_mv = 1000*(preset_ctlp - preset_ctln)
 echo "integrator_start_mv = $&integrator_start_mv"
 wrdata lane.dat {probes}
 .endc"""
@@ -160,25 +175,15 @@ STARTS = [".option rshunt=1e12 noopiter method=trap xmu=0.49",
 
 
 def ngspice(folder, name, text):
-    failures = []
-    for attempt, start in enumerate(STARTS):
-        deck_name = name if attempt == 0 else f"{name}_start{attempt}"
-        (folder / f"{deck_name}.sp").write_text(text.replace(STARTS[0], start))
-        log = folder / f"{deck_name}.log"
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{deck_name}.sp"], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT)
-        output = log.read_text(errors="replace")
-        bad = FAILURES.search(output)
-        if done.returncode == 0 and not bad:
-            return output
-        failures.append(f"{log} ({bad[0] if bad else f'exit {done.returncode}'})")
-        print(f"retry {name} from another start: {failures[-1]}", file=sys.stderr)
-    sys.exit(f"error: ngspice {name} failed from every start: {'; '.join(failures)}")
+    try:
+        return spicerun.run_started(folder, name, lambda start: text.replace(STARTS[0], start), STARTS,
+                                    report=lambda line: print(line, file=sys.stderr))
+    except spicerun.SpiceError as error:
+        sys.exit(f"error: ngspice {error}")
 
 
 def echoed(text, name):
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         sys.exit(f"error: {name} printed {len(found)} times")
     return float(found[0])
@@ -227,12 +232,14 @@ def main(argv=None):
     source = folder / "tia.inc"
     prbs.write_nrz_source(source, BITS, amplitude)
     probes = " ".join(f"v({name})" for name in PROBES) + " i(vvcc) i(vvdd) i(vvddt)"
-    text = ngspice(folder, "lane_op", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
-                                            integrator_control()))
-    ctln = echoed(text, "ctln_v")
-    ctlp = ctln + bringup.integrator_mv / 1000
+    (folder / OP_RAW).unlink(missing_ok=True)
+    ngspice(folder, "lane_op", deck(header, netlist, source, bringup.code, eye.clock_phase_ps, op_control()))
+    try:
+        initial = spicerun.cards(spicerun.read_op(folder / OP_RAW), ".ic")
+    except spicerun.SpiceError as error:
+        sys.exit(f"error: lane_op: {error}")
     text = ngspice(folder, "lane", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
-                                        lane_control(ctlp, ctln, probes)))
+                                        lane_control(initial, bringup.integrator_mv, probes)))
     print(f"integrator_start_mv = {echoed(text, 'integrator_start_mv'):.3f}", flush=True)
 
     arguments = [

@@ -32,6 +32,9 @@ LIT_LARGE_MVPPD = 800.0
 LIT_SMALL_CHAIN_MV = 10.0
 LIT_LARGE_CHAIN_MV = -12.6
 LIT_LARGE_LOOP_MV = 2.0
+# the same lit bring-up on a part inside the tt DAC's range (-12.8 to +12.4 mV) with room for the window: about
+# 3 sigma of the 300-sample chain offset at tt (3.04 mV)
+LIT_LARGE_IN_RANGE_CHAIN_MV = -9.0
 BEYOND_RANGE_MV = 40.0
 NOISE_MV_RMS = 0.5
 NOISY_CODE = 3
@@ -316,6 +319,10 @@ def case_lit_large(bench):
     return lit_case(bench, "lit_800mv", LIT_LARGE_MVPPD, LIT_LARGE_CHAIN_MV, LIT_LARGE_LOOP_MV)
 
 
+def case_lit_large_in_range(bench):
+    return lit_case(bench, "lit_800mv_in_range", LIT_LARGE_MVPPD, LIT_LARGE_IN_RANGE_CHAIN_MV, LIT_LARGE_LOOP_MV)
+
+
 def case_noisy_dark(bench):
     # the part's offset sits three codes from code 0, so the loop nulls it at code 0 of the lit check
     chain_mv = -dac_table(bench.params)[NOISY_CODE]
@@ -353,6 +360,7 @@ CASES = [
     ("offset_beyond_range", case_beyond_range),
     ("lit_25mvppd", case_lit_small),
     ("lit_800mvppd", case_lit_large),
+    ("lit_800mvppd_in_range", case_lit_large_in_range),
     ("dark_noise_high_offset", case_noisy_dark),
     ("squelch_return", case_squelch),
     ("checker_rotations", case_checker),

@@ -266,7 +266,9 @@ Findings on the revised plan
      - A lit search that fails keeps the register's code with the loop closed, accepts data and searches at the
        first dark period.
      - ``logic`` case ``lit_800mvppd``. Data are accepted, but its dark search fails at tt, because -12.6 mV of
-       chain offset lies beyond what the tt DAC can centre (listed miss).
+       chain offset lies beyond what the tt DAC can centre (listed miss). Case ``lit_800mvppd_in_range`` runs
+       the same bring-up on a part at -9.0 mV, about 3 sigma at tt: its lit search fails, data are accepted at
+       code 32, and the dark period sets code 55, the dark line's own result.
    * - P-3
      - The crossing x* alone misses the held chain's own offset at the found code.
      - serious

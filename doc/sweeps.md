@@ -70,4 +70,12 @@ res, cap and hbt for a deck that does not read them.
 No block stopped working at a crossing. The thin cases are the gain at X4 (0.56 dB over its limit), the fine range
 of -3.52 steps at X4, and X3, where the op bench found no operating point at zero input (before the op bench's
 nodeset) and the demux bench's second run landed in the same div2 phase. The tree, sd and offset benches were not
-run at the crossings.
+run at the crossings then.
+
+The tree bench was run at X1 and X2 on the tree_rst with single-phase synchroniser flops (`signoff sim
+signoff/lane.toml tree` with the `--corner` and `--at` settings above, schematic). At X2 every tree row was met:
+converter matching 7.8 ps, release setup and hold 240 and 161 ps, tree setup and hold 207 and 178 ps, divider
+slack 152 ps, retiming setup and hold 193 and 184 ps, word register setup and hold 184 and 176 ps, no wrong word
+of 5, word boundary 10. At X1 the transient's operating point failed every stepping (gmin, source and the
+transient fallback), so no tree row was measured there; that run stays open. X3, X4 and the sd and offset
+benches were not run at the crossings.

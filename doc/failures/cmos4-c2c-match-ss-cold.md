@@ -1,0 +1,29 @@
+# c2c: data and clock converters differ by 24.8 ps at ss_cold
+
+## Failure
+
+The tree bench's converter matching (worst over every edge of the pattern, data converters against the clock
+converter) is 24.8 ps at ss_cold against the plan's 20 ps; 5.9 ps at tt, 8.9 ps at ss_hot and 5.5 ps at ff_cold
+(schematic, `signoff sim signoff/lane.toml tree` at the four corners).
+
+## Cause
+
+The cross-coupled nmos pair cancels three quarters of the diode loads' conductance. At ss_cold, where the nmos
+threshold is highest, the loop gain of the pair comes near one, the converters slow down and the clock
+converter, with its heavier load and its own duty, drifts from the data converters.
+
+## Attempts, none kept
+
+1. Cross-coupled pair at half the diode width: matching within 7 ps at every corner in the tree bench, but the
+   lane's transient operating point at tt, started from the model's integrator state by `.ic`, then failed every
+   stepping. Withdrawn.
+2. The same half-width pair once more, after the lane's transient start was changed to hold every node at the
+   dark operating point: matching 4.9 to 6.8 ps at the four corners, but at ss_hot the shift register's second
+   flop took wrong bits and all five words were wrong. The clock converter's rise and fall delays (295 and 325 ps)
+   shorten ckfall's high phase, in which the slaves of the shift register must settle (see the note on tree8's
+   slave settling at ss_hot). The tree's setup and hold rows did not see it; the word row did. Withdrawn.
+3. A pair at 0.6 of the diode width: 23.1 ps at ss_cold, and the same wrong words at ss_hot. Withdrawn.
+
+The converter stays as it was, and tree_c2c_match stays open in signoff/pending with its best figure. A fix
+needs the clock converter's duty held at ss_hot together with the matching at ss_cold, or slaves in the tree
+that settle in a shorter high phase.
