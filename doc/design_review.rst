@@ -236,7 +236,8 @@ Lesser points of the same reading:
      - Their HBT voltages are taken in the 800 mVppd chain transient.
      - ``sd_vce_max_800mv``, ``sd_vce_min_800mv``, ``sd_vbc_max_800mv``.
    * - The lane started from the dark operating point.
-     - The lane starts its integrator from the model's with-data state.
+     - The lane starts its integrator from the model's with-data state: from the dark operating point with every
+       node held, a switch sets the integrator to the model's voltage in the first 0.5 ns and then opens.
      - The lane prints ``integrator_start_mv``.
    * - PRBS PWLs and the channel's ladder had no generator.
      - benches/demux_source.py, benches/tree_source.py and benches/channel_ladder.py write them.

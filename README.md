@@ -28,33 +28,38 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
-No whole `signoff run` has completed on the current commit yet. The last whole CI run that completed, on the earlier first-lane commit, took 1699 s on 8 cores, and the present benches cost more (the lane with its characterisation about 25 CPU minutes a corner). The figures below come from runs of single
-benches (`signoff sim signoff/lane.toml BENCH --corner CORNER`) made while this commit was prepared, each on the
-schematic, and the figures of the model are marked as such. Rows that are not met, or not built yet, are listed in
-`signoff/pending`, which CI prints. The lane simulates 280 bits a corner, so its error counts prove no low error
-rate.
+The figures below were printed by the clean-clone CI run of 2026-12-20 on commit 50b4f46 (`.ci/run`, which ran
+the measurement tests and `signoff run signoff/lane.toml`; its last line was SIGNOFF OPEN, every failing row being
+listed in `signoff/pending`). It took 3075 s on 8 cores (from the start of the run to its log's last line), over the plan's 30 minutes (listed). Every
+transistor figure is from the schematic; the model's figures are marked as such. Rows that are not met, or not
+built yet, are listed in `signoff/pending`, which CI prints. The lane simulates 280 bits a corner, so its error
+counts prove no low error rate.
 
-| figure | result | limit | bench and run |
+| figure | result | limit | bench |
 |---|---|---|---|
-| PRBS7 errors from 25 mVppd at the four 2.5 Gb/s outputs, lane on transistors, code and phase from the logic on the model | 0 over 127 distinct bits at tt, ss_cold and ff_cold; ss_hot not measured | 0 | lane, one run a corner |
-| errors in the transistor tree's words | 0 over 56 bits at tt, ss_cold and ff_cold | 0 | lane |
-| latency, pad to the 64-bit word | 12.4 ns (ff_cold) to 12.9 ns (ss_cold), of which 6.4 ns are the logic's | at most 28 ns | lane and logic |
-| energy, both supplies, four trees | 18.0 pJ/bit at tt | at most 25 | lane |
-| model eye height at the sampler input against transistors | 3.5 % at tt, 2.5 % at ff_cold | at most 20 % | lane (model and schematic) |
-| sampling instant to the eye edges | 50.1 ps and 41.9 ps at tt | at least 15 ps each (own rows) | lane |
+| PRBS7 errors from 25 mVppd at the four 2.5 Gb/s outputs, lane on transistors, code and phase from the logic on the model | 0 over 127 distinct bits at every corner | 0 | lane |
+| errors in the transistor tree's words | 0 over 56 bits at every corner | 0 | lane |
+| latency, pad to the 64-bit word | 12.44 ns (ff_cold) to 12.92 ns (ss_hot), of which 6.4 ns are the logic's | at most 28 ns | lane and logic |
+| energy, both supplies, four trees | 17.97 pJ/bit at tt | at most 25 | lane |
+| model eye height at the sampler input against transistors | 2.5 % (ff_cold) to 3.6 % (ss_hot) | at most 20 % | lane (model and schematic) |
+| model against transistors: stage-2 eye, sampling instant, data and clock delays | 5.3 %, 3.2 ps, 3.6 ps and 0.03 ps at worst | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model and schematic) |
+| sampling instant to the eye edges | 45.8 ps (left, ss_cold) and 38.9 ps (right, ss_hot) at worst | at least 15 ps each (own rows) | lane |
 | PRBS7 at 800 mVppd, chain and samplers | 0 errors over 127 bits at every corner | 0 | chain |
-| residual offset after trim, 10 mismatch samples a corner | at most 0.71 mV (tt sample 9) over the samples run | at most 1.5 mV | offset |
-| logic bench on the model | 1 failure of 8 cases (lit at 800 mVppd, see pending), reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
+| residual offset after trim, 10 mismatch samples a corner | at most 0.71 mV (tt sample 9) over 40 samples | at most 1.5 mV | offset |
+| logic bench on the model | 1 failure of 9 cases (lit at 800 mVppd with -12.6 mV, see pending), reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
 | gain, pad to chain output, loop closed | 40.5 dB (ss_hot) to 46.6 dB (ff_cold) | at least 38 dB | ac |
 | bandwidth, pad to chain output | 14.1 GHz (ss_hot) | at least 6 GHz | ac |
 | lower cutoff of the offset loop | 1.14 MHz (ff_cold) | at most 2 MHz | ac |
 | least stage bandwidth with its real load | 32.4 GHz (stage 4, ss_hot) | at least 18.5 GHz (own row) | ac |
 | signal detect asserts, nominal | 16 mVppd (ss_hot), 12 at tt | at most 20 mVppd | sd |
 | signal detect releases, nominal | 6 mVppd (ff_cold), 8 at tt | at least 5 mVppd | sd |
+| signal detect over 10 mismatch samples a corner | asserted at 20 and released at 5 mVppd on 37 of 40 runs; 3 runs give no value (listed) | every sample (own rows) | sd_limits |
 | HBT Vce, highest and lowest conducting | 1.455 V and 0.554 V | 1.6 V and 0.4 V (own rows) | op |
 | HBT Vbc, highest | 0.255 V | 0.3 V (own row) | op |
 | demux setup and hold margin, both div2 phases | 104.8 ps and 87.5 ps | at least 30 ps (own rows) | demux |
-| converter matching | 24.8 ps at ss_cold, 5.5 to 8.9 ps elsewhere | at most 20 ps (own row) | tree |
+| trim DAC range, smaller side | 12.4 mV at tt, 16.1 at ss_hot, 12.0 at ss_cold, 9.7 at ff_cold | 3.6 sigma of the 300-sample offset (own rows) | loop |
+| tree timing: setup and hold, divider slack, retiming, release, word register | 128 ps at least (divider slack, ss_cold) | at least 100 ps (own rows) | tree |
+| converter matching | 24.9 ps at ss_cold, 5.5 to 8.9 ps elsewhere | at most 20 ps (own row, listed) | tree |
 | channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.03 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
 
 ## Set-up

@@ -124,15 +124,15 @@ for the first word of a pair and 3.2 ns for the second (``logic`` bench, Icarus)
 | sum_pair | fine-loop pair on the same nodes | fine range about +/-4 LSB |
 | ofs_amp | loop amplifier with rhigh and cap_cmim integrator | lower cutoff 0.68 MHz, 0.42 to 1.14 MHz over corners (``ac`` bench) |
 | win_cmp | two comparators at +/-W on the integrator output | edges at codes 30 and 35 (``loop`` bench) |
-| sd_rect, sd_cmp | preamp AC-coupled from stage 2 and biased from the taps' mean, full-wave rectifier of four Nx=1 a side with a replica of eight, comparator with hysteresis set by an rppd resistor | assert 13, release 8 mVppd (``sd`` bench), 11 to 18 and 6 to 10 over corners |
+| sd_rect, sd_cmp | preamp AC-coupled from stage 2 and biased from the taps' mean, full-wave rectifier of four Nx=1 a side with a replica of eight, comparator with hysteresis set by an rppd resistor | assert 12, release 8 mVppd at tt, 10 to 16 and 6 to 10 over corners (``sd`` bench, CI run on 50b4f46) |
 | clk_buf | termination, two CML stages, follower | 377 mV single-ended at the latches |
 | cml_latch | HBT CML latch, swing 0.21 V, hold capacitor | building block of samplers, retime, div2, demuxes |
 | samplers, retime | two master-slave flip-flops on opposite edges, one retime latch | clock pad to decision 16 ps (``demux`` bench) |
 | div2 | CML divide-by-two, leaves the balanced state by itself | toggles on the 5 GHz falling edge |
-| demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107 ps, hold 90 ps (``demux`` bench) |
-| c2c | two followers, hv PMOS pair, mirrors and inverters | 272 ps, data to clock mismatch 3 ps (``tree`` bench) |
-| tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 237 ps, hold 159 ps (``tree`` bench) |
-| tree_rst | two-flop synchroniser of rst_n and one release flop a tree, all on the falling 2.5 GHz edge and cleared by rst_n | |
+| demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107 ps, hold 90 ps (``demux`` bench, CI run on 50b4f46) |
+| c2c | two followers, hv PMOS pair, mirrors and inverters | 278 ps, data to clock matching 5.9 ps at tt and 24.9 ps at ss_cold (``tree`` bench, CI run on 50b4f46; the ss_cold figure is listed in signoff/pending) |
+| tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 199 ps, hold 191 ps, divider slack 142 ps (``tree`` bench, CI run on 50b4f46) |
+| tree_rst | two-flop synchroniser of rst_n and one release flop a tree, all single-phase flops on the falling 2.5 GHz edge and cleared by rst_n; the trees leave reset after the third falling edge | release setup 223 ps, hold 178 ps (``tree`` bench, CI run on 50b4f46) |
 | tree_load | input load of a tree for the three trees that the lane does not simulate | |
 
 ## Operating figures
@@ -141,16 +141,16 @@ The lane bench carries PRBS7 at 10 Gb/s from 25 mVppd through the channel, pads 
 with one transistor tree loaded by the logic's capture flops and three tree loads. It first characterises the
 blocks at the corner, runs the logic's bring-up on the model for the trim code, takes the clock phase at the
 model's eye centre, and starts the transistor run from the model's with-data integrator state. Each corner
-simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. The figures below come from one
-`signoff sim signoff/lane.toml lane` run a corner on the schematic while this release was prepared (tt on the
-tree of commit fefcb98, ss_cold and ff_cold with the trial tree_rst later withdrawn). At ss_hot the
-characterisation stopped in the deserializer deck, so the lane has no figures there yet.
+simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. The figures below were printed by the
+clean-clone CI run of 2026-12-20 on commit 50b4f46 (`.ci/run`, SIGNOFF OPEN with only the listed rows open), on
+the schematic; the model's eye is the real-number model characterised in the same run.
 
 | corner | trim code | clock phase (ps) | bit errors (distinct bits) | tree word errors (bits) | eye height, model / transistors (mV) | sampling instant to eye edges (ps) | energy (pJ/bit) | latency (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 32 | 41.4 | 0 (127) | 0 (56) | 552 / 572 | 50.1 / 41.9 | 17.95 | 12.64 |
-| ss_cold | 32 | 40.5 | 0 (127) | 0 (56) | 456 / 473 | 45.8 / 45.8 | | 12.89 |
-| ff_cold | 32 | 36.8 | 0 (127) | 0 (56) | | 48.0 / 42.0 | 18.49 | 12.43 |
+| tt | 32 | 41.4 | 0 (127) | 0 (56) | 552 / 571 | 50.2 / 41.8 | 17.97 | 12.64 |
+| ss_hot | 32 | 48.2 | 0 (127) | 0 (56) | 622 / 645 | 51.7 / 38.9 | 18.05 | 12.92 |
+| ss_cold | 32 | 40.5 | 0 (127) | 0 (56) | 456 / 473 | 45.8 / 45.7 | 13.38 | 12.90 |
+| ff_cold | 32 | 36.8 | 0 (127) | 0 (56) | 499 / 512 | 47.9 / 42.0 | 18.49 | 12.44 |
 
 The latency runs from the source time of a word's first bit, which includes the channel's 82 ps, to the clk312
 edge that samples the word, plus the logic's 6.4 ns from that edge to the 64-bit word. It is not stated while a
