@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -13,12 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import deckparts  # noqa: E402
 import op_extremes  # noqa: E402
 from tools import lanemeasure, prbs  # noqa: E402
 from tools.lanemeasure import MeasureError  # noqa: E402
 
-HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp", "circuits/cml_deser.sp"]
-BENCH_PARTS = ["benches/channel.sp"]
 
 BITS = 150
 SETTLE_NS = 3.0
@@ -131,49 +129,20 @@ def hbt_extremes(table, devices, settle_ns, conducting_vbe=CONDUCTING_VBE):
     return worst
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"error: {name} is not set; run this bench through signoff")
-    return value
-
-
-def hierarchy_text():
-    parts = []
-    for name in HIERARCHY:
-        text = (ROOT / name).read_text()
-        parts.append(re.sub(r"(?im)^\s*\.include\s.*$", "", text))
-    return "\n".join(parts)
-
-
 def deck(header, netlist, source, control):
-    code = [(TRIM_CODE >> bit) & 1 for bit in range(6)]
-    trims = "\n".join(f"vt{bit} t{bit} 0 {{{value}*vddl}}" for bit, value in enumerate(code))
     return f"""* chain and samplers
 .include "{header}"
 .include "{netlist}"
-{hierarchy_text()}
-{''.join((ROOT / name).read_text() for name in BENCH_PARTS)}
+{deckparts.hierarchy_text(deckparts.WITH_SAMPLERS)}
+{deckparts.bench_parts()}
 .include "{source}"
 
-* supplies and reference
-vvcc vcc 0 {{vdd}}
-vvdd vdd 0 {{vddl}}
-iiref 0 iref 100u
-riref iref 0 1meg
-ciref iref 0 1p
+{deckparts.SUPPLIES}
 
-* tia through 50 ohm, coupling and channel
-rtiap tiap srcp 50
-rtian tian srcn 50
-ccoup srcp chp 100n
-ccoun srcn chn 100n
-xchannel chp chn padp padn channel
-xplatep padp 0 padcap
-xplaten padn 0 padcap
+{deckparts.CHANNEL}
 
 * trim code and loop
-{trims}
+{deckparts.trim_sources(TRIM_CODE)}
 vloop loop_en 0 {{vddl}}
 
 * 5 GHz clock, 50 ohm a side, common mode at the clock termination's tap
@@ -283,9 +252,9 @@ def main(argv=None):
         if arguments.measure:
             folder = Path(arguments.measure)
         else:
-            header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-            folder = Path(environment("SIGNOFF_DIR"))
-            amplitude = float(environment("SIGNOFF_VIN_MVPPD"))
+            header, netlist = deckparts.environment("SIGNOFF_HEADER"), deckparts.environment("SIGNOFF_NETLIST")
+            folder = Path(deckparts.environment("SIGNOFF_DIR"))
+            amplitude = float(deckparts.environment("SIGNOFF_VIN_MVPPD"))
             source = folder / "tia.inc"
             prbs.write_nrz_source(source, BITS, amplitude)
 

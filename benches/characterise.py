@@ -11,10 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import deckparts  # noqa: E402
 from tools import lanemeasure, prbs, spicerun  # noqa: E402
 
-HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp", "circuits/cml_deser.sp", "circuits/cmos_deser.sp"]
-BENCH_PARTS = ["benches/channel.sp"]
 PARALLEL = 2
 UNIT_PS = 1e12 / prbs.BIT_RATE
 SOURCE_HALF_EDGE_PS = 16.5
@@ -93,14 +92,6 @@ class CharacteriseError(Exception):
     pass
 
 
-def hierarchy_text():
-    parts = []
-    for name in HIERARCHY:
-        text = (ROOT / name).read_text()
-        parts.append(re.sub(r"(?im)^\s*\.include\s.*$", "", text))
-    return "\n".join(parts)
-
-
 def deck_text(template, header, netlist, fills=None):
     """The template's title line, then the corner's models and cells, the hierarchy, the channel and the body."""
     text = (ROOT / "benches" / template).read_text()
@@ -110,8 +101,8 @@ def deck_text(template, header, netlist, fills=None):
     if left:
         raise CharacteriseError(f"{template}: unfilled {' '.join(left)}")
     title, _, body = text.partition("\n")
-    parts = [title, f'.include "{header}"', f'.include "{netlist}"', hierarchy_text()]
-    parts += [(ROOT / name).read_text() for name in BENCH_PARTS]
+    parts = [title, f'.include "{header}"', f'.include "{netlist}"', deckparts.hierarchy_text(deckparts.SLICE)]
+    parts.append(deckparts.bench_parts())
     parts.append(body)
     return "\n".join(parts)
 
@@ -388,7 +379,6 @@ def fit_pulse(time, pad, bits, amplitude_mvppd, lead_in_s, cursors=PULSE_CURSORS
 def chain_transfer(folder):
     """Stage and follower dc parameters, and the input-referred DAC table, from the dc sweeps."""
     sweeps = [sweep_table(folder, name) for name in ("dc_fine.dat", "dc_wide_pos.dat", "dc_wide_neg.dat")]
-    fine = sweeps[0]
     columns = {name: np.concatenate([sweep.column(name) for sweep in sweeps]) for name in
                ["pad", "o1", "e1", "s2", "e2", "o3", "e3", "o4", "e4"]}
     params, figures = {}, {}

@@ -10,12 +10,11 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import characterise  # noqa: E402
+import deckparts  # noqa: E402
 import logic  # noqa: E402
 import model_eye  # noqa: E402
 from tools import lanemeasure, prbs, spicerun  # noqa: E402
 
-HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp", "circuits/cml_deser.sp", "circuits/cmos_deser.sp"]
-BENCH_PARTS = ["benches/channel.sp"]
 
 # run length: 2 ns of lead-in, then the bits
 BITS = 280
@@ -57,49 +56,21 @@ PROBES = [*STREAM_ORDER, "ck25", *(f"q{index}" for index in range(8)), "ck312", 
           *CLOCK_PAD, *DECISION, *LATCH_CLOCK]
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"error: {name} is not set; run this bench through signoff")
-    return value
-
-
-def hierarchy_text():
-    parts = []
-    for name in HIERARCHY:
-        text = (ROOT / name).read_text()
-        parts.append(re.sub(r"(?im)^\s*\.include\s.*$", "", text))
-    return "\n".join(parts)
-
-
 def deck(header, netlist, source, code, phase_ps, control):
-    trims = "\n".join(f"vt{bit} t{bit} 0 {{{(code >> bit) & 1}*vddl}}" for bit in range(6))
     return f"""* lane
 .include "{header}"
 .include "{netlist}"
-{hierarchy_text()}
-{''.join((ROOT / name).read_text() for name in BENCH_PARTS)}
+{deckparts.hierarchy_text(deckparts.SLICE)}
+{deckparts.bench_parts()}
 .include "{source}"
 
-* supplies and reference
-vvcc vcc 0 {{vdd}}
-vvdd vdd 0 {{vddl}}
+{deckparts.SUPPLIES}
 vvddt vddt 0 {{vddl}}
-iiref 0 iref 100u
-riref iref 0 1meg
-ciref iref 0 1p
 
-* tia through 50 ohm, coupling and channel
-rtiap tiap srcp 50
-rtian tian srcn 50
-ccoup srcp chp 100n
-ccoun srcn chn 100n
-xchannel chp chn padp padn channel
-xplatep padp 0 padcap
-xplaten padn 0 padcap
+{deckparts.CHANNEL}
 
 * controls, trim code from the logic on the model
-{trims}
+{deckparts.trim_sources(code)}
 vloop loop_en 0 {{vddl}}
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {{vddl}})
 
@@ -219,11 +190,11 @@ def main(argv=None):
     parser.add_argument("--model-only", action="store_true", help="stop after the model and the logic")
     args = parser.parse_args(argv)
 
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header, netlist = deckparts.environment("SIGNOFF_HEADER"), deckparts.environment("SIGNOFF_NETLIST")
+    folder = Path(deckparts.environment("SIGNOFF_DIR")).resolve()
     amplitude = float(os.environ.get("SIGNOFF_VIN_MVPPD") or MODEL_VIN_MVPPD) if args.model_only else \
-        float(environment("SIGNOFF_VIN_MVPPD"))
-    vddl = float(environment("SIGNOFF_VDDL"))
+        float(deckparts.environment("SIGNOFF_VIN_MVPPD"))
+    vddl = float(deckparts.environment("SIGNOFF_VDDL"))
 
     bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude)
     if args.model_only:
@@ -245,7 +216,7 @@ def main(argv=None):
     arguments = [
         "--data", str(folder / "lane.dat"), "--order", ",".join(STREAM_ORDER), "--vdd", str(vddl),
         "--settle-ns", str(SETTLE_NS), "--offset-ps", str(STREAM_OFFSET_PS),
-        "--supply", f"i(vvcc):{environment('SIGNOFF_VDD')}", "--supply", f"i(vvdd):{vddl}",
+        "--supply", f"i(vvcc):{deckparts.environment('SIGNOFF_VDD')}", "--supply", f"i(vvdd):{vddl}",
         "--tree-supply", f"i(vvddt):{vddl}",
         "--eye", ",".join(EYE), "--eye-clock", ",".join(DECISION),
         "--reset", "rst_n", "--release-on", RELEASE_ON, "--release-edges", str(RELEASE_EDGES),

@@ -17,30 +17,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tools import prbs, sdsearch  # noqa: E402
+from benches import deckparts  # noqa: E402
 from benches.trim import GMIN_FIRST, TRANSIENT_STARTS, run_started  # noqa: E402
 from tools.offset import OffsetError  # noqa: E402
 
-HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp"]
-BENCH_PARTS = ["benches/channel.sp"]
 NOMINAL_CODE = 32
 # The limit check only asks whether sd_raw changes inside each 200-bit segment. At ss_hot sample 1, reltol 1e-3
 # moved the rise by 58 ps and the fall by 5 ps and cut the transient from about 130 to 43 CPU seconds.
 LIMITS_RELTOL = 1e-3
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"error: {name} is not set; run this bench through signoff")
-    return value
-
-
-def hierarchy_text():
-    """The hierarchy files without their .include lines: the leaf blocks come from $SIGNOFF_NETLIST."""
-    parts = []
-    for name in HIERARCHY:
-        parts.append(re.sub(r"(?im)^\s*\.include\s.*$", "", (ROOT / name).read_text()))
-    return "\n".join(parts)
 
 
 def trim_code(header, netlist, folder, vddl):
@@ -56,7 +40,6 @@ def trim_code(header, netlist, folder, vddl):
 
 
 def deck(name, header, netlist, source, code, end_ns, stop, vddl, reltol=None, start=GMIN_FIRST):
-    trims = "\n".join(f"vt{bit} t{bit} 0 {{{(code >> bit) & 1}*vddl}}" for bit in range(6))
     half = vddl / 2
     tolerance = f"option reltol={reltol:g}\n" if reltol else ""
     fall = f"""if rise_s < {end_ns - 0.01}e-9
@@ -72,8 +55,8 @@ echo "fall_sd = $&fall_sd"
     return f"""* signal detect
 .include "{header}"
 .include "{netlist}"
-{hierarchy_text()}
-{''.join((ROOT / name).read_text() for name in BENCH_PARTS)}
+{deckparts.hierarchy_text(deckparts.AFE)}
+{deckparts.bench_parts()}
 .include "{source}"
 
 .subckt sync_gate a vdd gnd
@@ -81,24 +64,12 @@ xmn y a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps
 xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends sync_gate
 
-* supplies and reference
-vvcc vcc 0 {{vdd}}
-vvdd vdd 0 {{vddl}}
-iiref 0 iref 100u
-riref iref 0 1meg
-ciref iref 0 1p
+{deckparts.SUPPLIES}
 
-* tia through 50 ohm, coupling and channel
-rtiap tiap srcp 50
-rtian tian srcn 50
-ccoup srcp chp 100n
-ccoun srcn chn 100n
-xchannel chp chn padp padn channel
-xplatep padp 0 padcap
-xplaten padn 0 padcap
+{deckparts.CHANNEL}
 
 * controls
-{trims}
+{deckparts.trim_sources(code)}
 vloop loop_en 0 {{vddl}}
 
 * clock held at one level, so the samplers load o4 without switching
@@ -193,9 +164,9 @@ def main(argv=None):
     parser.add_argument("--code", type=int, help="trim code for a hand run, in place of the trim search")
     args = parser.parse_args(argv)
 
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    vddl = float(environment("SIGNOFF_VDDL"))
+    header, netlist = deckparts.environment("SIGNOFF_HEADER"), deckparts.environment("SIGNOFF_NETLIST")
+    folder = Path(deckparts.environment("SIGNOFF_DIR"))
+    vddl = float(deckparts.environment("SIGNOFF_VDDL"))
 
     # without mismatch the chain has no offset, and code 32 is the DAC's zero
     if args.code is not None:

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
 import importlib
-import os
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,11 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import deckparts  # noqa: E402
 from tools import spicerun  # noqa: E402
 from tools.offset import OffsetError, read_columns  # noqa: E402
 
-HIERARCHY = ["circuits/rx_chain.sp", "circuits/rx_afe.sp"]
-BENCH_PARTS = ["benches/channel.sp"]
 CODES = 64
 
 
@@ -27,16 +24,7 @@ class Trim:
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise OffsetError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def hierarchy_text():
-    # leaf blocks come from $SIGNOFF_NETLIST
-    parts = [re.sub(r"(?im)^\s*\.include\s.*$", "", (ROOT / name).read_text()) for name in HIERARCHY]
-    return "\n".join(parts)
+    return deckparts.environment(name, OffsetError)
 
 
 def bits(code):
@@ -83,25 +71,13 @@ def afe_deck(header, netlist, vddl, control, source=None, start=GMIN_FIRST):
     return f"""* rx_afe offset and trim
 .include "{header}"
 .include "{netlist}"
-{hierarchy_text()}
-{''.join((ROOT / name).read_text() for name in BENCH_PARTS)}
+{deckparts.hierarchy_text(deckparts.AFE)}
+{deckparts.bench_parts()}
 
-* supplies and reference
-vvcc vcc 0 {{vdd}}
-vvdd vdd 0 {{vddl}}
-iiref 0 iref 100u
-riref iref 0 1meg
-ciref iref 0 1p
+{deckparts.SUPPLIES}
 
-* tia through 50 ohm, coupling and channel
 {drive}
-rtiap tiap srcp 50
-rtian tian srcn 50
-ccoup srcp chp 100n
-ccoun srcn chn 100n
-xchannel chp chn padp padn channel
-xplatep padp 0 padcap
-xplaten padn 0 padcap
+{deckparts.CHANNEL}
 
 * added input offset, 10 uA gives about 1 mV across the terminations
 iofs padn padp dc 0
