@@ -72,10 +72,19 @@ of -3.52 steps at X4, and X3, where the op bench found no operating point at zer
 nodeset) and the demux bench's second run landed in the same div2 phase. The tree, sd and offset benches were not
 run at the crossings then.
 
-The tree bench was run at X1 and X2 on the tree_rst with single-phase synchroniser flops (`signoff sim
-signoff/lane.toml tree` with the `--corner` and `--at` settings above, schematic). At X2 every tree row was met:
-converter matching 7.8 ps, release setup and hold 240 and 161 ps, tree setup and hold 207 and 178 ps, divider
-slack 152 ps, retiming setup and hold 193 and 184 ps, word register setup and hold 184 and 176 ps, no wrong word
-of 5, word boundary 10. At X1 the transient's operating point failed every stepping (gmin, source and the
-transient fallback), so no tree row was measured there; that run stays open. X3, X4 and the sd and offset
-benches were not run at the crossings.
+The tree, sd and offset benches were then run at the crossings on the present circuits (tree_rst with
+single-phase synchroniser flops, tree8 with the skewed shift-clock drivers), outside CI, on the schematic: X1 and
+X2 by `signoff sim signoff/lane.toml BENCH` with the `--corner` and `--at` settings above (the offset bench with
+`--samples 2`), X3 and X4 by the bench's deck or command on a copy of the ff_cold or ss_hot corner header with the
+resistor and capacitor sections exchanged (the offset bench on mismatch sample 1's header).
+
+| bench | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| tree: words wrong of 5, converter matching (ps), least timing slack (ps) | no operating point (every stepping failed) | 0, 7.8, 151.7 (divider) | 0, 9.7, 131.4 (release hold) | 0, 6.8, 144.3 (divider) |
+| sd: assert / release (mVppd) | 14 / 8 | 14 / 8 | asserted at 20 and released at 5 (limits); the nominal search found assert below its lowest level of 8 | 22 / 14: assert over the 20 mVppd limit |
+| offset: residual (mV), loop-amplifier offset (mV) | 0.51, 0.92 (2 samples) | 0.48, 0.67 (2 samples) | 0.54, 0.66 (sample 1) | 0.39, 0.97 (sample 1) |
+
+At X4 the tree's shift register first lost bits (design note on tree8's shift clock); it was mended and the tree
+rows above are from the mended tree8. Still open: the tree bench's operating point at X1, and signal detect's
+assert level of 22 mVppd at X4 (ss transistors, wcs HBTs, bcs passives, 95 C, 2.375 V), both listed in
+signoff/pending.

@@ -23,7 +23,9 @@ converter, with its heavier load and its own duty, drifts from the data converte
    shorten ckfall's high phase, in which the slaves of the shift register must settle (see the note on tree8's
    slave settling at ss_hot). The tree's setup and hold rows did not see it; the word row did. Withdrawn.
 3. A pair at 0.6 of the diode width: 23.1 ps at ss_cold, and the same wrong words at ss_hot. Withdrawn.
+4. The half-width pair once more after the shift clock's drivers were skewed to keep ckfall's high phase at the
+   slow corners (see the note on tree8's shift clock at the crossings): the tree bench's operating point at tt
+   then failed every stepping. Withdrawn.
 
 The converter stays as it was, and tree_c2c_match stays open in signoff/pending with its best figure. A fix
-needs the clock converter's duty held at ss_hot together with the matching at ss_cold, or slaves in the tree
-that settle in a shorter high phase.
+needs the matching at ss_cold without a converter whose operating point the benches cannot solve.
