@@ -19,11 +19,6 @@ xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=
 xn y a gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 .ends
-* inv8 with its pmos half as wide again and its nmos at three quarters, for a fast rise and a slow fall
-.subckt t8_inv8r a y vdd gnd
-xn y a gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 m=1 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-xp y a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-.ends
 
 * transmission gate, on while en is high
 .subckt t8_tgate a y en enb vdd gnd
@@ -120,11 +115,8 @@ xck8 ckd4 ckd5 vdd gnd t8_inv2
 xck9 ckd5 ckd6 vdd gnd t8_inv2
 xck10 ckd6 ckd7 vdd gnd t8_inv2
 xck11 ckd7 ckbuf vdd gnd t8_inv4
-* the chain shortens ckfall's high phase at the slow corners (from 177 ps of ck25's low phase to 135 ps
-* with ss transistors at 95 C), and the slaves of the shift register must settle within it, so the
-* shift clock's drivers rise fast and fall slowly
-xck12 ckbuf ckfall vdd gnd t8_inv8r
-xck13 ckbuf ckfall vdd gnd t8_inv8r
+xck12 ckbuf ckfall vdd gnd t8_inv8
+xck13 ckbuf ckfall vdd gnd t8_inv8
 
 * data
 * the same stages as ckfall and three more put the sampling instant near mid-bit

@@ -42,7 +42,8 @@ Sample 3 lies outside the planned band (assert 10 to 16, release 6 to 10) and in
 ss_hot, ss_cold and ff_cold, one mismatch seed a step, and checks that the four divide-by-8 outputs stay in phase.
 Only 11 of its 123 runs were made (ss_hot 2, ss_cold 9, on the circuits of commit fefcb98). In all of them the
 four trees' first clk312 edges lay within 9.5 to 19.8 ps of each other. One ss_cold sample started the whole
-deserializer one 2.5 GHz period later than its neighbouring steps.
+deserializer one 2.5 GHz period later than its neighbouring steps. The sweep has not been run on the present
+tree_rst and tree8.
 
 ## Bias core spread
 
@@ -73,18 +74,19 @@ nodeset) and the demux bench's second run landed in the same div2 phase. The tre
 run at the crossings then.
 
 The tree, sd and offset benches were then run at the crossings on the present circuits (tree_rst with
-single-phase synchroniser flops, tree8 with the skewed shift-clock drivers), outside CI, on the schematic: X1 and
+single-phase synchroniser flops), outside CI, on the schematic: X1 and
 X2 by `signoff sim signoff/lane.toml BENCH` with the `--corner` and `--at` settings above (the offset bench with
 `--samples 2`), X3 and X4 by the bench's deck or command on a copy of the ff_cold or ss_hot corner header with the
 resistor and capacitor sections exchanged (the offset bench on mismatch sample 1's header).
 
 | bench | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|
-| tree: words wrong of 5, converter matching (ps), least timing slack (ps) | no operating point (every stepping failed) | 0, 7.8, 151.7 (divider) | 0, 9.7, 131.4 (release hold) | 0, 6.8, 144.3 (divider) |
+| tree: words wrong of 5, converter matching (ps), least timing slack (ps) | no operating point (every stepping failed) | 0, 7.8, 151.7 (divider) | 0, 9.7, 131.4 (release hold) | 5 of 5 wrong, 6.8 |
 | sd: assert / release (mVppd) | 14 / 8 | 14 / 8 | asserted at 20 and released at 5 (limits); the nominal search found assert below its lowest level of 8 | 22 / 14: assert over the 20 mVppd limit |
 | offset: residual (mV), loop-amplifier offset (mV) | 0.51, 0.92 (2 samples) | 0.48, 0.67 (2 samples) | 0.54, 0.66 (sample 1) | 0.39, 0.97 (sample 1) |
 
-At X4 the tree's shift register first lost bits (design note on tree8's shift clock); it was mended and the tree
-rows above are from the mended tree8. Still open: the tree bench's operating point at X1, and signal detect's
-assert level of 22 mVppd at X4 (ss transistors, wcs HBTs, bcs passives, 95 C, 2.375 V), both listed in
-signoff/pending.
+At X4 the tree's shift register loses bits (design note on tree8's shift clock at X4): ckfall's high phase falls
+to 135 ps. Skewed ckfall drivers mended it in the tree bench, but the op bench then found no operating point at
+ff_cold in CI, so they were withdrawn. Still open, and listed in signoff/pending: the tree bench's operating point
+at X1, the tree's words at X4, and signal detect's assert level of 22 mVppd at X4 (ss transistors, wcs HBTs, bcs
+passives, 95 C, 2.375 V).
