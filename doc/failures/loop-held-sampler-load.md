@@ -2,7 +2,7 @@
 
 ## Failure
 
-In the clean-clone CI run on commit 882b3ae the loop bench at tt stopped in its held-loop sweep of the 64 trim
+In a whole `signoff run` on a clean clone of commit 882b3ae the loop bench at tt stopped in its held-loop sweep of the 64 trim
 codes: every stepping failed at code 46 ("timestep too small", reported at stage 1's cascode xqcasp1), and the
 sweep with the loop closed failed at code 0, so dac_monotonic, dac_range_tt, fine_range_pos, fine_range_neg and
 window_width had no value at tt. Raising itl1 and itl2 to 500 moved the failure to code 60; adding rshunt did not
