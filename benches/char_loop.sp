@@ -27,9 +27,7 @@ vt5 t5 0 dc {vddl}
 ven loop_en 0 dc {vddl}
 
 * rx_afe's blocks, with the integrator forced by vctl
-xchain padp padn o4p o4n e4p e4n s2p s2n sump sumn iref vbn vbnh vcas vcc vdd 0 rx_chain
-xsum ctlp ctln sump sumn vbn vcc 0 sum_pair
-xdac t0 t1 t2 t3 t4 t5 sump sumn vbn vdd vcc 0 trim_dac
+xchain padp padn o4p o4n e4p e4n s2p s2n ctlp ctln t0 t1 t2 t3 t4 t5 iref vbn vbnh vcas vcc vdd 0 rx_chain
 xofs e4p e4n ctlp ctln loop_en vbn vcc vdd 0 ofs_amp
 xwin ctlp ctln ofs_hi ofs_lo vbn vcc vdd 0 win_cmp
 vctl ctlp ctln dc 0

@@ -1,10 +1,11 @@
 .include pad_esd.sp
 .include term.sp
 .include la_stage.sp
+.include stage1.sp
 .include ef_buf.sp
 .include bias.sp
 
-.subckt rx_chain inp inn o4p o4n e4p e4n s2p s2n sump sumn iref vbn vbnh vcas vcc vdd gnd
+.subckt rx_chain inp inn o4p o4n e4p e4n s2p s2n ctlp ctln t0 t1 t2 t3 t4 t5 iref vbn vbnh vcas vcc vdd gnd
 
 * input
 xpadp inp vcc gnd pad_esd
@@ -13,8 +14,8 @@ xterm inp inn vcc gnd term
 cw_inp inp gnd 5f
 cw_inn inn gnd 5f
 
-* stage 1 and follower
-xstage1 inp inn o1p o1n sump sumn vcas vbn vcc gnd la_stage
+* stage 1 with the summing pair and trim DAC, and follower
+xstage1 inp inn o1p o1n ctlp ctln t0 t1 t2 t3 t4 t5 vcas vbn vdd vcc gnd stage1
 cw_o1p o1p gnd 2f
 cw_o1n o1n gnd 2f
 xef1 o1p o1n e1p e1n vbnh vcc gnd ef_buf
