@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := lane model logic ac op demux sd tree loop channel
 
-.PHONY: venv test unit signoff eye chain sources offset-samples loop-sensitivity $(BENCHES)
+.PHONY: venv test unit signoff layout layout-plot eye chain sources offset-samples loop-sensitivity $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -15,16 +15,25 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# measurement tests, then the whole sign-off
-test: venv
+# measurement tests, then the whole sign-off of the lane and of the drawn stage 1
+test: venv layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/stage1.toml || status=1; exit $$status
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
+
+# stage 1 with its summing pair and trim DAC, drawn on the kit's PCells
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage1.py
+
+# redraws doc/stage1_layout.png from the built GDS
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # one bench at one corner, e.g. make ac CORNER=ss_hot
 $(BENCHES): venv

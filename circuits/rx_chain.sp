@@ -16,8 +16,6 @@ cw_inn inn gnd 5f
 
 * stage 1 with the summing pair and trim DAC, and follower
 xstage1 inp inn o1p o1n ctlp ctln t0 t1 t2 t3 t4 t5 vcas vbn vdd vcc gnd stage1
-cw_o1p o1p gnd 2f
-cw_o1n o1n gnd 2f
 xef1 o1p o1n e1p e1n vbnh vcc gnd ef_buf
 cw_e1p e1p gnd 4f
 cw_e1n e1n gnd 4f
