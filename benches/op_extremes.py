@@ -78,7 +78,11 @@ def read_listing(path):
             index = model_index(tokens, model)
             if index is None or index < 5:
                 raise InputError(f"{path}:{number}: no drain, gate, source and bulk before the model")
-            mosfets.append((Device(short_name(tokens[0]), tuple(tokens[1:4])), model))
+            drain, gate, source, bulk = tokens[1:5]
+            # an extracted device may name its channel's ends either way round; the source is the one on the bulk
+            if drain == bulk and source != bulk:
+                drain, source = source, drain
+            mosfets.append((Device(short_name(tokens[0]), (drain, gate, source)), model))
 
         elif kind == "n" and tokens[0].endswith(KIT_RESISTOR) and len(tokens) > 3:
             other_nodes.update((tokens[1], tokens[3]))

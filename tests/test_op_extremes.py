@@ -74,6 +74,16 @@ def test_device_order_does_not_matter(folder, capsys):
     assert figures(output.out) == pytest.approx({name: value for name, (value, _, _) in KNOWN.items()})
 
 
+def test_extracted_channel_order_does_not_matter(folder, capsys):
+    listing = folder / op_extremes.LISTING
+    for old, new in [("tail vbn 0 0", "0 vbn tail 0"), ("rd vbn 0 0", "0 vbn rd 0"), ("hs vbnh 0 0", "0 vbnh hs 0"),
+                     ("hd vbn 0 0", "0 vbn hd 0")]:
+        edit(listing, old, new)
+    code, output = run(folder, capsys)
+    assert code == 0
+    assert figures(output.out) == pytest.approx({name: value for name, (value, _, _) in KNOWN.items()})
+
+
 def test_point_order_does_not_matter(folder, capsys):
     zero, drive = (folder / op_extremes.POINTS[point] for point in ("zero", "drive"))
     zero_text, drive_text = zero.read_text(), drive.read_text()
