@@ -117,11 +117,12 @@ for the first word of a pair and 3.2 ns for the second (``logic`` bench, Icarus)
 |---|---|---|
 | pad_esd | kit diodevdd_2kv and diodevss_2kv and bondpad | 45.7 fF at 1.5 V |
 | term | rppd 50 ohm a side, tap held at 4/7 vcc by an rppd divider and 5.4 pF of cap_cmim | 50.1 ohm (45.8 to 54.6 over corners) |
-| la_stage | npn13G2 pair of four Nx=1 a side, two Nx=1 cascodes a side, lv NMOS tail | 2.5 mA, 10.9 dB |
+| stage1 | stage 1 drawn as one cell: la_stage's pair, cascodes, loads and tail, the summing pair and the trim DAC | see below |
+| la_stage | stages 2 to 4: npn13G2 pair of four Nx=1 a side, two Nx=1 cascodes a side, lv NMOS tail | 2.5 mA, 10.9 dB |
 | ef_buf | emitter followers of four Nx=1 a side, hv NMOS sinks | 1.5 mA a side, 0.39 dB at 10 GHz |
 | bias | iref share plus a delta-vbe core, mirrored to vbn and vbnh, cascode base vcas | unit 100 uA at tt, 80 to 108 uA over corners |
-| trim_dac | 6-bit binary current steering into stage 1's cascode emitters | LSB 0.40 mV input-referred (``loop`` bench) |
-| sum_pair | fine-loop pair on the same nodes | fine range about +/-4 LSB |
+| stage1's trim DAC | 6-bit binary current steering into stage 1's cascode emitters (sump, sumn) | LSB 0.40 mV input-referred (``loop`` bench) |
+| stage1's summing pair | hv NMOS fine-loop pair with rppd degeneration on the same nodes | fine range about +/-4 LSB |
 | ofs_amp | loop amplifier with rhigh and cap_cmim integrator | lower cutoff 0.68 MHz, 0.42 to 1.14 MHz over corners (``ac`` bench) |
 | win_cmp | two comparators at +/-W on the integrator output | edges at codes 30 and 35 (``loop`` bench) |
 | sd_rect, sd_cmp | preamp AC-coupled from stage 2 and biased from the taps' mean, full-wave rectifier of four Nx=1 a side with a replica of eight, comparator with hysteresis set by an rppd resistor | assert 12, release 8 mVppd at tt, 10 to 16 and 6 to 10 over corners (``sd`` bench, CI run on 50b4f46) |
@@ -134,6 +135,24 @@ for the first word of a pair and 3.2 ns for the second (``logic`` bench, Icarus)
 | tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 199 ps, hold 191 ps, divider slack 142 ps (``tree`` bench, CI run on 50b4f46) |
 | tree_rst | two-flop synchroniser of rst_n and one release flop a tree, all single-phase flops on the falling 2.5 GHz edge and cleared by rst_n; the trees leave reset after the third falling edge | release setup 223 ps, hold 178 ps (``tree`` bench, CI run on 50b4f46) |
 | tree_load | input load of a tree for the three trees that the lane does not simulate | |
+
+## Layout of stage 1
+
+Stage 1, with its summing pair and trim DAC, is the one drawn block. layout/stage1.py draws it on the kit's
+PCells (`make layout`, into build/layout/stage1.gds), and every bench simulates its extraction with wiring
+capacitance and no wire resistance. The other blocks are simulated from their schematics with estimated wire
+loads. The cell is 105.2 um by 134.0 um, with gnd as the only net on the substrate.
+
+The gain pair is one row of ten npn13G2 in the order ABBA BAAB between shorted dummies, and the two cascodes a side
+and the rppd loads sit above it, mirrored about the pair's axis, so that both loads have equal wiring. The outputs
+leave on Metal4 at the north edge, toward the follower. The tail is one 25-finger device with a shorted dummy at
+each end. The 64 trim units and the 8 summing-tail units form one array of 11 by 10 with a ring of shorted dummies.
+The msb takes half of every row, and the lsb and the fixed unit sit at the centre. The switch pairs and their
+drivers form a row above the array, with the emitter resistors above and beside it. Substrate ties ring the core
+and run under every array row, and the drivers' PMOS share one NWell tied to vdd.
+
+The sum nodes run apart on Metal4 and Metal5 over the switch row, because their capacitance costs stage 1
+bandwidth. doc/stage1_layout.png is drawn from the built GDS by layout/plot.py (`make layout-plot`).
 
 ## Operating figures
 

@@ -36,6 +36,24 @@ was not run.
 
 Sample 3 lies outside the planned band (assert 10 to 16, release 6 to 10) and inside the specification's limits.
 
+## Loop sensitivity with data
+
+`make loop-sensitivity` holds the offset loop, runs the chain from the channel with PRBS7 at 25 and 800 mVppd, and
+prints the change of the with-data ef4 average per mV of input offset. It ran on the circuits of commit d45d25d
+with stage 1 extracted, one corner at a time.
+
+| corner | 25 mVppd (mV per mV) | 800 mVppd (mV per mV) |
+|---|---|---|
+| tt | 9.40 | 0.246 |
+| ss_hot | 11.02 | 0.273 |
+| ss_cold | 7.73 | 0.198 |
+| ff_cold | 8.89 | 0.232 |
+
+The sensitivity falls from the small-signal gain to about 8 to 11 at 25 mVppd and to about a quarter at 800 mVppd,
+which is why the search runs on a dark line (DR-3). An earlier run on the schematic of stage 1 (commit 64851bc)
+gave the same figures within 3 %, except that the 800 mVppd run at ss_hot stopped with a time step too small at
+stage 1's cascode and gave no value.
+
 ## Release of the four trees
 
 `make tree-release-sweep` moves the release of rst_n over 400 ps in 10 ps steps against four transistor trees at
