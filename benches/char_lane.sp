@@ -52,8 +52,9 @@ xrect s2p s2n sig ref vbn vcc 0 sd_rect
 xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
 xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
 
-* the lane's operating-point and integration options
-.option rshunt=1e12 noopiter method=trap xmu=0.49
+* the lane's operating-point and integration options, less rshunt, which only the trees need
+* With rshunt at 1 Tohm the operating point of the extracted stage 1 failed every stepping at tt.
+.option noopiter method=trap xmu=0.49
 .nodeset v(iref)=1.05 v(xafe.xchain.xbias.qbase)=0.8 v(xafe.xchain.xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
 
 .control
