@@ -57,10 +57,12 @@ xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cm
 xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck312
 + dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
 
-* the tree's dynamic latch nodes have no dc path while their gates are off
+* the tree's dynamic latch nodes have no dc path while their gates are off, and a node between two off
+* devices of a stack floats. rshunt is 1 Gohm (at most 2.6 nA a node), because with 1 Tohm the overdriven
+* operating point failed gmin stepping, source stepping and the transient fallback at ff_cold.
 * Plain Newton iterations from zero can overflow an HBT's self-heating node, so the operating point goes
 * straight to gmin stepping from a nodeset near the bias core's own solution.
-.option rshunt=1e12 noopiter
+.option rshunt=1e9 noopiter
 .nodeset v(iref)=1.05 v(xafe.xchain.xbias.qbase)=0.8 v(xafe.xchain.xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
 
 .control

@@ -16,20 +16,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import prbs, sdsearch  # noqa: E402
-from benches import deckparts  # noqa: E402
-from benches.trim import GMIN_FIRST, TRANSIENT_STARTS, run_started  # noqa: E402
+from tools import prbs, sdsearch, spicerun  # noqa: E402
+from benches import deckparts, trim  # noqa: E402
+from benches.trim import GMIN_FIRST, NEWTON_FIRST, TRANSIENT_STARTS, run_ngspice, run_started  # noqa: E402
 from tools.offset import OffsetError  # noqa: E402
 
 NOMINAL_CODE = 32
 # The limit check only asks whether sd_raw changes inside each 200-bit segment. At ss_hot sample 1, reltol 1e-3
 # moved the rise by 58 ps and the fall by 5 ps and cut the transient from about 130 to 43 CPU seconds.
 LIMITS_RELTOL = 1e-3
+STEP_RAW = "sd_step.raw"
 
 
 def trim_code(header, netlist, folder, vddl):
     """The code that the logic's search finds on this sample, from a table of operating points."""
-    from benches import trim
     try:
         found = trim.trim(folder, header, netlist, vddl)
     except OffsetError as error:
@@ -39,7 +39,7 @@ def trim_code(header, netlist, folder, vddl):
     return found.code
 
 
-def deck(name, header, netlist, source, code, end_ns, stop, vddl, reltol=None, start=GMIN_FIRST):
+def deck(name, header, netlist, source, code, end_ns, stop, vddl, reltol=None, start=GMIN_FIRST, initial=""):
     half = vddl / 2
     tolerance = f"option reltol={reltol:g}\n" if reltol else ""
     fall = f"""if rise_s < {end_ns - 0.01}e-9
@@ -95,6 +95,7 @@ xsysd sd_raw vdd 0 sync_gate
 * samples at ss_hot
 .option method=gear
 {start}
+{initial}
 
 .control
 {tolerance}stop when v(sd_raw) > {half}
@@ -108,6 +109,41 @@ wrdata {name}.dat v(sig) v(ref) v(sd_raw)
 .endc
 .end
 """
+
+
+def step_deck(header, netlist, code, vddl):
+    """rx_afe with its loop closed, stepped through the trim codes from 32 to code, each point solved from the one
+    before as in the trim search, and the sweep written as an ASCII raw file."""
+    trim.bits(code)
+    direction = 1 if code >= NOMINAL_CODE else -1
+    control = "\n".join([f"alter vloop dc = {vddl}", f"dc vcode {NOMINAL_CODE} {code} {direction}", "set filetype=ascii",
+                         f"write {STEP_RAW} all"])
+    return trim.afe_deck(header, netlist, vddl, control, start=NEWTON_FIRST)
+
+
+def final_point(path):
+    """Node voltages at the last point of an ASCII raw file of a sweep."""
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        values_at = lines.index("Values:") + 1
+    except (OSError, StopIteration, ValueError, IndexError):
+        raise sdsearch.SearchError(f"{path}: not an ASCII raw file of a sweep") from None
+    numbers = " ".join(lines[values_at:]).split()
+    if points < 1 or len(numbers) != points * (count + 1):
+        raise sdsearch.SearchError(f"{path}: {points} points of {count} variables announced, {len(numbers)} numbers found")
+
+    # the last point alone, as a raw file of one operating point
+    single = path.with_name(f"{path.stem}_last.raw")
+    header = ["No. Points: 1" if line.startswith("No. Points:") else line for line in lines[:values_at]]
+    last = numbers[-(count + 1):]
+    single.write_text("\n".join(header + [f" 0\t{last[1]}"] + [f"\t{value}" for value in last[2:]]) + "\n")
+    try:
+        return spicerun.read_op(single)
+    except spicerun.SpiceError as error:
+        raise sdsearch.SearchError(str(error)) from None
 
 
 def edge(text, name, end_ns, rising, half):
@@ -136,6 +172,36 @@ class Response:
         self.header, self.netlist, self.folder, self.code, self.vddl = header, netlist, Path(folder), code, vddl
         self.reltol = reltol
         self.count = 0
+        self.held = None
+
+    def stepped_start(self):
+        """.ic cards of every node that the trim sweep solves, stepped from code 32 to this code.
+
+        On an ff_cold mismatch sample at code 43 the transient's own operating point failed every stepping from
+        both starts, and so did a separate operating point, while the code sweep solved every code from its
+        neighbour. The transient then holds those nodes while it solves the samplers and the rest.
+        """
+        raw = self.folder / STEP_RAW
+        raw.unlink(missing_ok=True)
+        try:
+            run_ngspice(self.folder, "sd_step", step_deck(self.header, self.netlist, self.code, self.vddl))
+        except OffsetError as error:
+            raise sdsearch.SearchError(f"code sweep for the start: {error}") from None
+        return spicerun.cards(final_point(raw), ".ic", skip=("v-sweep", "code"))
+
+    def transient(self, name, text):
+        """Runs text(start, initial) from both starts, then once from the stepped start."""
+        try:
+            return run_started(self.folder, name, lambda start: text(start, ""), TRANSIENT_STARTS)
+        except OffsetError as error:
+            first = str(error)
+        print(f"retry {name} from the code sweep: {first}", file=sys.stderr)
+        if self.held is None:
+            self.held = self.stepped_start()
+        try:
+            return run_ngspice(self.folder, f"{name}_held", text(GMIN_FIRST, self.held))
+        except OffsetError as error:
+            raise sdsearch.SearchError(f"{first}; from the code sweep: {error}") from None
 
     def __call__(self, segments, stop):
         self.count += 1
@@ -144,11 +210,8 @@ class Response:
         times, volts = sdsearch.source_corners(segments)
         source.write_text(f"vtiap tiap 0 {prbs.pwl_text(times, volts)}\nvtian tian 0 {prbs.pwl_text(times, volts, scale=-1.0)}\n")
         end_ns = sdsearch.starts_ns(segments)[-1]
-        try:
-            text = run_started(self.folder, name, lambda start: deck(
-                name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl, self.reltol, start), TRANSIENT_STARTS)
-        except OffsetError as error:
-            raise sdsearch.SearchError(str(error)) from None
+        text = self.transient(name, lambda start, initial: deck(
+            name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl, self.reltol, start, initial))
 
         half = self.vddl / 2
         rise = edge(text, "rise", end_ns, True, half)

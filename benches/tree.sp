@@ -83,11 +83,13 @@ xroot ckr ck312 vrtl 0 sg13g2_buf_8
 * the clock tree below the root buffer, 32 flops and their wiring
 ctree ckr 0 150f
 
-* the dynamic nodes of the tree and release flops have no dc path while their gates are off, so the
-* operating point needs rshunt. Plain newton iterations wander until an hbt's self-heating node
-* overflows, so the operating point goes straight to gmin stepping, from a start near the bias
-* core's own solution (ss_cold does not converge without it)
-.option rshunt=1e12 noopiter
+* the dynamic nodes of the tree and release flops have no dc path while their gates are off, and a node
+* between two off devices of a stack floats, so the operating point needs rshunt. It is 1 Gohm (2.6 nA a
+* node at most), because with 1 Tohm every stepping failed with ss transistors at -20 C on the high
+* supplies. Plain newton iterations wander until an hbt's self-heating node overflows, so the operating
+* point goes straight to gmin stepping, from a start near the bias core's own solution (ss_cold does not
+* converge without it)
+.option rshunt=1e9 noopiter
 .nodeset v(iref)=1.05 v(xbias.qbase)=0.8 v(xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
 * every hbt's thermal node starts at zero rise, because with the present tree_rst and c2c the
 * gmin steps at tt otherwise drive the bias core's self-heating to nan

@@ -87,9 +87,13 @@ xcfs sig gnd cap_cmim w=18.4u l=18.4u
 xrfr repl ref gnd rppd w=1u l=22.8u b=0
 xcfr ref gnd cap_cmim w=18.4u l=18.4u
 
-* release threshold, a current from vcc lifting ref across the filter resistor
-* It falls with the replica's vbe at high temperature, where the rectified level also falls.
-xrth vcc ref gnd rppd w=0.5u l=236u b=0
+* release threshold, a current from vcc lifting ref across the filter resistor, less a vbn copy
+* The difference falls by about a third from -20 to 95 C, because stage 2's signal and the rectifier's conversion
+* are lowest when hot, most of all with bcs resistors. The rhigh keeps the lv copy's drain under 1.2 V, and its
+* 4 um length holds the copy's current as that drain moves over the corners.
+xrth vcc ref gnd rppd w=0.5u l=136u b=0
+xmthr thr vbn gnd gnd sg13_lv_nmos w=2.8u l=4u ng=1 m=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u
+xrthr ref thr gnd rhigh w=0.5u l=30u b=0
 cw_sig sig gnd 5f
 cw_ref ref gnd 5f
 

@@ -20,6 +20,12 @@ xn y a gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=
 xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 .ends
 
+* inv8 skewed to rise fast and fall slowly: pmos 1.5 times and nmos 0.75 times as wide
+.subckt t8_inv8r a y vdd gnd
+xn y a gnd gnd sg13_lv_nmos w=3u l=0.13u ng=2 m=1 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+xp y a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+.ends
+
 * transmission gate, on while en is high
 .subckt t8_tgate a y en enb vdd gnd
 xn y en a gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -115,8 +121,10 @@ xck8 ckd4 ckd5 vdd gnd t8_inv2
 xck9 ckd5 ckd6 vdd gnd t8_inv2
 xck10 ckd6 ckd7 vdd gnd t8_inv2
 xck11 ckd7 ckbuf vdd gnd t8_inv4
-xck12 ckbuf ckfall vdd gnd t8_inv8
-xck13 ckbuf ckfall vdd gnd t8_inv8
+* the slaves of the shift register settle while ckfall is high, and the converter and this chain shorten
+* that phase at the slow corners (to 135 ps with ss transistors at 95 C), so its drivers are skewed
+xck12 ckbuf ckfall vdd gnd t8_inv8r
+xck13 ckbuf ckfall vdd gnd t8_inv8r
 
 * data
 * the same stages as ckfall and three more put the sampling instant near mid-bit

@@ -65,12 +65,13 @@ counts prove no low error rate.
 ## Set-up
 
 The project needs the `signoff` sign-off command, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13 and Verilator 5.046, as installed on this machine. Only a run of `signoff run` whose last line is
+Verilog 13, Verilator 5.046, KLayout 0.30, Magic and Netgen, as installed on this machine. Only a run of `signoff run` whose last line is
 SIGNOFF PASS is signed off. The Python packages are installed into `.venv` by the Makefile.
 
 ```
 make lane     # model, logic and the transistor lane at the typical corner
-make test     # measurement tests, then signoff run signoff/lane.toml
+make layout   # stage 1's GDS into build/layout/
+make test     # the GDS, measurement tests, then signoff run on signoff/lane.toml and signoff/stage1.toml
 ```
 
 `make model`, `make logic`, `make ac`, `make op`, `make demux`, `make sd`, `make tree`, `make loop`, `make channel`
@@ -78,7 +79,8 @@ and `make chain` run one bench at one corner (`CORNER=ss_hot` and so on). The lo
 offset-samples`, `make sd-mismatch`, `make tree-release-sweep` and `make loop-sensitivity`, and their recorded
 results are in doc/sweeps.md. `make sources` writes the generated bench parts again from their scripts. The
 plots in doc/ are drawn by scripts in benches/: `doc/channel_loss.png` by `channel_check.py` and
-`doc/lane_eye_tt.png` by `lane_plot.py` (`make eye`, after `make lane`).
+`doc/lane_eye_tt.png` by `lane_plot.py` (`make eye`, after `make lane`). `doc/stage1_layout.png` is drawn from the
+built GDS by layout/plot.py (`make layout-plot`).
 
 ## Layout of the repository
 
@@ -88,8 +90,9 @@ plots in doc/ are drawn by scripts in benches/: `doc/channel_loss.png` by `chann
 | rtl/ | rx_ctrl, one module a file |
 | tb/ | the logic's testbenches: reset, latency, registers, table search and the closed loop on the model |
 | model/ | the real-number model, one module a block under slice_model |
+| layout/ | the klayout.db script that draws stage 1, and its plot |
 | benches/ | ngspice decks, the command scripts that run them, and the model's characterisation |
 | tools/ | PRBS7 source and the measurements of the lane, tree, offset and signal detect |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ |
-| signoff/ | lane.toml, the locked limits and the pending list |
+| signoff/ | lane.toml, stage1.toml for the drawn stage 1, the locked limits and the pending list |
 | doc/ | datasheet, design review, sweeps, design failure notes and plots |
