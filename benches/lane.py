@@ -92,12 +92,14 @@ xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck
 * capture of the word
 {WORD_LOADS}
 
-* a dynamic node of the tree's latches has no DC path while its gate is off, so the operating point needs
-* rshunt; 1 Tohm from each node draws at most 2.6 pA. Plain Newton iterations from zero can overflow an
+* a dynamic node of the tree's latches has no DC path while its gate is off, and a node between two off
+* devices of a stack floats, so the operating point needs rshunt. It is 1 Gohm (at most 2.6 nA a node),
+* because with 1 Tohm the operating point at ss_hot failed from the first start and the transient stalled
+* at 90 ps, at a corner that moved with unrelated netlist changes. Plain Newton iterations from zero can overflow an
 * HBT's self-heating node, so the operating point goes straight to gmin stepping from a nodeset near the
 * bias core's own solution. Plain trapezoidal integration, and gear too, stall at 69 ps at ss_hot
 * (timestep too small), so the trapezoidal rule is damped slightly
-.option rshunt=1e12 noopiter method=trap xmu=0.49
+.option rshunt=1e9 noopiter method=trap xmu=0.49
 .nodeset v(iref)=1.05 v(xafe.xchain.xbias.qbase)=0.8 v(xafe.xchain.xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
 {control}
 .end
@@ -141,8 +143,8 @@ wrdata lane.dat {probes}
 
 # A start that suits one corner can fail at another, so a deck whose operating point fails runs once more from
 # plain Newton iterations with raised limits. A run that fails from both starts fails the lane.
-STARTS = [".option rshunt=1e12 noopiter method=trap xmu=0.49",
-          ".option rshunt=1e12 itl1=5000 itl6=500 method=trap xmu=0.49"]
+STARTS = [".option rshunt=1e9 noopiter method=trap xmu=0.49",
+          ".option rshunt=1e9 itl1=5000 itl6=500 method=trap xmu=0.49"]
 
 
 def ngspice(folder, name, text):

@@ -23,4 +23,8 @@ corners, the least timing slack is 128.3 ps (divider, ss_cold), and every row is
 at ss_cold, 24.8 ps, which stays open. At X4, on a copy of the ss_hot run folder with the resistor and capacitor
 sections exchanged, the words are right with setup and hold of 197.9 and 165.6 ps, word register 180.1 and 156.4
 ps, release 156.2 and 239.5 ps and a converter matching of 6.8 ps. The op bench meets its rows at the four
-corners.
+corners. The lane (`signoff sim signoff/lane.toml lane`, stage 1 from its extraction) meets its rows at tt,
+ss_cold and ff_cold with every bit and word right. At ss_hot the lane's operating point needed its second start,
+and its transient stopped at 90 ps on a time step too small, both with either ckfall driver. The transient's
+second start did not finish within the bench's 60 minutes. A hand run of the same lane decks at ss_hot with rshunt
+at 1 Gohm converged at once and gave 0 errors in 127 bits and 56 word bits, with eye margins of 51.8 and 39.0 ps.
