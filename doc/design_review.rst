@@ -292,3 +292,34 @@ Findings on the revised plan
      - The circuit fault is to be planted in a block simulated from its schematic and caught by an absolute row
        of the model bench.
      - Not written yet (pending ``fault_circuit_model``).
+
+Findings on the drawn stage 1 and the crossings
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X-1
+     - The first drawing of stage 1 put about 40 fF of wiring on each sum node, ten times the schematic's
+       estimate, and cost stage 1 a sixth of its bandwidth.
+     - moderate
+     - The sum nodes run apart on Metal4 and Metal5 over the switch row (22 fF each).
+     - ``stage1_bandwidth`` on the extraction at every corner (signoff/stage1.toml).
+   * - X-2
+     - With 1 Tohm of rshunt the whole-slice decks lose their operating point at a corner that moves with
+       unrelated netlist changes (op at ff_cold, tree at X1, lane at ss_hot, lane characterisation at tt with
+       stage 1 extracted).
+     - serious
+     - rshunt is 1 Gohm in the op, tree and lane decks, and char_lane, which holds no tree, has none.
+     - Every op, tree and lane row at the four corners, and the tree bench at the crossings.
+   * - X-3
+     - At the X4 crossing ckfall's high phase falls to 135 ps and every tree word is wrong.
+     - serious
+     - The inverters that drive ckfall are skewed to rise fast and fall slowly (150 ps at X4).
+     - ``tree_words`` at every corner, and the tree bench at the crossings (recorded sweep).

@@ -108,3 +108,13 @@ to 135 ps. Skewed ckfall drivers mended it in the tree bench, but the op bench t
 ff_cold in CI, so they were withdrawn. Still open, and listed in signoff/pending: the tree bench's operating point
 at X1, the tree's words at X4, and signal detect's assert level of 22 mVppd at X4 (ss transistors, wcs HBTs, bcs
 passives, 95 C, 2.375 V).
+
+The tree bench was run again at the crossings on the circuits of commit c7b1f33 (tree8's ckfall drivers skewed
+again, the tree and op benches' rshunt at 1 Gohm), in the same way, on the schematic.
+
+| bench | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| tree: words wrong of 5, converter matching (ps), least timing slack (ps) | 0, 20.1, 134.2 (divider) | 0, 7.8, 151.7 (divider) | 0, 9.7, 131.4 (release hold) | 0, 6.8, 144.4 (divider) |
+
+The tree bench now finds its operating point at X1, and the tree's words are right at X4, where ckfall's shortest
+high phase is 150 ps. At X1 the converter matching of 20.1 ps misses its 20 ps, as at ss_cold (listed).

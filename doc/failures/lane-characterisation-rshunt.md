@@ -10,4 +10,4 @@ char_lane copied the lane deck's options, including rshunt at 1 Tohm from every 
 
 ## Fix
 
-char_lane runs without rshunt. The lane deck keeps it, and its operating point at tt with the extraction converged at the first gmin stepping in a hand run of its lane_op deck.
+char_lane runs without rshunt. The lane deck keeps it, and its operating point at tt with the extraction converged at the first gmin stepping in a hand run of its lane_op deck. The lane later lowered its own rshunt to 1 Gohm for ss_hot (design note on the op bench's shunt).
