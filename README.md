@@ -28,6 +28,15 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
+Stage 1 with its summing pair and trim DAC is drawn (layout/). It passed the kit's DRC and LVS and its bandwidth
+row in `signoff run signoff/stage1.toml` on commit 5c25c2e (SIGNOFF PASS), and every bench of signoff/lane.toml
+simulates its extraction. The clean-clone
+CI run started on 2026-12-20 at 23:34 on commit 8ed613a printed these lane figures with stage 1 extracted: 0 bit
+errors over 127 distinct bits and 0 word errors over 56 bits at every corner, latency 12.44 ns (ff_cold) to
+12.92 ns (ss_hot), energy 17.99 pJ/bit at tt, and eye margins of at least 45.5 ps (left, ss_cold) and 39.0 ps
+(right, ss_hot). The table below is from the earlier run on commit 50b4f46, before stage 1 was drawn, on the
+schematic.
+
 The figures below were printed by the clean-clone CI run of 2026-12-20 on commit 50b4f46 (`.ci/run`, which ran
 the measurement tests and `signoff run signoff/lane.toml`; its last line was SIGNOFF OPEN, every failing row being
 listed in `signoff/pending`). It took 3075 s on 8 cores (from the start of the run to its log's last line), over the plan's 30 minutes (listed). Every

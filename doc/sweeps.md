@@ -118,3 +118,8 @@ again, the tree and op benches' rshunt at 1 Gohm), in the same way, on the schem
 
 The tree bench now finds its operating point at X1, and the tree's words are right at X4, where ckfall's shortest
 high phase is 150 ps. At X1 the converter matching of 20.1 ps misses its 20 ps, as at ss_cold (listed).
+
+Signal detect at X4 asserted at 18 and released at 10 mVppd after its release lift was given a slope with
+temperature (design note on signal detect's assert level at X4), on the circuits of commit c7b1f33, schematic,
+code 32, run as above. The four corners then gave 12 / 6 (tt), 14 / 8 (ss_hot), 14 / 8 (ss_cold) and 10 / 6
+(ff_cold).
