@@ -4,9 +4,9 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := lane model logic ac op demux sd tree loop channel
+BENCHES := lane model logic ac op demux sd tree loop channel flow
 
-.PHONY: venv test unit signoff layout layout-plot eye chain sources offset-samples loop-sensitivity $(BENCHES)
+.PHONY: venv test unit signoff layout layout-plot eye bathtub chain sources offset-samples loop-sensitivity $(BENCHES)
 
 venv: $(VENV)/.installed
 
@@ -54,6 +54,16 @@ sources: venv
 eye: venv
 	$(PYTHON) benches/lane_plot.py build/signoff/lane.sim.lane/spec/lane/tt_vin_mvppd_25/lane.dat
 
+# redraws doc/training_trace.png from the dark_nominal run of the last make logic
+.PHONY: training-plot
+training-plot: venv
+	$(PYTHON) benches/training_plot.py build/signoff/lane.sim.logic/spec/logic/tt/closed_loop/dark_nominal.log
+
+# redraws doc/bathtub_$(CORNER).png from the last make model at CORNER: 100000 bits of the model at 25 mVppd
+bathtub: venv
+	$(PYTHON) benches/bathtub.py --run build/signoff/lane.sim.model/spec/model/$(CORNER) --corner $(CORNER) \
+		--out doc/bathtub_$(CORNER).png
+
 # chain offset at code 32 with the loop held, 300 mismatch samples a corner
 SAMPLES ?= 300
 SAMPLE_CORNERS ?= tt ss_hot ss_cold ff_cold
@@ -78,6 +88,7 @@ sd-mismatch: venv
 	done; exit $$status
 
 # rst_n release swept over 400 ps in 10 ps steps against four transistor trees, one mismatch sample a step
+TREE_SWEEP_JOBS ?= 2
 .PHONY: tree-release-sweep
 tree-release-sweep: venv
-	$(PYTHON) benches/tree_release_sweep.py --jobs 2
+	$(PYTHON) benches/tree_release_sweep.py --jobs $(TREE_SWEEP_JOBS)

@@ -13,6 +13,7 @@ import characterise  # noqa: E402
 import deckparts  # noqa: E402
 import logic  # noqa: E402
 import model_eye  # noqa: E402
+import noise  # noqa: E402
 from tools import lanemeasure, prbs, spicerun  # noqa: E402
 
 
@@ -200,7 +201,7 @@ def main(argv=None):
 
     bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude)
     if args.model_only:
-        return 0
+        return noise.budget_side(folder / "budget", header, netlist, folder / "char" / "slice_model.params", bringup.code)
 
     source = folder / "tia.inc"
     prbs.write_nrz_source(source, BITS, amplitude)

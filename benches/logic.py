@@ -38,6 +38,8 @@ LIT_LARGE_IN_RANGE_CHAIN_MV = -9.0
 BEYOND_RANGE_MV = 40.0
 NOISE_MV_RMS = 0.5
 NOISY_CODE = 3
+# widest window of the loop in codes, WINDOW_MAX of rx_sequencer
+WINDOW_MAX = 6
 # a dark bring-up has trimmed by DARK_US, a lit one by LIT_US
 DARK_US = 120
 LIT_US = 200
@@ -93,6 +95,7 @@ class Run:
     states: list = field(default_factory=list)
     amplitudes: list = field(default_factory=list)
     toggles: list = field(default_factory=list)
+    codes: list = field(default_factory=list)
     text: str = ""
 
     def __getitem__(self, name):
@@ -118,6 +121,7 @@ TRACE_STATE = re.compile(r"^trace (\S+) state (\d+) cause (\d+) trim (\d+) reg (
                          r"edges (\d+) (\d+)\s*$")
 TRACE_AMPLITUDE = re.compile(r"^trace (\S+) amplitude (\S+)\s*$")
 TRACE_TOGGLES = re.compile(r"^trace (\S+) toggles (\d+)\s*$")
+TRACE_CODE = re.compile(r"^trace (\S+) code (\d+) flags ([01]) ([01])\s*$")
 
 
 def parse_run(name, text):
@@ -133,6 +137,8 @@ def parse_run(name, text):
             run.amplitudes.append((float(match[1]), float(match[2])))
         elif match := TRACE_TOGGLES.match(line):
             run.toggles.append((float(match[1]), int(match[2])))
+        elif match := TRACE_CODE.match(line):
+            run.codes.append((float(match[1]), int(match[2]), int(match[3]), int(match[4])))
         elif line.startswith("trace") and " injected" not in line and " errors cleared" not in line:
             raise BenchError(f"{name}: unreadable trace line {line!r}")
     if not run.states:
@@ -200,14 +206,27 @@ def describe(run):
             f"edges {int(run['final_edge_hi'])} and {int(run['final_edge_lo'])}")
 
 
+def window_code(hi, lo):
+    """The code that a dark search sets for edges hi and lo, or None where it must fail."""
+    if 0 < hi < lo < 64:
+        return (hi + lo) // 2
+    # a window cut by an end of the range, its missing edge taken one code past that end
+    if lo == 64 and 64 - WINDOW_MAX <= hi <= 62:
+        return (hi + 64) // 2
+    if hi == 0 and 2 <= lo <= WINDOW_MAX:
+        return (lo - 1) // 2
+    return None
+
+
 def judge_dark_trim(run):
     hi, lo, code = int(run["final_edge_hi"]), int(run["final_edge_lo"]), int(run["final_code"])
+    expected = window_code(hi, lo)
     check(run["final_state"] == WAIT, f"ends in state {STATES.get(int(run['final_state']))}, not wait")
     check(run["final_cause"] == 0, f"failure cause {CAUSES.get(int(run['final_cause']))}")
     check(run["final_lit"] == 0, "the dark line was called lit")
     check(run["final_trim_done"] == 1, "trim done is not set")
-    check(0 < hi < lo < 64, f"edges {hi} and {lo} are not an open window in range")
-    check(code == (hi + lo) // 2, f"code {code} is not the mean of edges {hi} and {lo}")
+    check(expected is not None, f"edges {hi} and {lo} are not a window in range")
+    check(code == expected, f"code {code}, where edges {hi} and {lo} give {expected}")
     check(run["final_ofs_hi"] == 0 and run["final_ofs_lo"] == 0, "the loop is outside its window at the end")
     return f"dark, {describe(run)}"
 

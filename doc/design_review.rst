@@ -81,21 +81,26 @@ Findings of the first review
        late shifts its bits by four, which no rotation recovers.
      - moderate
      - Two-flop synchroniser on the 2.5 GHz clock, then a local release flop per tree on the same edge.
-     - ``make tree-release-sweep`` at ss_hot, ss_cold and ff_cold with mismatch seeds, run in part (pending
-       ``tree_release_sweep``). Tree rows ``tree_release_setup`` and ``tree_release_hold`` at every corner.
+     - ``make tree-release-sweep`` at ss_hot, ss_cold and ff_cold with mismatch seeds, recorded in the record of
+       sweeps: ss_hot 41 positions, 23 passed, ss_cold 29 positions, 10 passed, ff_cold not run. Every passing
+       run released the four trees on one ck25 edge. The failures come from the clock converter's duty under
+       mismatch and from operating points that failed. Not met, listed as ``tree_release_sweep``. Tree rows
+       ``tree_release_setup`` and ``tree_release_hold`` at every corner, whose 100 ps guard counts from the
+       ck25 edge, although the sweep puts the synchroniser's decision about 155 ps ahead of it at ss_hot.
    * - DR-9
      - rst_n stops the tree dividers and clk312, so a synchronous reset in rx_ctrl is never applied.
      - moderate
      - rx_ctrl resets asynchronously and releases through a synchroniser on clk312. Benches stop clk312 in
        reset.
-     - Icarus reset test with clk312 stopped in reset, rows ``logic_reset`` and ``logic_reset_bits``.
+     - Icarus reset test with clk312 stopped in reset, rows ``logic_reset`` and ``logic_reset_bits``, and the
+       same test on the synthesised netlist, rows ``flow_netlist_reset`` and ``flow_netlist_reset_bits``.
    * - DR-10
      - At 25 mVppd the chain output is far over its limit, so model and transistors both show the clip level
        and a model 9 dB low still agrees.
      - moderate
      - The model is also compared where nothing clips (stage 2's eye height and the sampling instant).
-     - Lane rows ``model_stage2_eye`` and ``model_sampling_instant``. The planted fault that the rows must
-       catch comes with the flow's faults and is not written yet (pending ``fault_circuit_model``).
+     - Lane rows ``model_stage2_eye`` and ``model_sampling_instant``. A circuit slip moves the model with it,
+       so it is caught by the absolute row ``stage2_eye_budget`` instead (see P-5).
    * - DR-11
      - With 25 mVppd of data a 10 mV loop-amplifier offset pins the integrator. A 30 ns lane from the dark
        operating point never shows it.
@@ -184,7 +189,7 @@ Findings on the first transistor lane
      - sync2 and the release flops are cleared by rst_n, the release inputs pass a gate, and the synchroniser and
        release flops run on the falling ck25 edge.
      - Tree rows ``tree_release_setup``, ``tree_release_hold`` and ``tree_words`` at every corner. The release
-       sweep is ``make tree-release-sweep`` (run in part).
+       sweep is ``make tree-release-sweep`` (recorded, not met at every position, listed).
    * - R3-4
      - The lane's word check searched the tree's delay in one-bit steps, so a boundary slipped by one bit passed
        and the latency followed the wrong delay.
@@ -233,7 +238,9 @@ Lesser points of the same reading:
    * - The bias core spreads the tail currents by about 5 % sigma.
      - Measured, not fixed. 200 samples at ss_hot give 4.7 % on the tail and 5.1 % on the sink, about 1.3 dB of
        gain sigma against 2.4 dB of margin. Smaller-spread cores failed the loop or op benches at crossings.
-     - Hand sample run, recorded here. Still open.
+       Accepted with that margin, which leaves about 3 % of parts below 38 dB at ss_hot. The gain rows hold
+       at nominal, and no row of the specification judges gain over mismatch.
+     - Hand sample run, recorded here.
    * - An 800 mVppd chain transient with gear integration stopped.
      - The chain bench uses the trapezoidal rule with xmu=0.49.
      - ``overload_800mv``.
@@ -271,10 +278,11 @@ Findings on the revised plan
      - serious
      - A lit search that fails keeps the register's code with the loop closed, accepts data and searches at the
        first dark period.
-     - ``logic`` case ``lit_800mvppd``. Data are accepted, but its dark search fails at tt, because -12.6 mV of
-       chain offset lies beyond what the tt DAC can centre (listed miss). Case ``lit_800mvppd_in_range`` runs
-       the same bring-up on a part at -9.0 mV, about 3 sigma at tt: its lit search fails, data are accepted at
-       code 32, and the dark period sets code 55, the dark line's own result.
+     - ``logic`` case ``lit_800mvppd``: data are accepted at 83.1 us, and the dark period sets code 63, the
+       dark line's own result. Its window runs past code 63 at tt, and a dark window that an end of the code
+       range cuts is kept when two to six of its codes lie in range (design note on the dark search at the end
+       of the DAC range). Case ``lit_800mvppd_in_range`` runs the same bring-up on a part at -9.0 mV. The fault
+       ``search_centre_stale_edge`` fails ``logic_bench``.
    * - P-3
      - The crossing x* alone misses the held chain's own offset at the found code.
      - serious
@@ -291,7 +299,12 @@ Findings on the revised plan
      - serious
      - The circuit fault is to be planted in a block simulated from its schematic and caught by an absolute row
        of the model bench.
-     - Not written yet (pending ``fault_circuit_model``).
+     - Row ``stage2_eye_budget`` (model bench, at least 140 mV at every corner, the samplers' 1.5 V budget
+       referred back through stages 3 and 4 and their followers) and the fault ``la_stage_load_short``
+       (la_stage's loads drawn 1u long in place of 1.38u). Under the fault the row read 137.9 mV at tt, 122.6 at
+       ss_hot and 128.0 at ss_cold, against 179.0, 160.4 and 166.5 without it (hand runs of the model bench on
+       a patched copy). Loads at half length and a tail at half its units stopped the characterisation at
+       some corners, which the fault check counts as no catch.
 
 Findings on the drawn stage 1 and the crossings
 -----------------------------------------------
@@ -323,3 +336,57 @@ Findings on the drawn stage 1 and the crossings
      - serious
      - The inverters that drive ckfall are skewed to rise fast and fall slowly (150 ps at X4).
      - ``tree_words`` at every corner, and the tree bench at the crossings (recorded sweep).
+   * - X-4
+     - The samplers' aperture is 20 to 26 ps over the corners (10 to 90 % of the master latch's output at the
+       clock crossing, from the model's characterisation), against 15 ps in the plan's block budget.
+     - moderate
+     - Accepted. The model carries the characterised aperture, and the eye margins around the sampling instant
+       keep at least 39 ps each side at every corner with stage 1 extracted.
+     - ``sample_left_margin``, ``sample_right_margin`` and ``model_sampling_instant`` at every corner.
+   * - X-5
+     - On a mismatch sample whose upward trim sweep fails, the offset bench retries from code 63 and needs about
+       nine minutes, so with the cores shared it ran past the bench's ten.
+     - moderate
+     - The offset bench has 20 minutes a run.
+     - ``residual_offset`` and ``loop_amp_offset`` on all 40 samples.
+
+Findings in the flow of rx_ctrl
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F-1
+     - The flow's port buffer on clk156 made the clock tree builder skip clk156 (CTS-0105), so 371 flops hung
+       off one buffer and setup missed by 1.54 ns.
+     - serious
+     - flow/pre_cts.tcl removes that buffer before the tree is built.
+     - ``flow_setup_slow``, ``flow_setup_fast``, ``flow_hold_slow`` and ``flow_hold_fast``.
+   * - F-2
+     - The timer took pair_q and the released reset as able to change on the clk312 edge where clk156 rises,
+       which they never do, and the hold repair's delay cells on the reset then broke recovery by 0.34 ns.
+     - moderate
+     - A hold multicycle of one clk312 period from clk312 to clk156. Setup is unchanged.
+     - ``flow_hold_slow`` and ``flow_hold_fast``.
+   * - F-3
+     - The PRBS7 checker counted a word's 64 mismatches and added them to its error register in one clk156
+       cycle, 7.2 ns at the slow corner against 6.4 ns, so setup missed by 1.00 ns.
+     - serious
+     - The count is registered and added one cycle later. Errors show in ERRORS one clk156 cycle later.
+     - ``flow_setup_slow``, and the logic bench's ``checker_rotations`` and ``squelch_return`` cases.
+   * - F-4
+     - Icarus 13 does not compile the kit's cell models because of their ``ifnone`` lines.
+     - moderate
+     - The flow bench simulates a run-time copy without those lines.
+     - ``flow_netlist_reset``, ``flow_netlist_reset_bits`` and tests/test_flow_reports.py.
+   * - F-5
+     - Global routing stopped with GRT-0116 after its own timing repair, at 14 % usage.
+     - moderate
+     - SKIP_INCREMENTAL_REPAIR, with the repair after the clock tree aiming 0.2 ns above zero setup slack.
+     - ``flow_routing``.

@@ -35,7 +35,16 @@ module rx_gearbox (
     end
   end
 
+  // clk156 leaves the divider through a cell of its own, where the flow defines the generated clock. The
+  // clock tree builder stops on a generated clock at the flop's own output.
+`ifdef SYNTHESIS
+  sg13g2_buf_4 u_clk156_buf (
+    .A (phase_q),
+    .X (clk156_o)
+  );
+`else
   assign clk156_o = phase_q;
+`endif
 
   // the first word is taken on the edge where clk156 rises and the pair on the edge where it falls.
   // pair_q therefore never changes on a clk156 rising edge, so the word register has half a clk156

@@ -41,10 +41,13 @@ module rx_prbs_check #(
   logic [2:0]  good_q, good_d;
   logic [2:0]  bad_q, bad_d;
   logic [15:0] errors_q, errors_d;
+  logic [6:0]  counted_q, counted_d;
 
   assign expected   = predict(tail_q);
   assign mismatches = count_ones(expected ^ word_i);
-  assign errors_sum = {1'b0, errors_q} + 17'(mismatches);
+  // a locked word's mismatches are added one cycle later, because the count and the sum do not fit one
+  // clk156 period at the slow corner
+  assign errors_sum = {1'b0, errors_q} + 17'(counted_q);
 
   always_comb begin
     locked_d    = locked_q;
@@ -52,7 +55,8 @@ module rx_prbs_check #(
     tail_d      = tail_q;
     good_d      = good_q;
     bad_d       = bad_q;
-    errors_d    = errors_q;
+    counted_d   = '0;
+    errors_d    = errors_sum[16] ? 16'hffff : errors_sum[15:0];
 
     if (!valid_i) begin
       locked_d    = 1'b0;
@@ -74,8 +78,8 @@ module rx_prbs_check #(
       end
     end else begin
       // locked: predict from the generated sequence, so that every wrong bit counts once
-      tail_d   = expected[63:57];
-      errors_d = errors_sum[16] ? 16'hffff : errors_sum[15:0];
+      tail_d    = expected[63:57];
+      counted_d = mismatches;
       if (mismatches > 7'(LOSS_BITS)) begin
         bad_d = bad_q + 3'd1;
         if (bad_q == 3'(LOSS_WORDS - 1)) begin
@@ -88,7 +92,8 @@ module rx_prbs_check #(
     end
 
     if (clear_i) begin
-      errors_d = '0;
+      counted_d = '0;
+      errors_d  = '0;
     end
   end
 
@@ -100,6 +105,7 @@ module rx_prbs_check #(
       good_q      <= '0;
       bad_q       <= '0;
       errors_q    <= '0;
+      counted_q   <= '0;
     end else begin
       locked_q    <= locked_d;
       have_tail_q <= have_tail_d;
@@ -107,6 +113,7 @@ module rx_prbs_check #(
       good_q      <= good_d;
       bad_q       <= bad_d;
       errors_q    <= errors_d;
+      counted_q   <= counted_d;
     end
   end
 

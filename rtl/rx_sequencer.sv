@@ -1,7 +1,8 @@
 module rx_sequencer #(
   parameter int WATCH_WORDS = 32,
   parameter int MIN_SETTLE  = 4,
-  parameter int LIT_CODES   = 2
+  parameter int LIT_CODES   = 2,
+  parameter int WINDOW_MAX  = 6
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -112,6 +113,7 @@ module rx_sequencer #(
   logic [6:0]  step_low, step_high;
   logic        begin_search;
   logic [5:0]  centre;
+  logic        cut_top, cut_bottom;
 
   assign search_settle = lit_q ? settle_lit_i : settle_i;
   assign settle_length = (state_q == StSearchHi || state_q == StSearchLo) ? search_settle : settle_i;
@@ -127,7 +129,12 @@ module rx_sequencer #(
   assign search_state  = state_q == StLitCheck || state_q == StSearchHi || state_q == StSearchLo;
   assign timer_limit   = (state_q == StWait) ? {signal_timeout_i, 12'd0} : {4'd0, timeout_i, 8'd0};
 
-  assign centre        = middle(edge_hi_q, low_q);
+  // A dark window cut by an end of the code range is kept when two to WINDOW_MAX of its codes lie in range.
+  // Its missing edge is taken one code past that end, so the code stays inside the window.
+  assign cut_top       = !lit_q && low_q == NO_EDGE && edge_hi_q >= NO_EDGE - 7'(WINDOW_MAX) &&
+                         edge_hi_q <= NO_EDGE - 7'd2;
+  assign cut_bottom    = !lit_q && edge_hi_q == '0 && low_q >= 7'd2 && low_q <= 7'(WINDOW_MAX);
+  assign centre        = cut_bottom ? middle(7'd0, low_q - 7'd1) : middle(edge_hi_q, low_q);
 
   always_comb begin
     state_d         = state_q;
@@ -207,7 +214,7 @@ module rx_sequencer #(
         if (low_q == high_q) begin
           edge_hi_d = low_q;
           count_d   = '0;
-          if (low_q == '0 || low_q == NO_EDGE) begin
+          if (low_q == NO_EDGE || (low_q == '0 && lit_q)) begin
             if (lit_q) begin
               state_d   = StTrack;
               code_d    = trim_reg_i;
@@ -250,8 +257,8 @@ module rx_sequencer #(
         if (low_q == high_q) begin
           edge_lo_d = low_q;
           count_d   = '0;
-          if (low_q == '0 || low_q == NO_EDGE || flags_bad_q || edge_hi_q >= low_q ||
-              low_q < lo_low_bound_q || low_q > lo_high_bound_q) begin
+          if (low_q == '0 || (low_q == NO_EDGE && !cut_top) || (edge_hi_q == '0 && !cut_bottom) ||
+              flags_bad_q || edge_hi_q >= low_q || low_q < lo_low_bound_q || low_q > lo_high_bound_q) begin
             if (lit_q) begin
               state_d   = StTrack;
               code_d    = trim_reg_i;
@@ -259,6 +266,9 @@ module rx_sequencer #(
             end else if (low_q == '0 || low_q == NO_EDGE) begin
               state_d = StFail;
               cause_d = CauseLoEdge;
+            end else if (edge_hi_q == '0) begin
+              state_d = StFail;
+              cause_d = CauseHiEdge;
             end else begin
               state_d = StFail;
               cause_d = CauseWindow;

@@ -83,6 +83,15 @@ module logic_tb;
     end
   end
 
+  // trim code and window flags
+  logic [8:0] code_seen = '1;
+  always @(posedge clk156) begin
+    if ({1'b0, trim, ofs_hi, ofs_lo} != code_seen) begin
+      code_seen = {1'b0, trim, ofs_hi, ofs_lo};
+      $display("trace %.3f code %0d flags %0d %0d", $realtime / 1e6, trim, ofs_hi, ofs_lo);
+    end
+  end
+
   // codes that toggled in the lit check
   always @(dut.u_sequencer.toggles_q) begin
     if (dut.u_sequencer.toggles_q != 0) begin

@@ -64,6 +64,21 @@ def test_parse_run_reads_trace_and_figures():
     assert run["final_integrator_mv"] == -12.5
 
 
+def test_parse_run_reads_codes_and_flags():
+    text = run_text(DARK).replace("trace 30.000", "trace 29.500 code 16 flags 1 0\ntrace 30.000")
+    text = text.replace("trace 50.000", "trace 51.250 code 34 flags 0 1\ntrace 50.000")
+    assert make_run(DARK).codes == []
+    assert parse_run("codes", text).codes == [(29.5, 16, 1, 0), (51.25, 34, 0, 1)]
+
+
+@pytest.mark.parametrize("line", ["trace 29.500 code 16 flags 1", "trace 29.500 code 16 flags 2 0",
+                                  "trace 29.500 code x flags 1 0"])
+def test_parse_run_refuses_a_garbled_code_line(line):
+    text = run_text(DARK).replace("trace 30.000", f"{line}\ntrace 30.000")
+    with pytest.raises(BenchError):
+        parse_run("garbled", text)
+
+
 def test_parse_run_refuses_a_missing_figure():
     text = run_text(DARK).replace("final_locked = 0\n", "")
     with pytest.raises(BenchError):
@@ -105,6 +120,19 @@ def test_dark_trim_passes():
 def test_dark_trim_failures(finals):
     with pytest.raises(CaseError):
         logic.judge_dark_trim(make_run(DARK, **finals))
+
+
+@pytest.mark.parametrize("hi, lo, code", [(62, 64, 63), (58, 64, 61), (0, 2, 0), (0, 6, 2)])
+def test_dark_trim_of_a_window_cut_by_the_range(hi, lo, code):
+    run = make_run(DARK, final_edge_hi=hi, final_edge_lo=lo, final_code=code)
+    assert f"code {code}" in logic.judge_dark_trim(run)
+
+
+@pytest.mark.parametrize("hi, lo, code", [(62, 64, 62), (63, 64, 63), (57, 64, 60), (0, 1, 0), (0, 7, 3),
+                                          (0, 4, 2)])
+def test_dark_trim_of_a_cut_window_failures(hi, lo, code):
+    with pytest.raises(CaseError):
+        logic.judge_dark_trim(make_run(DARK, final_edge_hi=hi, final_edge_lo=lo, final_code=code))
 
 
 def test_dark_trim_failure_in_fail_state():

@@ -54,20 +54,34 @@ def test_narrowest_window():
 
 # edges beyond the code range
 
-def test_window_beyond_code_63_fails():
-    assert search(window(60, 70)) == result(32, 60, 64, "lo_edge")
-
-
 def test_ofs_hi_never_falls_fails():
     assert search(window(64, 70)) == result(32, 64, 64, "hi_edge")
 
 
-def test_window_below_code_0_fails():
-    assert search(window(0, 3)) == result(32, 0, 64, "hi_edge")
-
-
 def test_ofs_lo_high_at_code_0_fails():
-    assert search(window(-8, 0)) == result(32, 0, 64, "hi_edge")
+    assert search(window(-8, 0)) == result(32, 0, 0, "lo_edge")
+
+
+# windows cut by an end of the range, the missing edge taken one code past it
+
+@pytest.mark.parametrize("hi_edge, code", [(62, 63), (61, 62), (58, 61)])
+def test_window_cut_at_code_63(hi_edge, code):
+    assert search(window(hi_edge, 66)) == result(code, hi_edge, 64, "ok")
+
+
+@pytest.mark.parametrize("hi_edge", [63, 57, 40])
+def test_window_cut_at_code_63_outside_its_widths_fails(hi_edge):
+    assert search(window(hi_edge, 70)) == result(32, hi_edge, 64, "lo_edge")
+
+
+@pytest.mark.parametrize("lo_edge, code", [(2, 0), (3, 1), (6, 2)])
+def test_window_cut_at_code_0(lo_edge, code):
+    assert search(window(-3, lo_edge)) == result(code, 0, lo_edge, "ok")
+
+
+@pytest.mark.parametrize("lo_edge", [1, 7, 30])
+def test_window_cut_at_code_0_outside_its_widths_fails(lo_edge):
+    assert search(window(-4, lo_edge)) == result(32, 0, lo_edge, "hi_edge")
 
 
 def test_swapped_flags_fail():

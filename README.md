@@ -1,10 +1,10 @@
 # demlarx receive slice
 
-demlarx is a 10 Gb/s NRZ receive slice in IHP SG13G2 for the line side of an optical module's retimer. It takes
-the TIA output at the pad, limits it in a four-stage npn13G2 CML chain with on-chip offset cancellation and a
-6-bit trim DAC, samples it at half rate, demultiplexes it in CML to four 2.5 Gb/s streams and converts them to
-1.2 V CMOS for four 1:8 trees, which deliver 32 bits at 312.5 Mb/s. The data path runs on 2.5 V, bias, control
-and the trees on 1.2 V.
+demlarx is a 10 Gb/s NRZ receive slice in IHP SG13G2 for the line side of an optical module's retimer. It takes the
+TIA output at the pad, limits it in a four-stage npn13G2 CML chain with on-chip offset cancellation and a 6-bit
+trim DAC, samples it at half rate, demultiplexes it in CML to four 2.5 Gb/s streams and converts them to 1.2 V CMOS
+for four 1:8 trees, which deliver 32 bits at 312.5 Mb/s. The data path runs on 2.5 V, and control and the trees on
+1.2 V.
 
 ```
             channel      rx_afe (2.5 V, npn13G2 CML)                                      1.2 V CMOS
@@ -28,67 +28,77 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
-Stage 1 with its summing pair and trim DAC is drawn (layout/). It passed the kit's DRC and LVS and its bandwidth
-row in `signoff run signoff/stage1.toml` on commit 5c25c2e (SIGNOFF PASS), and every bench of signoff/lane.toml
-simulates its extraction. The clean-clone
-CI run started on 2026-12-20 at 23:34 on commit 8ed613a printed these lane figures with stage 1 extracted: 0 bit
-errors over 127 distinct bits and 0 word errors over 56 bits at every corner, latency 12.44 ns (ff_cold) to
-12.92 ns (ss_hot), energy 17.99 pJ/bit at tt, and eye margins of at least 45.5 ps (left, ss_cold) and 39.0 ps
-(right, ss_hot). The table below is from the earlier run on commit 50b4f46, before stage 1 was drawn, on the
-schematic.
+The figures below were printed by the clean-clone CI run of 2026-12-20 on commit 8ed613a (`.ci/run`, which drew
+stage 1's GDS, ran the 504 measurement tests and then `signoff run` on signoff/lane.toml and signoff/stage1.toml).
+In every bench that contains it, stage 1 with its summing pair and trim DAC was simulated from its extracted layout
+(capacitance only), and every other block from its schematic with estimated wire loads. Figures of the real-number
+model are marked as such. The run started at 23:34 UTC and its log ended at 00:58 UTC, 5082 s on 8 cores of a
+machine shared with other simulations, which is over the plan's 30 minutes (listed). The lane simulates 280 bits a
+corner, so its error counts prove no low error rate.
 
-The figures below were printed by the clean-clone CI run of 2026-12-20 on commit 50b4f46 (`.ci/run`, which ran
-the measurement tests and `signoff run signoff/lane.toml`; its last line was SIGNOFF OPEN, every failing row being
-listed in `signoff/pending`). It took 3075 s on 8 cores (from the start of the run to its log's last line), over the plan's 30 minutes (listed). Every
-transistor figure is from the schematic; the model's figures are marked as such. Rows that are not met, or not
-built yet, are listed in `signoff/pending`, which CI prints. The lane simulates 280 bits a corner, so its error
-counts prove no low error rate.
+signoff/stage1.toml ended SIGNOFF PASS, with no DRC violation, an LVS match of 71 devices and 17 ports, and 649 fF
+of extracted wiring. signoff/lane.toml ended SIGNOFF FAIL. Its rows residual_offset and loop_amp_offset gave no
+value on two of their 40 samples, because ss_hot sample 8 retried its trim sweep from code 63 and ran out of the
+bench's 10 minutes, and ss_cold sample 10 was stopped with it. Every other row that failed is listed in
+`signoff/pending`, which CI prints. The datasheet in doc/ gives every figure at each corner.
 
-| figure | result | limit | bench |
+| figure | result, worst corner | limit | bench |
 |---|---|---|---|
 | PRBS7 errors from 25 mVppd at the four 2.5 Gb/s outputs, lane on transistors, code and phase from the logic on the model | 0 over 127 distinct bits at every corner | 0 | lane |
 | errors in the transistor tree's words | 0 over 56 bits at every corner | 0 | lane |
 | latency, pad to the 64-bit word | 12.44 ns (ff_cold) to 12.92 ns (ss_hot), of which 6.4 ns are the logic's | at most 28 ns | lane and logic |
-| energy, both supplies, four trees | 17.97 pJ/bit at tt | at most 25 | lane |
-| model eye height at the sampler input against transistors | 2.5 % (ff_cold) to 3.6 % (ss_hot) | at most 20 % | lane (model and schematic) |
-| model against transistors: stage-2 eye, sampling instant, data and clock delays | 5.3 %, 3.2 ps, 3.6 ps and 0.03 ps at worst | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model and schematic) |
-| sampling instant to the eye edges | 45.8 ps (left, ss_cold) and 38.9 ps (right, ss_hot) at worst | at least 15 ps each (own rows) | lane |
+| energy, both supplies, four trees | 17.99 pJ/bit at tt | at most 25 | lane |
+| model eye height at the sampler input against transistors | 2.5 % (ff_cold) to 3.8 % (ss_hot) | at most 20 % | lane (model against transistors) |
+| model against transistors: stage-2 eye, sampling instant, data and clock delays | 4.7 % (ff_cold), 3.5 ps (ss_cold), 3.8 ps (ss_cold) and 0.03 ps (ss_hot) | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model against transistors) |
+| sampling instant to the eye edges | 45.5 ps (earlier edge, ss_cold) and 39.0 ps (later edge, ss_hot) | at least 15 ps each (own rows) | lane |
 | PRBS7 at 800 mVppd, chain and samplers | 0 errors over 127 bits at every corner | 0 | chain |
-| residual offset after trim, 10 mismatch samples a corner | at most 0.71 mV (tt sample 9) over 40 samples | at most 1.5 mV | offset |
-| logic bench on the model | 1 failure of 9 cases (lit at 800 mVppd with -12.6 mV, see pending), reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
-| gain, pad to chain output, loop closed | 40.5 dB (ss_hot) to 46.6 dB (ff_cold) | at least 38 dB | ac |
-| bandwidth, pad to chain output | 14.1 GHz (ss_hot) | at least 6 GHz | ac |
+| residual offset after trim, 10 mismatch samples a corner | 0.54 mV (ss_cold sample 3) over 38 samples, no value on 2 | at most 1.5 mV | offset |
+| loop-amplifier offset with ef4's, same samples | 1.46 mV (ff_cold sample 10) over 38 samples, no value on 2 | at most 2 mV (own row) | offset |
+| logic bench on the model | 1 failure of 9 cases (lit_800mvppd, listed), reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
+| gain, pad to chain output, loop closed | 40.46 dB (ss_hot) to 46.59 dB (ff_cold) | at least 38 dB | ac |
+| bandwidth, pad to chain output | 13.91 GHz (ss_hot) | at least 6 GHz | ac |
 | lower cutoff of the offset loop | 1.14 MHz (ff_cold) | at most 2 MHz | ac |
-| least stage bandwidth with its real load | 32.4 GHz (stage 4, ss_hot) | at least 18.5 GHz (own row) | ac |
-| signal detect asserts, nominal | 16 mVppd (ss_hot), 12 at tt | at most 20 mVppd | sd |
-| signal detect releases, nominal | 6 mVppd (ff_cold), 8 at tt | at least 5 mVppd | sd |
-| signal detect over 10 mismatch samples a corner | asserted at 20 and released at 5 mVppd on 37 of 40 runs; 3 runs give no value (listed) | every sample (own rows) | sd_limits |
-| HBT Vce, highest and lowest conducting | 1.455 V and 0.554 V | 1.6 V and 0.4 V (own rows) | op |
-| HBT Vbc, highest | 0.255 V | 0.3 V (own row) | op |
-| demux setup and hold margin, both div2 phases | 104.8 ps and 87.5 ps | at least 30 ps (own rows) | demux |
+| least stage bandwidth with its real load | 32.4 GHz (stage 4, ss_hot), stage 1 36.3 GHz (ss_hot) | at least 18.5 GHz (own rows) | ac, and stage1 on its own |
+| signal detect asserts, nominal | 14 mVppd (ss_hot and ss_cold), 12 at tt | at most 20 mVppd | sd |
+| signal detect releases, nominal | 6 mVppd (tt and ff_cold) | at least 5 mVppd | sd |
+| signal detect over 10 mismatch samples a corner | asserted at 20 and released at 5 mVppd on 37 of 40 runs, ss_hot samples 4, 9 and 10 give no value (listed) | every sample (own rows) | sd_limits |
+| HBT Vce, highest and lowest conducting | 1.455 V (ff_cold) and 0.554 V (ss_hot) | 1.6 V and 0.4 V (own rows) | op |
+| HBT Vbc, highest | 0.255 V (ss_hot) | 0.3 V (own row) | op |
+| NMOS current source Vds, least | 0.277 V (ss_cold) | at least 0.25 V (own row) | op |
+| demux setup and hold margin, both div2 phases | 104.8 ps (ff_cold) and 87.5 ps (ss_hot) | at least 30 ps (own rows) | demux |
+| clock swing at the latches | 319.9 mV (ss_cold) | at least 300 mV (own row) | demux |
 | trim DAC range, smaller side | 12.4 mV at tt, 16.1 at ss_hot, 12.0 at ss_cold, 9.7 at ff_cold | 3.6 sigma of the 300-sample offset (own rows) | loop |
-| tree timing: setup and hold, divider slack, retiming, release, word register | 128 ps at least (divider slack, ss_cold) | at least 100 ps (own rows) | tree |
-| converter matching | 24.9 ps at ss_cold, 5.5 to 8.9 ps elsewhere | at most 20 ps (own row, listed) | tree |
-| channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.03 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
+| summing pair's range and window width | +4.03 / -3.65 LSB, window 4.09 to 4.47 LSB | at least 3.5 LSB either way, 3 to 5.5 LSB (own rows) | loop |
+| tree timing: setup and hold, divider slack, retiming, release, word register | 128.3 ps at least (divider slack, ss_cold) | at least 100 ps (own rows) | tree |
+| converter matching | 24.8 ps at ss_cold, 5.5 to 9.0 ps elsewhere | at most 20 ps (own row, listed) | tree |
+| channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.032 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
+| OpenROAD flow of rx_ctrl | not built (listed) | no violation, no negative slack | flow |
+| sensitivity at an estimated 1e-12 in the model | not printed in this run | at most 10 mVppd (stretch) | model |
 
 ## Set-up
 
-The project needs the `signoff` sign-off command, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13, Verilator 5.046, KLayout 0.30, Magic and Netgen, as installed on this machine. Only a run of `signoff run` whose last line is
-SIGNOFF PASS is signed off. The Python packages are installed into `.venv` by the Makefile.
+The project needs the `signoff` sign-off command, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog
+13, Verilator 5.046, KLayout 0.30, Magic, Netgen, OpenROAD, Yosys with read_slang and the stock OpenROAD flow
+scripts in `$FLOW_HOME`, as installed on this machine. Only a run of `signoff run`
+whose last line is SIGNOFF PASS is signed off. The Python packages are installed into `.venv` by the Makefile.
+`.ci/run` checks that these tools are present and runs `make test`.
 
 ```
 make lane     # model, logic and the transistor lane at the typical corner
 make layout   # stage 1's GDS into build/layout/
 make test     # the GDS, measurement tests, then signoff run on signoff/lane.toml and signoff/stage1.toml
+make unit     # the measurement tests alone
+make signoff  # the GDS, then signoff run on signoff/lane.toml alone
 ```
 
 `make model`, `make logic`, `make ac`, `make op`, `make demux`, `make sd`, `make tree`, `make loop`, `make channel`
-and `make chain` run one bench at one corner (`CORNER=ss_hot` and so on). The longer sweeps are `make
+and `make chain` run one bench at one corner, and `make flow` runs rx_ctrl through the OpenROAD flow (`CORNER=ss_hot` and so on). The longer sweeps are `make
 offset-samples`, `make sd-mismatch`, `make tree-release-sweep` and `make loop-sensitivity`, and their recorded
-results are in doc/sweeps.md. `make sources` writes the generated bench parts again from their scripts. The
-plots in doc/ are drawn by scripts in benches/: `doc/channel_loss.png` by `channel_check.py` and
-`doc/lane_eye_tt.png` by `lane_plot.py` (`make eye`, after `make lane`). `doc/stage1_layout.png` is drawn from the
+results are in the record of sweeps in doc/. `make sources` writes the generated bench parts again from their
+scripts. The plots in doc/ are drawn by scripts in benches/: `doc/channel_loss.png` by `channel_check.py` and
+`doc/lane_eye_tt.png` by `lane_plot.py` (`make eye`, after `make lane`), `doc/bathtub_tt.png` by `bathtub.py`
+(`make bathtub`, after `make model`) and `doc/training_trace.png` by `training_plot.py` (`make training-plot`,
+after `make logic`). `doc/stage1_layout.png` is drawn from the
 built GDS by layout/plot.py (`make layout-plot`).
 
 ## Layout of the repository
@@ -98,10 +108,12 @@ built GDS by layout/plot.py (`make layout-plot`).
 | circuits/ | one subcircuit a file, and the hierarchy files rx_chain, rx_afe, cml_deser and cmos_deser |
 | rtl/ | rx_ctrl, one module a file |
 | tb/ | the logic's testbenches: reset, latency, registers, table search and the closed loop on the model |
-| model/ | the real-number model, one module a block under slice_model |
+| model/ | the real-number model, one module a block under slice_model  and the numpy noise budget |
+| flow/ | the OpenROAD flow's configuration, constraints, hooks and run script for rx_ctrl |
 | layout/ | the klayout.db script that draws stage 1, and its plot |
 | benches/ | ngspice decks, the command scripts that run them, and the model's characterisation |
 | tools/ | PRBS7 source and the measurements of the lane, tree, offset and signal detect |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | lane.toml, stage1.toml for the drawn stage 1, the locked limits and the pending list |
 | doc/ | datasheet, design review, sweeps, design failure notes and plots |
+| .ci/ | the CI entry script, run in a clean clone |

@@ -56,12 +56,26 @@ stage 1's cascode and gave no value.
 
 ## Release of the four trees
 
-`make tree-release-sweep` moves the release of rst_n over 400 ps in 10 ps steps against four transistor trees at
-ss_hot, ss_cold and ff_cold, one mismatch seed a step, and checks that the four divide-by-8 outputs stay in phase.
-Only 11 of its 123 runs were made (ss_hot 2, ss_cold 9, on the circuits of commit fefcb98). In all of them the
-four trees' first clk312 edges lay within 9.5 to 19.8 ps of each other. One ss_cold sample started the whole
-deserializer one 2.5 GHz period later than its neighbouring steps. The sweep has not been run on the present
-tree_rst and tree8.
+`make tree-release-sweep` runs the tree bench's converters, tree_rst and four whole trees with their capture flops.
+It moves the rise of rst_n from 2.10 to 2.50 ns in 10 ps steps (41 positions) at ss_hot, ss_cold and ff_cold, with
+mismatch seed n + 1 at step n. A run passes when every tree's reset falls once and, across the four trees, the first
+divider edges after the release and the first ck312 rise and fall lie within 200 ps of each other, with ck312 high
+for 1.6 ns within 200 ps. A run whose simulation or measurement fails counts as a failure. Each run stops at 8.4 ns,
+shortly after the latest position's first word load. It ran on the schematic, on the circuits of commit 9e62ed4.
+ss_hot ran completely with `make tree-release-sweep TREE_SWEEP_JOBS=3`. ss_cold ran for steps 0 to 28 with
+`benches/tree_release_sweep.py --jobs 3 --corner ss_cold --corner ff_cold` and was stopped there for time. ff_cold
+was not run.
+
+| corner | runs | passed | no operating point | trees stopped | trees out of step | ck312 spread of passing runs |
+|---|---|---|---|---|---|---|
+| ss_hot | 41 | 23 | 9 | 8 | 1 (step 35) | 69.3 ps |
+| ss_cold | 29 | 10 | 15 | 3 | 1 (step 4) | 69.5 ps |
+
+In every passing run the four trees left reset on the same ck25 edge, with their first divider edges within 2.5 ps.
+The failures follow the clock converter's duty over mismatch, whose ck25 high phase spread from 117 to 296 ps at
+ss_hot against 218 ps without mismatch (design note on the clock converter's duty under mismatch), and operating
+points that did not converge (design note on the release sweep's operating point). At ss_hot the synchroniser took
+a falling ck25 edge only when rst_n rose at least about 156 ps before it. This is listed as open.
 
 ## Bias core spread
 
