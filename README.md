@@ -28,18 +28,16 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
-The figures below were printed by the clean-clone CI run of 2026-12-20 on commit 8ed613a (`.ci/run`, which drew
-stage 1's GDS, ran the 504 measurement tests and then `signoff run` on signoff/lane.toml and signoff/stage1.toml).
+The figures below were printed by the clean-clone CI run of 2026-12-21 on commit 2019971 (`.ci/run`, which drew
+stage 1's GDS, ran the 631 measurement tests and then `signoff run` on signoff/lane.toml and signoff/stage1.toml).
 In every bench that contains it, stage 1 with its summing pair and trim DAC was simulated from its extracted layout
 (capacitance only), and every other block from its schematic with estimated wire loads. Figures of the real-number
-model are marked as such. The run started at 23:34 UTC and its log ended at 00:58 UTC, 5082 s on 8 cores of a
-machine shared with other simulations, which is over the plan's 30 minutes (listed). The lane simulates 280 bits a
-corner, so its error counts prove no low error rate.
+model are marked as such. The run started at 04:28 UTC and ended at 06:01 UTC, 5581 s on 8 cores, which is
+over the plan's 30 minutes (listed). The lane simulates 280 bits a corner, so its error counts prove no low error
+rate.
 
 signoff/stage1.toml ended SIGNOFF PASS, with no DRC violation, an LVS match of 71 devices and 17 ports, and 649 fF
-of extracted wiring. signoff/lane.toml ended SIGNOFF FAIL. Its rows residual_offset and loop_amp_offset gave no
-value on two of their 40 samples, because ss_hot sample 8 retried its trim sweep from code 63 and ran out of the
-bench's 10 minutes, and ss_cold sample 10 was stopped with it. Every other row that failed is listed in
+of extracted wiring. signoff/lane.toml ended SIGNOFF OPEN, every row that it did not meet being listed in
 `signoff/pending`, which CI prints. The datasheet in doc/ gives every figure at each corner.
 
 | figure | result, worst corner | limit | bench |
@@ -52,9 +50,9 @@ bench's 10 minutes, and ss_cold sample 10 was stopped with it. Every other row t
 | model against transistors: stage-2 eye, sampling instant, data and clock delays | 4.7 % (ff_cold), 3.5 ps (ss_cold), 3.8 ps (ss_cold) and 0.03 ps (ss_hot) | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model against transistors) |
 | sampling instant to the eye edges | 45.5 ps (earlier edge, ss_cold) and 39.0 ps (later edge, ss_hot) | at least 15 ps each (own rows) | lane |
 | PRBS7 at 800 mVppd, chain and samplers | 0 errors over 127 bits at every corner | 0 | chain |
-| residual offset after trim, 10 mismatch samples a corner | 0.54 mV (ss_cold sample 3) over 38 samples, no value on 2 | at most 1.5 mV | offset |
-| loop-amplifier offset with ef4's, same samples | 1.46 mV (ff_cold sample 10) over 38 samples, no value on 2 | at most 2 mV (own row) | offset |
-| logic bench on the model | 1 failure of 9 cases (lit_800mvppd, listed), reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
+| residual offset after trim, 10 mismatch samples a corner | 0.54 mV (ss_cold sample 3) over 40 samples | at most 1.5 mV | offset |
+| loop-amplifier offset with ef4's, same samples | 1.46 mV (ff_cold sample 10) over 40 samples | at most 2 mV (own row) | offset |
+| logic bench on the model | 0 failures of 9 cases, reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
 | gain, pad to chain output, loop closed | 40.46 dB (ss_hot) to 46.59 dB (ff_cold) | at least 38 dB | ac |
 | bandwidth, pad to chain output | 13.91 GHz (ss_hot) | at least 6 GHz | ac |
 | lower cutoff of the offset loop | 1.14 MHz (ff_cold) | at most 2 MHz | ac |
@@ -70,10 +68,25 @@ bench's 10 minutes, and ss_cold sample 10 was stopped with it. Every other row t
 | trim DAC range, smaller side | 12.4 mV at tt, 16.1 at ss_hot, 12.0 at ss_cold, 9.7 at ff_cold | 3.6 sigma of the 300-sample offset (own rows) | loop |
 | summing pair's range and window width | +4.03 / -3.65 LSB, window 4.09 to 4.47 LSB | at least 3.5 LSB either way, 3 to 5.5 LSB (own rows) | loop |
 | tree timing: setup and hold, divider slack, retiming, release, word register | 128.3 ps at least (divider slack, ss_cold) | at least 100 ps (own rows) | tree |
-| converter matching | 24.8 ps at ss_cold, 5.5 to 9.0 ps elsewhere | at most 20 ps (own row, listed) | tree |
+| converter matching | 24.8 ps at ss_cold, 5.5 to 9.0 ps elsewhere, 20.1 ps at the X1 crossing | at most 20 ps (own rows, listed) | tree |
 | channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.032 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
-| OpenROAD flow of rx_ctrl | not built (listed) | no violation, no negative slack | flow |
-| sensitivity at an estimated 1e-12 in the model | not printed in this run | at most 10 mVppd (stretch) | model |
+| rx_ctrl through the stock OpenROAD flow, slow and fast Liberty alone, 5 % derate | 0 route violations, setup 0.145 ns at slow and 0.741 ns at fast, hold 0.287 and 0.122 ns | no violation, no negative slack | flow |
+| reset test on the synthesised netlist | 0 unknown of 89 bits | 0 (own row) | flow |
+| model eye height at stage 2's output from 25 mVppd | 160.4 mV (ss_hot) to 201.3 mV (ff_cold) | at least 140 mV (own row) | model |
+| amplitude for an estimated 1e-12, stretch row | 5.22 mVppd at tt, 5.65 mVppd at worst (ss_hot), with 228 uV rms of input noise at tt and 0.3 ps rms of assumed jitter | at most 10 mVppd (stretch) | model |
+| planted faults | 4 of 4 caught | every one | faults of both configurations |
+
+The sweep of the trees' release against rst_n (`make tree-release-sweep`, outside CI, schematic with mismatch) is
+not met: 23 of 41 release positions passed at ss_hot and 10 of the first 29 at ss_cold, and ff_cold was not run.
+Every passing run released the four trees on one 2.5 GHz edge, and the failures follow the clock converter's duty
+under mismatch and operating points that failed (record of sweeps, listed).
+
+## Release runs
+
+`signoff run signoff/stage1.toml --release` was run once outside CI on commit 2019971 and ended SIGNOFF PASS (DRC,
+LVS, extraction, the bandwidth row and the layout fault, stage 1 extracted). `signoff run signoff/lane.toml
+--release` has not been run. A release run is a whole run of every check, about 75 minutes on 8 cores, and its bar
+admits nothing open, while signoff/pending still holds the rows and findings listed there.
 
 ## Set-up
 

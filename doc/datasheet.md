@@ -213,11 +213,11 @@ whenever word_valid falls. ERRORS keeps its count until clear_errors or reset.
 
 From the clk312 edge that registers a word of d to the clk156 edge that registers it in word[63:0] takes 6.4 ns for
 the first word of a pair and 3.2 ns for the second. The logic bench prints the larger (`rtl_latency_ns`, 6.4 ns in
-the CI run on 8ed613a).
+the CI run on 2019971).
 
 ## Blocks
 
-Sizes are the schematic's. The figures are from the clean-clone CI run of 2026-12-20 on commit 8ed613a at tt, with
+Sizes are the schematic's. The figures are from the clean-clone CI run of 2026-12-21 on commit 2019971 at tt, with
 the bench named, and the operating-figure tables give them at each corner.
 
 | block | contents | figures at tt |
@@ -260,7 +260,7 @@ core and the array. The emitter resistors sit under the trim lines, and the long
 ties ring the core and run under each array row, and the drivers' PMOS share one NWell tied to vdd. The sum nodes
 run apart on Metal4 and Metal5 over the switch row, because their capacitance costs stage 1 bandwidth.
 
-The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS in the CI run on 8ed613a:
+The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS in the CI run on 2019971:
 
 | check | result |
 |---|---|
@@ -277,7 +277,7 @@ The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS 
 
 ## Operating figures
 
-Every figure below was printed by the clean-clone CI run of 2026-12-20 on commit 8ed613a (`.ci/run`), unless it
+Every figure below was printed by the clean-clone CI run of 2026-12-21 on commit 2019971 (`.ci/run`), unless it
 names another run. In that run stage 1 was simulated from its extraction in each bench that contains it, and the
 other blocks from their schematics. signoff's table and values file label these rows as schematic, while the cells
 in each bench's run folder hold stage 1's extracted netlist. The demux and tree benches contain no stage 1 and are
@@ -320,14 +320,13 @@ difference between the with-data point and the no-data null of the held chain.
 
 | figure (offset, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| samples with a value | 10 | 9 | 9 | 10 | 10 |
+| samples with a value | 10 | 10 | 10 | 10 | 10 |
 | largest residual offset (mV, sample) | 0.45 (3) | 0.49 (3) | 0.54 (3) | 0.31 (3) | at most 1.5 |
 | largest loop-amplifier offset with ef4's (mV, sample) | 1.27 (10) | 1.10 (10) | 1.14 (2) | 1.46 (10) | at most 2 |
-| codes found | 19 to 35 | 19 to 35 | 21 to 35 | 19 to 35 | |
+| codes found | 19 to 35 | 19 to 35 | 20 to 35 | 19 to 35 | |
 
-Both rows gave no value on two samples. Sample 8 at ss_hot retried its trim sweep from code 63 and did not finish
-within the bench's 10 minutes, and sample 10 at ss_cold was stopped with it. These two rows are not on the list of
-open items and made the lane configuration end in SIGNOFF FAIL.
+Sample 8 at ss_hot retries its trim sweep from code 63 after the upward sweep stops at code 28, and takes about
+twice as long as the others (design note on the offset bench's time-out).
 
 The loop bench sweeps the trim codes, and then the integrator around the code found, without mismatch.
 
@@ -443,7 +442,7 @@ The lane bench compares the real-number model, characterised in the same run, wi
 
 The logic bench characterises its own model at tt in its run and closes the trim search, signal detect, squelch and
 checker around it in Verilator. The reset test runs the RTL in Icarus with clk312 stopped in reset. These rows have
-no process corner. The figures of this section are from the clean-clone CI run on commit RUNCOMMIT, after the
+no process corner. The figures of this section are from the clean-clone CI run on commit 2019971, after the
 dark search was changed to keep a window that an end of the code range cuts.
 
 | case (logic, model at tt and RTL) | result |
@@ -502,15 +501,15 @@ change with the corner. No compliance with a standard is claimed.
 rx_ctrl goes through the stock OpenROAD flow for IHP SG13G2 (flow/, described in the flow document in doc). The
 routed block is timed again with each corner's Liberty alone, with the flow's extracted parasitics and a 5 % derate
 early and late. The synthesised netlist runs the logic's reset test in Icarus. Figures from the clean-clone CI run on
-commit RUNCOMMIT (`flow` bench).
+commit 2019971 (`flow` bench).
 
 | figure (flow, routed block) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
-| setup slack (ns) | FLOW_SS | FLOW_SF | at least 0 |
-| hold slack (ns) | FLOW_HS | FLOW_HF | at least 0 |
-| route violations | FLOW_RV | | 0 |
-| derate (%) | FLOW_DR | | at least 5 |
-| unknown output bits of the netlist after reset (bits checked) | FLOW_NU (FLOW_NB) | | 0 (at least 89) |
+| setup slack (ns) | 0.145 | 0.741 | at least 0 |
+| hold slack (ns) | 0.287 | 0.122 | at least 0 |
+| route violations | 0 | | 0 |
+| derate (%) | 5 | | at least 5 |
+| unknown output bits of the netlist after reset (bits checked) | 0 (89) | | 0 (at least 89) |
 
 ### Noise budget
 
@@ -528,16 +527,16 @@ gain at 100 MHz. The clock jitter of 0.3 ps rms for the 5 GHz source and clk_buf
 simulated figure. Offset from mismatch is left out, because the residual offset has its own row. The estimate is
 limited by noise, and the jitter term changes the total by less than 0.01 %. No transistor run simulates enough bits
 to confirm it. Figures from the model, with the noise analysis on extracted stage 1 and the schematic, in the
-clean-clone CI run on commit RUNCOMMIT.
+clean-clone CI run on commit 2019971.
 
 | figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain at 100 MHz (dB) | NB_G_tt | NB_G_ss_hot | NB_G_ss_cold | NB_G_ff_cold |
-| input-referred noise (uV rms) | NB_N_tt | NB_N_ss_hot | NB_N_ss_cold | NB_N_ff_cold |
-| noise at the sampler input (mV rms) | NB_O_tt | NB_O_ss_hot | NB_O_ss_cold | NB_O_ff_cold |
-| linear eye / amplitude | NB_E_tt | NB_E_ss_hot | NB_E_ss_cold | NB_E_ff_cold |
+| gain at 100 MHz (dB) | 43.3 | 40.8 | 41.9 | 46.1 |
+| input-referred noise (uV rms) | 228 | 246 | 209 | 213 |
+| noise at the sampler input (mV rms) | 33.3 | 26.9 | 25.9 | 43.2 |
+| linear eye / amplitude | 0.615 | 0.614 | 0.612 | 0.610 |
 | clock jitter, assumed (ps rms) | 0.3 | 0.3 | 0.3 | 0.3 |
-| amplitude for an estimated 1e-12 (mVppd), stretch row at most 10 | NB_S_tt | NB_S_ss_hot | NB_S_ss_cold | NB_S_ff_cold |
+| amplitude for an estimated 1e-12 (mVppd), stretch row at most 10 | 5.22 | 5.65 | 4.80 | 4.92 |
 
 ## Real-number model
 
@@ -548,7 +547,7 @@ picosecond for waveforms and eyes. The loop averages the limited output, as the 
 below, the model takes the channel's pulse response, the DAC's 64 input-referred levels, the summing pair's and the
 loop amplifier's transfer curves and the rectifier's curve as tables.
 
-The parameters below were characterised by the model bench in the CI run on 8ed613a, from extracted stage 1 and the
+The parameters below were characterised by the model bench in the CI run on 2019971, from extracted stage 1 and the
 schematic of the rest. Time constants are those of a two-pole fit to each stage's ac response with its real load.
 
 | parameter (model bench, characterisation) | tt | ss_hot | ss_cold | ff_cold |
@@ -602,7 +601,7 @@ and followers ef2 and ef3. The estimated sensitivity is given under Noise budget
 
 doc/lane_eye_tt.png is the eye at the sampler input (o4p - o4n) at tt and 25 mVppd, with the latch clock crossings.
 It was drawn by `make eye` after a `make lane` run on the schematic and committed on a1cce92, before stage 1 was
-drawn, as its title says. It was not redrawn from the CI run on 8ed613a.
+drawn, as its title says. It was not redrawn from the CI run on 2019971.
 
 ![lane eye at tt](lane_eye_tt.png)
 
@@ -616,8 +615,8 @@ doc/stage1_layout.png is drawn from the built GDS by layout/plot.py (`make layou
 ![stage 1 layout](stage1_layout.png)
 
 doc/bathtub_tt.png is the estimated error rate against the sampling instant at tt and 25 mVppd, drawn by
-benches/bathtub.py (`make bathtub` after `make model`) from a model bench run at tt outside CI on the sources of
-commit RUNCOMMIT. The model ran 100,000 bits of PRBS7 in its fine view after its loop settled, and the sampler input
+benches/bathtub.py (`make bathtub` after `make model`) from the model bench's tt run of the clean-clone CI run on
+commit 2019971. The model ran 100,000 bits of PRBS7 in its fine view after its loop settled, and the sampler input
 was recorded every 2 ps. Each bit's error probability is Q of its distance from the threshold over the budget's
 33.3 mV rms at the sampler input, with 0.3 ps rms of jitter through the bit's slope. The curve crosses 1e-12 at
 -49.7 and +27.2 ps from the widest vertical opening, 76.9 ps apart. The noise is taken at its small-signal value
@@ -628,23 +627,25 @@ error rate. PRBS7 repeats every 127 bits, so the run holds 127 distinct patterns
 
 doc/training_trace.png shows the trim code, the window flags ofs_hi and ofs_lo and the sequencer's state against
 time in the logic bench's dark_nominal case (model at tt, RTL in Verilator), drawn by benches/training_plot.py
-(`make training-plot` after `make logic`) from a logic bench run outside CI on the sources of commit RUNCOMMIT.
+(`make training-plot` after `make logic`) from the logic bench's run in the clean-clone CI run on commit 2019971.
 
 ![training trace](training_trace.png)
 
 ## Planted faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and the named check
-must fail on that copy. The verdicts are from the clean-clone CI run on commit RUNCOMMIT.
+must fail on that copy. The verdicts are from the clean-clone CI run on commit 2019971.
 
 | fault | slip | caught by | verdict |
 |---|---|---|---|
-| retime_clock_swapped | the retime latch's clock pair crossed | demux_setup_b (demux bench) | FAULT_RETIME |
-| la_stage_load_short | la_stage's loads drawn 1u long in place of 1.38u, about 77 % of their resistance | stage2_eye_budget (model bench) | FAULT_LOAD |
-| search_centre_stale_edge | the search centre taken from the lo edge register before it is loaded | logic_bench (logic bench) | FAULT_SEARCH |
-| stage1_dac_collectors_crossed | a DAC switch pair's collectors crossed in stage 1's layout | LVS of signoff/stage1.toml | FAULT_LAYOUT |
+| retime_clock_swapped | the retime latch's clock pair crossed | demux_setup_b (demux bench) | caught |
+| la_stage_load_short | la_stage's loads drawn 1u long in place of 1.38u, about 77 % of their resistance | stage2_eye_budget (model bench) | caught |
+| search_centre_stale_edge | the search centre taken from the lo edge register before it is loaded | logic_bench (logic bench) | caught |
+| stage1_dac_collectors_crossed | a DAC switch pair's collectors crossed in stage 1's layout | LVS of signoff/stage1.toml | caught |
 
 ## Open items
 
 The list of open items (signoff/pending) holds the rows that are not met, with their best figures and the attempts
-made, and the open findings. In the clean-clone CI run on commit RUNCOMMIT the rows not met were OPEN_ROWS.
+made, and the open findings. In the clean-clone CI run on commit 2019971 the rows not met were sd_asserted_20mv
+and sd_released_5mv (three ss_hot samples without a value), tree_c2c_match (ss_cold) and tree_c2c_match_x1 (the X1
+crossing). The configuration of the lane ended SIGNOFF OPEN and that of stage 1 SIGNOFF PASS.
