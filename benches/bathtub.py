@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -29,107 +28,9 @@ SPAN_PS = 60.0
 RECORD = "bathtub.rec"
 BUDGET_NAMES = ["trim_code", "input_noise_uvrms", "output_noise_mvrms", "clock_jitter_ps"]
 
-BENCH = """`timescale 1ps/1fs
-
-module bathtub_bench;
-
-  localparam int COLUMNS = @COLUMNS@;
-  localparam int STEP_PS = @STEP_PS@;
-
-  real vin_mvppd, chain_offset_mv, loop_offset_mv, noise_mv_rms, integrator_mv;
-  logic rst_n, loop_en, ofs_hi, ofs_lo, sd_raw, clk312;
-  logic [5:0] trim;
-  logic [31:0] d;
-  int bits, code, record_file, filled, line_slot;
-  real decision_ps, start_ps;
-  real row [0:COLUMNS-1];
-
-  slice_model slice (.vin_mvppd, .chain_offset_mv, .loop_offset_mv, .noise_mv_rms, .rst_n, .trim, .loop_en,
-                     .ofs_hi, .ofs_lo, .sd_raw, .d, .clk312, .integrator_mv);
-
-  initial begin
-    string path;
-    if (!$value$plusargs("vin_mvppd=%f", vin_mvppd))
-      vin_mvppd = 25.0;
-    if (!$value$plusargs("trim=%d", code))
-      code = 32;
-    if (!$value$plusargs("bits=%d", bits))
-      bits = 300;
-    if (!$value$plusargs("start_ps=%f", start_ps))
-      start_ps = slice_model_pkg::LEAD_IN_PS;
-    chain_offset_mv = 0.0;
-    loop_offset_mv = 0.0;
-    noise_mv_rms = 0.0;
-    trim = code[5:0];
-    loop_en = 1'b1;
-    rst_n = 1'b0;
-    record_file = 0;
-    filled = 0;
-    line_slot = -1;
-    if ($value$plusargs("record=%s", path)) begin
-      record_file = $fopen(path, "w");
-      if (record_file == 0)
-        $fatal(1, "bathtub_bench: cannot write %s", path);
-    end
-    #1000 rst_n = 1'b1;
-    #(slice_model_pkg::LEAD_IN_PS + bits * slice_model_pkg::BIT_PS - 1000);
-    $display("integrator_mv = %.6f", integrator_mv);
-    if (record_file != 0)
-      $fclose(record_file);
-    $finish;
-  end
-
-  // one line a bit: the sampler input every STEP_PS across the bit, centred on the latch decision
-  always @(posedge slice.clock_done or negedge slice.clock_done) begin
-    real offset;
-    int slot, index;
-    if (record_file != 0 && $realtime >= start_ps) begin
-      if (line_slot < 0) begin
-        decision_ps = slice.clock.crossing_ps + slice.sampler.centre_ps;
-        offset = $realtime - decision_ps;
-        offset -= slice_model_pkg::BIT_PS * $floor(offset / slice_model_pkg::BIT_PS + 0.5);
-        $fdisplay(record_file, "# first_offset_ps %.6f step_ps %0d columns %0d",
-                  offset - $floor(offset + slice_model_pkg::BIT_PS / 2), STEP_PS, COLUMNS);
-      end
-      offset = $realtime - decision_ps;
-      slot = $rtoi($floor(offset / slice_model_pkg::BIT_PS + 0.5));
-      index = $rtoi($floor(offset - slot * slice_model_pkg::BIT_PS + slice_model_pkg::BIT_PS / 2));
-      if (slot != line_slot) begin
-        if (filled == COLUMNS) begin
-          for (int column = 0; column < COLUMNS; column++)
-            $fwrite(record_file, "%.4f ", row[column]);
-          $fwrite(record_file, "\\n");
-        end
-        line_slot = slot;
-        filled = 0;
-      end
-      if (index % STEP_PS == 0 && index / STEP_PS < COLUMNS) begin
-        row[index / STEP_PS] = slice.o4_mv;
-        filled++;
-      end
-    end
-  end
-
-endmodule
-"""
-
 
 class BathtubError(Exception):
     pass
-
-
-def build(folder):
-    folder = Path(folder)
-    bench = folder / "bathtub_bench.sv"
-    bench.write_text(BENCH.replace("@COLUMNS@", str(COLUMNS)).replace("@STEP_PS@", str(STEP_PS)))
-    done = subprocess.run(["verilator", *model_eye.VERILATOR_FLAGS, "--top-module", "bathtub_bench",
-                           "-Mdir", str(folder / "obj"), "-o", "bathtub_bench", *map(str, model_eye.model_sources()),
-                           str(bench)], capture_output=True, text=True)
-    (folder / "verilator.log").write_text(done.stdout + done.stderr)
-    executable = folder / "obj" / "bathtub_bench"
-    if done.returncode != 0 or not executable.is_file():
-        raise BathtubError(f"verilator failed, see {folder / 'verilator.log'}:\n{done.stderr[-2000:]}")
-    return executable
 
 
 def record(params, folder, code, bits=BITS, amplitude=AMPLITUDE_MVPPD):
@@ -137,9 +38,9 @@ def record(params, folder, code, bits=BITS, amplitude=AMPLITUDE_MVPPD):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = Path(params).resolve()
-    executable = build(folder)
     common = {"vin_mvppd": f"{amplitude:g}", "trim": int(code)}
     try:
+        executable = model_eye.build(folder, (COLUMNS, STEP_PS))
         settled = model_eye.run(executable, params, folder, "settle", view="coarse", bits=model_eye.SETTLE_BITS, **common)
         if "integrator_mv" not in settled:
             raise BathtubError("the settling run printed no integrator state")

@@ -21,6 +21,8 @@ FINALS = ["final_state", "final_cause", "final_trim_done", "final_lit", "final_s
           "final_locked", "final_code", "final_trim", "final_edge_hi", "final_edge_lo", "final_errors",
           "final_integrator_mv", "final_ofs_hi", "final_ofs_lo", "squelch_words", "valid_words", "pair_phase"]
 
+SEQUENCER = ROOT / "rtl/rx_sequencer.sv"
+
 # Verilator starts every variable at zero, so without the initial edges rx_ctrl's asynchronous clears
 # would never fire.
 VERILATOR_FLAGS = ["--binary", "--timing", "--x-initial-edge", "--build-jobs", "2", "-Wno-fatal", "-Wno-lint",
@@ -38,8 +40,6 @@ LIT_LARGE_IN_RANGE_CHAIN_MV = -9.0
 BEYOND_RANGE_MV = 40.0
 NOISE_MV_RMS = 0.5
 NOISY_CODE = 3
-# widest window of the loop in codes, WINDOW_MAX of rx_sequencer
-WINDOW_MAX = 6
 # a dark bring-up has trimmed by DARK_US, a lit one by LIT_US
 DARK_US = 120
 LIT_US = 200
@@ -50,6 +50,26 @@ RELEASES_NS = (20.0, 23.2)
 
 class CaseError(RuntimeError):
     pass
+
+
+def rtl_parameter(name, path=SEQUENCER):
+    """The decimal value of the one 'parameter [int] name = N' line of an RTL source."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror or error}") from None
+    declared = [line for line in lines if re.search(rf"\bparameter\b.*\b{re.escape(name)}\b", line)]
+    if len(declared) != 1:
+        raise BenchError(f"{path}: parameter {name} declared {len(declared)} times, once expected")
+    found = re.fullmatch(rf"\s*parameter\s+(?:int\s+)?{re.escape(name)}\s*=\s*(\d+)\s*[,;)]?\s*(//.*)?",
+                         declared[0])
+    if not found:
+        raise BenchError(f"{path}: unreadable parameter line: {declared[0].strip()}")
+    return int(found[1])
+
+
+# widest window of the loop in codes
+WINDOW_MAX = rtl_parameter("WINDOW_MAX")
 
 
 # Icarus benches

@@ -83,19 +83,85 @@ module slice_model_bench;
 endmodule
 """
 
+# the bathtub's record of the sampler input, one line a bit, set up by plusargs record and start_ps
+RECORDER = """  localparam int COLUMNS = @COLUMNS@;
+  localparam int STEP_PS = @STEP_PS@;
+
+  int record_file = 0, filled = 0, line_slot = -1;
+  real decision_ps, start_ps;
+  real row [0:COLUMNS-1];
+
+  initial begin
+    string path;
+    if (!$value$plusargs("start_ps=%f", start_ps))
+      start_ps = slice_model_pkg::LEAD_IN_PS;
+    if ($value$plusargs("record=%s", path)) begin
+      record_file = $fopen(path, "w");
+      if (record_file == 0)
+        $fatal(1, "slice_model_bench: cannot write %s", path);
+    end
+  end
+
+  final
+    if (record_file != 0)
+      $fclose(record_file);
+
+  // the sampler input every STEP_PS across the bit, centred on the latch decision
+  always @(posedge slice.clock_done or negedge slice.clock_done) begin
+    real offset;
+    int slot, index;
+    if (record_file != 0 && $realtime >= start_ps) begin
+      if (line_slot < 0) begin
+        decision_ps = slice.clock.crossing_ps + slice.sampler.centre_ps;
+        offset = $realtime - decision_ps;
+        offset -= slice_model_pkg::BIT_PS * $floor(offset / slice_model_pkg::BIT_PS + 0.5);
+        $fdisplay(record_file, "# first_offset_ps %.6f step_ps %0d columns %0d",
+                  offset - $floor(offset + slice_model_pkg::BIT_PS / 2), STEP_PS, COLUMNS);
+      end
+      offset = $realtime - decision_ps;
+      slot = $rtoi($floor(offset / slice_model_pkg::BIT_PS + 0.5));
+      index = $rtoi($floor(offset - slot * slice_model_pkg::BIT_PS + slice_model_pkg::BIT_PS / 2));
+      if (slot != line_slot) begin
+        if (filled == COLUMNS) begin
+          for (int column = 0; column < COLUMNS; column++)
+            $fwrite(record_file, "%.4f ", row[column]);
+          $fwrite(record_file, "\\n");
+        end
+        line_slot = slot;
+        filled = 0;
+      end
+      if (index % STEP_PS == 0 && index / STEP_PS < COLUMNS) begin
+        row[index / STEP_PS] = slice.o4_mv;
+        filled++;
+      end
+    end
+  end
+"""
+
+
+def bench(recorder=None):
+    """Text of the eye bench; recorder (columns, step_ps) adds the record of the sampler input."""
+    if recorder is None:
+        return BENCH
+    columns, step_ps = recorder
+    if int(columns) < 1 or int(step_ps) < 1:
+        raise ModelError(f"a record of {columns} columns {step_ps} ps apart")
+    record = RECORDER.replace("@COLUMNS@", str(int(columns))).replace("@STEP_PS@", str(int(step_ps)))
+    return BENCH.replace("\nendmodule\n", f"\n{record}\nendmodule\n")
+
 
 def model_sources():
     blocks = sorted(path for path in MODEL.glob("*.sv") if path.name not in ("model_pkg.sv", "slice_model.sv"))
     return [MODEL / "model_pkg.sv", *blocks, MODEL / "slice_model.sv"]
 
 
-def build(folder):
+def build(folder, recorder=None):
     """Verilator build of the model and its eye bench; the settling run is 70 times faster than in Icarus."""
     folder = Path(folder)
-    bench = folder / "slice_model_bench.sv"
-    bench.write_text(BENCH)
+    source = folder / "slice_model_bench.sv"
+    source.write_text(bench(recorder))
     done = subprocess.run(["verilator", *VERILATOR_FLAGS, "--top-module", "slice_model_bench", "-Mdir", str(folder / "obj"),
-                           "-o", "slice_model_bench", *map(str, model_sources()), str(bench)],
+                           "-o", "slice_model_bench", *map(str, model_sources()), str(source)],
                           capture_output=True, text=True)
     (folder / "verilator.log").write_text(done.stdout + done.stderr)
     executable = folder / "obj" / "slice_model_bench"

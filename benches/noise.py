@@ -73,8 +73,9 @@ def budget_side(folder, header, netlist, params, code):
         values, _ = characterise.read_params(params)
         inputs = linear_eye(params, folder / "linear", code)
         inputs.update({name: values[name] for name in ("sampler_offset_mv", "sampler_aperture_ps")})
+        inputs = budget.check_figures(inputs, budget.INPUT_NAMES)
         (folder / INPUTS).write_text("".join(f"{name} = {value:.9g}\n" for name, value in inputs.items()))
-        figures = budget.evaluate(*budget.read_spectrum(spectrum), budget.read_figures(folder / INPUTS, budget.INPUT_NAMES))
+        figures = budget.evaluate(*budget.read_spectrum(spectrum), inputs)
     except (NoiseError, characterise.CharacteriseError, budget.BudgetError) as error:
         sys.exit(f"error: {error}")
     (folder / FIGURES).write_text("\n".join(lanemeasure.figure_lines([("trim_code", int(code)), *figures.items()])) + "\n")

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 
 import argparse
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.figures import FigureError, every_figure  # noqa: E402
 
 LISTING = "op_listing.txt"
 POINTS = {"zero": "op_zero.txt", "drive": "op_drive.txt"}
@@ -23,7 +27,6 @@ MOS_MODEL = re.compile(r"sg13g2_(lv|hv)_(nmos|pmos)")
 KIT_RESISTOR = ".nr1"
 
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(\S.*)$")
-VALUE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class InputError(Exception):
@@ -139,20 +142,14 @@ def short_name(element):
 def read_values(path):
     if not path.is_file():
         raise InputError(f"{path} is missing")
+    try:
+        lines = every_figure(path.read_text(errors="replace"))
+    except FigureError as error:
+        raise InputError(f"{path}: {error}") from None
+    # ngspice may print a node as v(name) and in either case; a node printed twice keeps its last value
     values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = VALUE_LINE.match(line)
-        if not match:
-            raise InputError(f"{path}:{number}: not 'name = value': {line.strip()[:80]}")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise InputError(f"{path}:{number}: {match[2]} is not a number") from None
-        if not math.isfinite(value):
-            raise InputError(f"{path}:{number}: {match[1]} is {match[2]}")
-        name = match[1].lower()
+    for name, value in lines:
+        name = name.lower()
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         values[name] = value

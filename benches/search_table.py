@@ -9,6 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.figures import FigureError, named_figures  # noqa: E402
 
 CODES = 64
 NO_EDGE = 64
@@ -75,16 +78,10 @@ def run_vvp(image, plusargs=(), cwd=None):
 
 def parse_figures(text, names):
     # a figure printed twice is as wrong as a missing one
-    figures = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)} = (-?[0-9.eE+-]+)\s*$", text)
-        if len(found) != 1:
-            raise BenchError(f"figure {name} printed {len(found)} times")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"figure {name} is not a number: {found[0]!r}") from None
-    return figures
+    try:
+        return named_figures(text, names)
+    except FigureError as error:
+        raise BenchError(f"figure {error}") from None
 
 
 def check_table(rows):

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.figures import FigureError, named_figures, number  # noqa: E402
 
 TARGET_BER = 1e-12
 # random jitter of the 5 GHz clock at the latch, source and clk_buf together; the slice has no clock
@@ -83,25 +87,30 @@ def sensitivity(eye_ratio, noise, slope, jitter_ps, offset=0.0, target=TARGET_BE
     return float((a * b + math.sqrt(root)) / square)
 
 
+def check_figures(values, names, source="budget inputs"):
+    """The named values as floats; a name missing or a value that is not a finite number fails."""
+    checked = {}
+    for name in names:
+        if name not in values:
+            raise BudgetError(f"{source}: no '{name}'")
+        try:
+            checked[name] = number(name, values[name])
+        except FigureError as error:
+            raise BudgetError(f"{source}: {error}") from None
+    return checked
+
+
 def read_figures(path, names):
     """The named 'name = number' lines of a file; a name missing, repeated or not a finite number fails."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BudgetError(f"cannot read {path}: {error.strerror or error}") from None
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BudgetError(f"{path}: '{name}' given {len(found)} times, once expected")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BudgetError(f"{path}: '{name}' is '{found[0]}', not a number") from None
-        if not math.isfinite(value):
-            raise BudgetError(f"{path}: '{name}' is {found[0]}")
-        figures[name] = value
-    return figures
+    try:
+        found = named_figures(text, names)
+    except FigureError as error:
+        raise BudgetError(f"{path}: {error}") from None
+    return check_figures(found, names, path)
 
 
 def read_spectrum(path):

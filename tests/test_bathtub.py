@@ -119,3 +119,24 @@ def test_opening_fails_on_a_closed_or_unbounded_eye():
         bathtub.opening(OFFSETS, np.full(len(OFFSETS), 1e-6), 25)
     with pytest.raises(BathtubError, match="right"):
         bathtub.opening(OFFSETS, 10.0 ** (-30 + 0.5 * np.clip(10.0 - OFFSETS, 0, None)), 30)
+
+
+def test_record_builds_the_eye_bench_with_its_recorder(monkeypatch, tmp_path):
+    builds, runs = [], []
+    monkeypatch.setattr(bathtub.model_eye, "build", lambda folder, recorder=None: builds.append(recorder) or "bench")
+    monkeypatch.setattr(bathtub.model_eye, "run", lambda executable, params, folder, name, **plusargs:
+                        runs.append((name, plusargs)) or {"integrator_mv": -3.25})
+    path = bathtub.record(tmp_path / "slice_model.params", tmp_path, 17, bits=1000)
+    assert builds == [(bathtub.COLUMNS, bathtub.STEP_PS)]
+    assert [name for name, _ in runs] == ["settle", "record"]
+    plusargs = runs[1][1]
+    assert plusargs["record"] == path == tmp_path / bathtub.RECORD
+    assert plusargs["start_ps"] == "8000" and plusargs["bits"] == 1064
+    assert plusargs["integrator_mv"] == "-3.250000" and plusargs["trim"] == 17
+
+
+def test_record_without_an_integrator_state_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bathtub.model_eye, "build", lambda folder, recorder=None: "bench")
+    monkeypatch.setattr(bathtub.model_eye, "run", lambda *args, **plusargs: {"ofs_hi": 0.0})
+    with pytest.raises(BathtubError, match="integrator"):
+        bathtub.record(tmp_path / "slice_model.params", tmp_path, 17, bits=1000)

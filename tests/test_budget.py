@@ -159,3 +159,50 @@ def test_steepest_slope_needs_instants():
     time = np.arange(0.0, 5e-9, 1e-12)
     with pytest.raises(noise.NoiseError):
         noise.steepest_slope(time, np.zeros_like(time), 0.0, 4.0)
+
+
+def test_check_figures_in_the_order_of_the_names():
+    values = {"slope_per_mvppd": "0.2179", "eye_per_mvppd": 89.765, "sampler_offset_mv": 0, "sampler_aperture_ps": 23.0,
+              "spare": "x"}
+    checked = budget.check_figures(values, budget.INPUT_NAMES)
+    assert list(checked) == budget.INPUT_NAMES
+    assert checked["eye_per_mvppd"] == 89.765 and checked["slope_per_mvppd"] == 0.2179
+    assert isinstance(checked["sampler_offset_mv"], float)
+
+
+@pytest.mark.parametrize("name, value", [("slope_per_mvppd", math.nan), ("eye_per_mvppd", math.inf),
+                                         ("sampler_offset_mv", "89,765"), ("sampler_aperture_ps", None)])
+def test_check_figures_refuses_a_value_that_is_not_finite(name, value):
+    values = {"eye_per_mvppd": 89.765, "slope_per_mvppd": 0.2179, "sampler_offset_mv": 0.0, "sampler_aperture_ps": 23.0}
+    with pytest.raises(BudgetError, match=name):
+        budget.check_figures({**values, name: value}, budget.INPUT_NAMES)
+    del values[name]
+    with pytest.raises(BudgetError, match=name):
+        budget.check_figures(values, budget.INPUT_NAMES)
+
+
+def budget_side_without_decks(monkeypatch, slope):
+    monkeypatch.setattr(noise, "noise_spectrum", lambda *args: CASES / "noise.dat")
+    monkeypatch.setattr(noise.characterise, "read_params",
+                        lambda params: ({"sampler_offset_mv": 0.0, "sampler_aperture_ps": 23.0}, None))
+    monkeypatch.setattr(noise, "linear_eye", lambda *args: {"eye_per_mvppd": 89.765, "slope_per_mvppd": slope})
+
+
+def test_budget_side_writes_its_inputs_and_the_figures(monkeypatch, tmp_path, capsys):
+    budget_side_without_decks(monkeypatch, 0.2179)
+    assert noise.budget_side(tmp_path, "header", "netlist", "params", 5) == 0
+    expected = budget.read_figures(CASES / "inputs.figures", budget.INPUT_NAMES)
+    assert budget.read_figures(tmp_path / noise.INPUTS, budget.INPUT_NAMES) == expected
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in printed] == noise.PRINTED
+    figures = budget.evaluate(*budget.read_spectrum(CASES / "noise.dat"), expected)
+    assert f"sensitivity_mvppd = {figures['sensitivity_mvppd']:.6g}" in printed
+    assert (tmp_path / noise.FIGURES).read_text().startswith("trim_code = 5\n")
+
+
+def test_budget_side_refuses_inputs_that_are_not_finite_before_writing_them(monkeypatch, tmp_path):
+    budget_side_without_decks(monkeypatch, math.nan)
+    with pytest.raises(SystemExit, match="slope_per_mvppd"):
+        noise.budget_side(tmp_path, "header", "netlist", "params", 5)
+    assert not (tmp_path / noise.INPUTS).exists()
+    assert not (tmp_path / noise.FIGURES).exists()

@@ -267,3 +267,39 @@ def test_dac_table(tmp_path):
     (tmp_path / "none.txt").write_text("loop_cap_pf 4.0\n")
     with pytest.raises(BenchError):
         logic.dac_table(tmp_path / "none.txt")
+
+
+# rtl parameter
+
+SEQUENCER_CASE = ROOT / "tests/cases/logic_sequencer_window.sv"
+
+
+def test_window_max_is_the_sequencer_parameter():
+    assert logic.rtl_parameter("WINDOW_MAX") == 6
+    assert logic.WINDOW_MAX == 6
+    assert logic.rtl_parameter("WATCH_WORDS") == 32
+
+
+def test_rtl_parameter_of_a_known_source():
+    assert logic.rtl_parameter("WINDOW_MAX", SEQUENCER_CASE) == 9
+    assert logic.rtl_parameter("WATCH_WORDS", SEQUENCER_CASE) == 32
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  parameter int WINDOW_MAX  = 9  // widest dark window\n", ""),
+    ("WINDOW_MAX  = 9", "WINDOW_MAX  = 4'd9"),
+    ("WINDOW_MAX  = 9", "WINDOW_MAX  = nine"),
+    ("WINDOW_MAX  = 9", "WINDOW_MAX"),
+    ("  parameter int WATCH_WORDS = 32,", "  parameter int WATCH_WORDS = 32, WINDOW_MAX = 9,"),
+])
+def test_rtl_parameter_missing_garbled_or_twice_fails(tmp_path, old, new):
+    text = SEQUENCER_CASE.read_text()
+    assert old in text
+    (tmp_path / "rx_sequencer.sv").write_text(text.replace(old, new))
+    with pytest.raises(BenchError, match="WINDOW_MAX"):
+        logic.rtl_parameter("WINDOW_MAX", tmp_path / "rx_sequencer.sv")
+
+
+def test_rtl_parameter_of_an_absent_source_fails(tmp_path):
+    with pytest.raises(BenchError):
+        logic.rtl_parameter("WINDOW_MAX", tmp_path / "absent.sv")

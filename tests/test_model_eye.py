@@ -109,3 +109,25 @@ def test_a_model_error_is_caught(text):
 def test_a_clean_model_log_passes():
     clean = "integrator_mv = -59.5\nofs_hi = 0\n- Verilator: $finish at 32us; walltime 0.1 s\n"
     assert not model_eye.MODEL_FAILURES.search(clean)
+
+
+def test_the_plain_bench_holds_no_record():
+    text = model_eye.bench()
+    assert text == model_eye.BENCH
+    assert "record" not in text and text.count("endmodule") == 1
+
+
+def test_the_recorder_adds_to_the_plain_bench():
+    plain = model_eye.bench()
+    text = model_eye.bench((50, 2))
+    assert text.startswith(plain[:plain.index("endmodule")])
+    assert text.endswith("  end\n\nendmodule\n") and text.count("endmodule") == 1
+    assert "localparam int COLUMNS = 50;" in text and "localparam int STEP_PS = 2;" in text
+    assert '$value$plusargs("record=%s", path)' in text and '$value$plusargs("start_ps=%f", start_ps)' in text
+    assert "@COLUMNS@" not in text and "@STEP_PS@" not in text
+
+
+@pytest.mark.parametrize("recorder", [(0, 2), (50, 0)])
+def test_an_empty_record_fails(recorder):
+    with pytest.raises(model_eye.ModelError):
+        model_eye.bench(recorder)
