@@ -163,7 +163,7 @@ xcv0 bbp bbn dd0 vbn vbnh vcc vdd 0 c2c
 xcv1 abp abn dd1 vbn vbnh vcc vdd 0 c2c
 xcv2 bap ban dd2 vbn vbnh vcc vdd 0 c2c
 xcv3 aap aan dd3 vbn vbnh vcc vdd 0 c2c
-xcvk c2op c2on ck25 vbn vbnh vcc vdd 0 c2c
+xcvk c2op c2on ck25 vbn vbnh vcc vdd 0 c2c_ck
 cdd0 dd0 0 20f
 cdd1 dd1 0 20f
 cdd2 dd2 0 20f

@@ -3,6 +3,7 @@ demux bench: samplers, retime, div2 and both demuxes at 10 Gb/s
 .include ../circuits/bias.sp
 .include ../circuits/cml_deser.sp
 .include ../circuits/c2c.sp
+.include ../circuits/c2c_ck.sp
 
 .param hs=0.15 ckamp=0.3 clock_phase=116p
 
@@ -37,7 +38,7 @@ xcaa aap aan qaa vbn vbnh vccc vdd 0 c2c
 xcab abp abn qab vbn vbnh vccc vdd 0 c2c
 xcba bap ban qba vbn vbnh vccc vdd 0 c2c
 xcbb bbp bbn qbb vbn vbnh vccc vdd 0 c2c
-xcck c2op c2on qck vbn vbnh vccc vdd 0 c2c
+xcck c2op c2on qck vbn vbnh vccc vdd 0 c2c_ck
 cqaa qaa 0 10f
 cqab qab 0 10f
 cqba qba 0 10f

@@ -4,6 +4,7 @@ demlarx slice operating point, zero input and overdriven
 .include ../circuits/sd_cmp.sp
 .include ../circuits/cml_deser.sp
 .include ../circuits/c2c.sp
+.include ../circuits/c2c_ck.sp
 .include ../circuits/tree8.sp
 .include ../circuits/tree_rst.sp
 .include ../circuits/tree_load.sp

@@ -3,6 +3,7 @@ cmos deserializer bench: five converters, reset release and tree 0 at 2.5 Gb/s
 .include ../circuits/bias.sp
 .include ../circuits/cml_latch.sp
 .include ../circuits/c2c.sp
+.include ../circuits/c2c_ck.sp
 .include ../circuits/tree8.sp
 .include ../circuits/tree_rst.sp
 .include ../circuits/tree_load.sp

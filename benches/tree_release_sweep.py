@@ -96,6 +96,17 @@ def tree_block(index):
     return "\n".join(lines)
 
 
+def drivers():
+    lines = ["rsckp sckp bckp 50", "rsckn sckn bckn 50",
+             "xdrvk bckp bckn trk hld ckp ckn vbn vcc 0 cml_latch units=16"]
+    for index in range(TREES):
+        lines += [f"rs{index}p s{index}p b{index}p 50", f"rs{index}n s{index}n b{index}n 50",
+                  f"xdrv{index} b{index}p b{index}n trk hld d{index}p d{index}n vbn vcc 0 cml_latch units=8"]
+    lines += ["cwckp ckp 0 10f", "cwckn ckn 0 10f"]
+    lines += [f"cwd{index}{side} d{index}{side} 0 10f" for index in range(TREES) for side in "pn"]
+    return "\n".join(lines)
+
+
 def probes():
     names = ["v(rst_n)", "v(ck25)"]
     for index in range(TREES):
@@ -105,7 +116,7 @@ def probes():
 
 def deck(corner, seed, release, stop=STOP):
     options, includes = spice_settings()
-    circuits = ["bias", "cml_latch", "c2c", "tree8", "tree_rst"]
+    circuits = ["bias", "cml_latch", "c2c", "c2c_ck", "tree8", "tree_rst"]
     include_lines = "\n".join([f".include {path}" for path in includes]
                               + [f".include {ROOT}/circuits/{name}.sp" for name in circuits])
     trees = "\n\n".join(tree_block(index) for index in range(TREES))
@@ -128,31 +139,7 @@ xbias iref vbn vbnh vcas vcc vdd 0 bias
 vdcm dcm 0 {{vdd-0.15}}
 vtrk trk 0 {{vdd-0.85}}
 vhld hld 0 {{vdd-1.15}}
-rsckp sckp bckp 50
-rsckn sckn bckn 50
-xdrvk bckp bckn trk hld ckp ckn vbn vcc 0 cml_latch units=16
-rs0p s0p b0p 50
-rs0n s0n b0n 50
-xdrv0 b0p b0n trk hld d0p d0n vbn vcc 0 cml_latch units=8
-rs1p s1p b1p 50
-rs1n s1n b1n 50
-xdrv1 b1p b1n trk hld d1p d1n vbn vcc 0 cml_latch units=8
-rs2p s2p b2p 50
-rs2n s2n b2n 50
-xdrv2 b2p b2n trk hld d2p d2n vbn vcc 0 cml_latch units=8
-rs3p s3p b3p 50
-rs3n s3n b3n 50
-xdrv3 b3p b3n trk hld d3p d3n vbn vcc 0 cml_latch units=8
-cwckp ckp 0 10f
-cwckn ckn 0 10f
-cwd0p d0p 0 10f
-cwd0n d0n 0 10f
-cwd1p d1p 0 10f
-cwd1n d1n 0 10f
-cwd2p d2p 0 10f
-cwd2n d2n 0 10f
-cwd3p d3p 0 10f
-cwd3n d3n 0 10f
+{drivers()}
 
 * release
 vrst srst 0 pwl(0 0 {ramp_begin:.1f}p 0 {ramp_end:.1f}p {{vddl}})
@@ -163,7 +150,7 @@ xcv0 d0p d0n dd0 vbn vbnh vcc vdd 0 c2c
 xcv1 d1p d1n dd1 vbn vbnh vcc vdd 0 c2c
 xcv2 d2p d2n dd2 vbn vbnh vcc vdd 0 c2c
 xcv3 d3p d3n dd3 vbn vbnh vcc vdd 0 c2c
-xcvk ckp ckn ck25 vbn vbnh vcc vdd 0 c2c
+xcvk ckp ckn ck25 vbn vbnh vcc vdd 0 c2c_ck
 xrst rst_n ck25 rst0 rst1 rst2 rst3 vdd 0 tree_rst
 cw1 dd0 0 10f
 cw2 dd1 0 10f

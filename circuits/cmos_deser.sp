@@ -6,7 +6,7 @@ xcv0 d0p d0n dd0 vbn vbnh vcc vdd gnd c2c
 xcv1 d1p d1n dd1 vbn vbnh vcc vdd gnd c2c
 xcv2 d2p d2n dd2 vbn vbnh vcc vdd gnd c2c
 xcv3 d3p d3n dd3 vbn vbnh vcc vdd gnd c2c
-xcvk ckp ckn ck25 vbn vbnh vcc vdd gnd c2c
+xcvk ckp ckn ck25 vbn vbnh vcc vdd gnd c2c_ck
 
 * reset release
 xrst rst_n ck25 rst0 rst1 rst2 rst3 vdd gnd tree_rst

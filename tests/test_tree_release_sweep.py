@@ -226,10 +226,47 @@ def test_deck_holds_four_trees_and_the_tree_bench_shunt(monkeypatch):
     assert lines[0].startswith("release sweep")
     assert sum(line.split()[-1:] == ["tree8"] for line in lines) == 4
     assert sum(line.split()[-1:] == ["tree_rst"] for line in lines) == 1
-    assert sum(line.split()[-1:] == ["c2c"] for line in lines) == 5
+    assert sum(line.split()[-1:] == ["c2c"] for line in lines) == 4
+    assert sum(line.split()[-1:] == ["c2c_ck"] for line in lines) == 1
+    assert any(line.startswith("xcvk ") and line.endswith(" c2c_ck") for line in lines)
     assert ".option rshunt=1e9 noopiter" in lines
     assert "vrst srst 0 pwl(0 0 2280.0p 0 2320.0p {vddl})" in lines
     assert "temper" not in text and "{vdd}" in text
+
+
+DRIVERS = """rsckp sckp bckp 50
+rsckn sckn bckn 50
+xdrvk bckp bckn trk hld ckp ckn vbn vcc 0 cml_latch units=16
+rs0p s0p b0p 50
+rs0n s0n b0n 50
+xdrv0 b0p b0n trk hld d0p d0n vbn vcc 0 cml_latch units=8
+rs1p s1p b1p 50
+rs1n s1n b1n 50
+xdrv1 b1p b1n trk hld d1p d1n vbn vcc 0 cml_latch units=8
+rs2p s2p b2p 50
+rs2n s2n b2n 50
+xdrv2 b2p b2n trk hld d2p d2n vbn vcc 0 cml_latch units=8
+rs3p s3p b3p 50
+rs3n s3n b3n 50
+xdrv3 b3p b3n trk hld d3p d3n vbn vcc 0 cml_latch units=8
+cwckp ckp 0 10f
+cwckn ckn 0 10f
+cwd0p d0p 0 10f
+cwd0n d0n 0 10f
+cwd1p d1p 0 10f
+cwd1n d1n 0 10f
+cwd2p d2p 0 10f
+cwd2n d2n 0 10f
+cwd3p d3p 0 10f
+cwd3n d3n 0 10f"""
+
+
+def test_deck_drives_the_clock_and_each_stream_through_a_latch(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    assert sweep.drivers() == DRIVERS
+    text = sweep.deck(sweep.corner_settings("ss_cold"), 5, 2.3e-9)
+    assert f"vhld hld 0 {{vdd-1.15}}\n{DRIVERS}\n\n* release\n" in text
+    assert sum(line.startswith("xdrv") for line in text.splitlines()) == 5
 
 
 # clock duty

@@ -226,3 +226,14 @@ def test_source_edges_take_the_chain_nearest_the_reference():
     assert found == pytest.approx(sources[3:15])
     # the same edges with a reference a period shorter pair each clock edge with the next source edge
     assert tm.source_edges(clock, sources, reference=80e-12) == pytest.approx(sources[4:16])
+
+
+def test_sample_sources_leave_out_runts_before_settle():
+    sources = 1e-9 + 400e-12 * np.arange(20)
+    clock = np.sort(np.concatenate([[1.236e-9], sources[3:15] + 470e-12]))
+    edges, found = tm.sample_sources(clock, sources, 480e-12, settle=2.0e-9)
+    assert edges[0] > 2.0e-9
+    assert found == pytest.approx(sources[3:15])
+    # the same runt after settle has no source edge
+    with pytest.raises(tm.MeasureError):
+        tm.sample_sources(clock, sources, 480e-12, settle=1.0e-9)

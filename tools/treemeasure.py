@@ -202,6 +202,16 @@ def release_edge(rst_n_rise, clock_falls, guard=RELEASE_GUARD):
     return after
 
 
+def sample_sources(sample_edges, ck25_falls, reference, settle):
+    """The tree's sample edges after settle, with the ck25 edge each comes from.
+
+    Edges before settle are left out, because the clock converter's duty restorer can give runt clock
+    pulses while it starts.
+    """
+    edges = sample_edges[sample_edges > settle]
+    return edges, source_edges(edges, ck25_falls, reference)
+
+
 def release_sample(sources, releasing):
     """Index of the tree's sample edge that comes from the releasing ck25 edge.
 
@@ -325,7 +335,7 @@ def measure(table, vdd, settle):
     # the tree's clock chain can be longer than a period, so its length is taken as the one closest
     # to the data chain's, which the design matches to it within half a period
     data_chain = chain_delay(cmos_edges(table, "dd0", vdd, True), cmos_edges(table, TREE + "data", vdd, True))
-    sources = source_edges(ckfall, ck25_falls, data_chain)
+    ckfall, sources = sample_sources(ckfall, ck25_falls, data_chain, settle)
     instants = sources - float(np.mean(clock[False]))
     stream = np.interp(instants, table.time, table.column("d0p") - table.column("d0n")) > 0
     boundary_start = release_sample(sources, ck25_falls[first])
