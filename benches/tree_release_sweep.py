@@ -26,6 +26,10 @@ FIRST_RELEASE = 2.1e-9
 STOP = 8.4e-9
 # ck25 runs steadily from here at every corner
 SETTLE = 2e-9
+# the trees, tree_rst and the capture flops get their supply at the start of the transient: the operating
+# point then holds only the bias, the latches and the converters, and not the bistable stages of four trees
+# (design note on the release sweep's operating point)
+POWER_UP = 100e-12
 PERIOD = 400e-12
 WORD_BITS = 8
 TREES = 4
@@ -86,7 +90,7 @@ def thermal_nodesets():
 
 def tree_block(index):
     qs = [f"q{index}_{bit}" for bit in range(WORD_BITS)]
-    lines = [f"xtree{index} dd{index} ck25 rst{index} {' '.join(qs)} ck312_{index} vdd 0 tree8"]
+    lines = [f"xtree{index} dd{index} ck25 rst{index} {' '.join(qs)} ck312_{index} vddt 0 tree8"]
     lines += [f"xcap{index}_{bit} qr{index}_{bit} qb{index}_{bit} ckr{index} {q} vrtl vrtl 0 sg13g2_dfrbp_1"
               for bit, q in enumerate(qs)]
     lines += [f"cwq{index}_{bit} {q} 0 15f" for bit, q in enumerate(qs)]
@@ -125,10 +129,11 @@ def deck(corner, seed, release, stop=STOP):
 {header(corner, seed, options)}
 {include_lines}
 
-* supplies and bias
+* supplies and bias; the trees' supply vddt and the flops' vrtl rise from 0 at the start of the transient
 vvcc vcc 0 {{vdd}}
 vvdd vdd 0 {{vddl}}
-vvrtl vrtl 0 {{vddl}}
+vvddt vddt 0 pwl(0 0 {POWER_UP * 1e12:g}p {{vddl}})
+vvrtl vrtl 0 pwl(0 0 {POWER_UP * 1e12:g}p {{vddl}})
 iiref 0 iref 100u
 riref iref 0 1meg
 ciref iref 0 1p
@@ -151,7 +156,7 @@ xcv1 d1p d1n dd1 vbn vbnh vcc vdd 0 c2c
 xcv2 d2p d2n dd2 vbn vbnh vcc vdd 0 c2c
 xcv3 d3p d3n dd3 vbn vbnh vcc vdd 0 c2c
 xcvk ckp ckn ck25 vbn vbnh vcc vdd 0 c2c_ck
-xrst rst_n ck25 rst0 rst1 rst2 rst3 vdd 0 tree_rst
+xrst rst_n ck25 rst0 rst1 rst2 rst3 vddt 0 tree_rst
 cw1 dd0 0 10f
 cw2 dd1 0 10f
 cw3 dd2 0 10f

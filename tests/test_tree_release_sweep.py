@@ -234,6 +234,21 @@ def test_deck_holds_four_trees_and_the_tree_bench_shunt(monkeypatch):
     assert "temper" not in text and "{vdd}" in text
 
 
+def test_trees_and_flops_power_up_in_the_transient(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    lines = sweep.deck(sweep.corner_settings("ss_hot"), 5, 2.3e-9).splitlines()
+    assert "vvddt vddt 0 pwl(0 0 100p {vddl})" in lines
+    assert "vvrtl vrtl 0 pwl(0 0 100p {vddl})" in lines
+    assert "vvdd vdd 0 {vddl}" in lines
+    trees = [line for line in lines if line.split()[-1:] in (["tree8"], ["tree_rst"])]
+    assert len(trees) == 5 and all(line.split()[-3:-1] == ["vddt", "0"] for line in trees)
+    flops = [line for line in lines if line.split()[-1:] == ["sg13g2_dfrbp_1"]]
+    assert len(flops) == 32 and all(line.split()[-4:-1] == ["vrtl", "vrtl", "0"] for line in flops)
+    # the converters keep the supplies of the operating point
+    converters = [line for line in lines if line.split()[-1:] in (["c2c"], ["c2c_ck"])]
+    assert len(converters) == 5 and all(line.split()[-4:-1] == ["vcc", "vdd", "0"] for line in converters)
+
+
 DRIVERS = """rsckp sckp bckp 50
 rsckn sckn bckn 50
 xdrvk bckp bckn trk hld ckp ckn vbn vcc 0 cml_latch units=16

@@ -12,7 +12,7 @@ for four 1:8 trees, which deliver 32 bits at 312.5 Mb/s. The data path runs on 2
   50 ohm    200 fF       ^ sum pair, trim DAC  |                |      +- sampler_f - retime - demux_b -+   own /2 /4 /8
                          |                     sd_rect, sd_cmp  ef4                         ^               ^
                          +-- ofs_amp (rhigh + cap_cmim integrator) --+         win_cmp       |               |
- 5 GHz clock - clk_buf ------------------------ samplers, retime, div2 (2.5 GHz) ------------+--- c2c ------+
+ 5 GHz clock - clk_buf ------------------------ samplers, retime, div2 (2.5 GHz) ------------+--- c2c_ck ---+
 ```
 
 The offset cancellation is split in range. The trim DAC removes the static offset in 0.4 mV steps, so the

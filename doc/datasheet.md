@@ -26,7 +26,7 @@ analog blocks, characterised from the transistors at each corner, carries the lo
   50 ohm    200 fF       ^ sum pair, trim DAC  |                |      +- sampler_f - retime - demux_b -+   own /2 /4 /8
                          |                     sd_rect, sd_cmp  ef4                         ^               ^
                          +-- ofs_amp (rhigh + cap_cmim integrator) --+         win_cmp       |               |
- 5 GHz clock - clk_buf ------------------------ samplers, retime, div2 (2.5 GHz) ------------+--- c2c ------+
+ 5 GHz clock - clk_buf ------------------------ samplers, retime, div2 (2.5 GHz) ------------+--- c2c_ck ---+
 ```
 
 ## Operating conditions
@@ -240,6 +240,7 @@ the bench named, and the operating-figure tables give them at each corner.
 | div2 | CML divide-by-two toggling on the falling 5 GHz edge, start offset of about 3 mV | both phases reached, 200.0 ps apart (`demux`) |
 | demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107.3 ps, hold 90.2 ps least (`demux`) |
 | c2c | two followers, hv PMOS pair, diode loads with a cross-coupled pair, push-pull mirrors, three-stage output buffer | 278 ps, matching 5.9 ps (`tree`) |
+| c2c_ck | c2c's input stages, then a duty restorer (x through a MIM capacitor into the buffer, rhigh from the output back to its input) and the three-stage buffer with 13 fF on its middle node | rise 280.1 ps, fall 281.9 ps, matching 4.6 ps (`tree`) |
 | tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 195.8 ps, hold 193.9 ps, divider slack 141.9 ps (`tree`) |
 | tree_rst | two-flop single-phase synchroniser of rst_n and one release flop a tree on the falling 2.5 GHz edge, all cleared by rst_n | release setup 222.5 ps, hold 178.5 ps (`tree`) |
 | tree_load | input load of a tree, for the three trees that the lane does not simulate | |

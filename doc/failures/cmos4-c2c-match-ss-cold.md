@@ -29,3 +29,13 @@ converter, with its heavier load and its own duty, drifts from the data converte
 
 The converter stays as it was, and tree_c2c_match stays open in signoff/pending with its best figure. A fix
 needs the matching at ss_cold without a converter whose operating point the benches cannot solve.
+
+## Fix
+
+The clock converter is now its own cell, c2c_ck, with the duty restorer of the design note on the clock
+converter's duty under mismatch. The restorer alone made the clock converter faster than the data converters
+(by up to 19 ps at ff_cold in a study deck), and 13 fF of MIM on the middle node of its output buffer brings it
+back. The data converters are unchanged, so the lane's operating point and the shift register's timing keep the
+converters they were solved with. On commit 89459c1 the tree bench (`signoff sim signoff/lane.toml tree`,
+schematic) gives a matching of 4.6 ps at tt, 15.8 ps at ss_hot, 8.9 ps at ss_cold, 8.2 ps at ff_cold and 17.6 ps
+at X1, and every other tree row is met at the five.

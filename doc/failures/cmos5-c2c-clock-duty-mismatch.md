@@ -25,6 +25,22 @@ widened the error to 297 ps at ck25.
 
 ## Fix
 
-None yet. The release sweep stays listed in signoff/pending. A fix must hold ck25's duty over mismatch at
-ss_hot, for example with a converter stage that does not rely on the near-latching load, or a duty restorer
-ahead of the trees.
+The clock converter became its own cell, c2c_ck, and the data converters stay as they were. c2c_ck couples x
+through a 6 by 6 um MIM capacitor into the first buffer inverter, and a 0.5 by 5 um rhigh resistor from the
+converter's output back to that inverter's input closes a dc loop through the three inverters. The loop holds
+the output's mean at the inverter's threshold, so neither the loads' offset nor the buffer's skew sets the duty.
+
+The choice was made on a study deck (one clock and one data converter behind their CML latches, with the tree
+inputs as the clock's load), run by hand with the kit's mismatch models and not kept in the project. Without
+the fix it reproduced the sweep's spread: ck25 high for 154.0 to 278.6 ps over seeds 1 to 20 at ss_hot, two
+more seeds with no clock. Taking the loop from the first inverter's output instead left 195.7 to 253.3 ps with
+0.5 by 2.5 um of rhigh, and with 0.5 by 15 um it held 191.1 to 213.8 ps but needed until 6.3 ns to settle, after
+the trees' release. With the loop from the output and 0.5 by 5 um, ck25 stayed high for 202.7 to 211.0 ps over
+the same 20 seeds at ss_hot, 200.5 to 216.3 ps over 9 seeds at ss_cold and 194.6 to 206.2 ps over 9 seeds at
+ff_cold. In the runs whose start was looked at (three seeds at ss_hot and ss_cold, the clock starting at
+0.4 ns), the high phase came within 3 ps of its final value by 2.7 ns. Three ss_cold seeds (1, 3 and 10) and one
+ff_cold seed (3) gave no operating point in that deck.
+
+The restorer made the clock converter up to 19 ps faster than the data converters at ff_cold, which 13 fF of MIM
+on the buffer's middle node takes back (design note "c2c: data and clock converters differ by 24.8 ps at
+ss_cold").
