@@ -82,11 +82,13 @@ Findings of the first review
      - moderate
      - Two-flop synchroniser on the 2.5 GHz clock, then a local release flop per tree on the same edge.
      - ``make tree-release-sweep`` at ss_hot, ss_cold and ff_cold with mismatch seeds, recorded in the record of
-       sweeps: ss_hot 41 positions, 23 passed, ss_cold 29 positions, 10 passed, ff_cold not run. Every passing
-       run released the four trees on one ck25 edge. The failures come from the clock converter's duty under
-       mismatch and from operating points that failed. Not met, listed as ``tree_release_sweep``. Tree rows
-       ``tree_release_setup`` and ``tree_release_hold`` at every corner, whose 100 ps guard counts from the
-       ck25 edge, although the sweep puts the synchroniser's decision about 155 ps ahead of it at ss_hot.
+       sweeps. On commit c9454b0, with the clock converter's duty restorer and the trees powered up in the
+       transient, 41 of its 123 runs were run to their end (ss_cold steps 0 to 30, nine ss_hot steps, one
+       ff_cold step), and all 41 released the four trees on one ck25 edge. The other 82, among them the
+       positions nearest the synchroniser's decision point, were not run for time and are listed as
+       ``tree_release_sweep``. Tree rows ``tree_release_setup`` and ``tree_release_hold`` at every corner,
+       whose 100 ps guard counts from the ck25 edge, although the earlier sweep on commit 9e62ed4 put the
+       synchroniser's decision about 155 ps ahead of it at ss_hot.
    * - DR-9
      - rst_n stops the tree dividers and clk312, so a synchronous reset in rx_ctrl is never applied.
      - moderate

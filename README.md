@@ -76,10 +76,11 @@ of extracted wiring. signoff/lane.toml ended SIGNOFF OPEN, every row that it did
 | amplitude for an estimated 1e-12, stretch row | 5.22 mVppd at tt, 5.65 mVppd at worst (ss_hot), with 228 uV rms of input noise at tt and 0.3 ps rms of assumed jitter | at most 10 mVppd (stretch) | model |
 | planted faults | 4 of 4 caught | every one | faults of both configurations |
 
-The sweep of the trees' release against rst_n (`make tree-release-sweep`, outside CI, schematic with mismatch) is
-not met: 23 of 41 release positions passed at ss_hot and 10 of the first 29 at ss_cold, and ff_cold was not run.
-Every passing run released the four trees on one 2.5 GHz edge, and the failures follow the clock converter's duty
-under mismatch and operating points that failed (record of sweeps, listed).
+The sweep of the trees' release against rst_n (`make tree-release-sweep`, outside CI, schematic with mismatch) ran
+41 of its 123 runs on commit c9454b0 before it was stopped for time: 31 of 31 at ss_cold (steps 0 to 30), 9 of 9 at
+ss_hot and 1 of 1 at ff_cold passed, each with the four trees released on one 2.5 GHz edge and their first ck312
+edges within 31.4 ps. The rest, among them the positions nearest the synchroniser's decision point, is listed
+(record of sweeps).
 
 ## Release runs
 

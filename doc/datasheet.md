@@ -83,8 +83,9 @@ div2's phase at power-up is arbitrary and shifts all four streams by two serial 
 stream on d[8n+7:8n], with d[8n] holding the earliest bit, so serial bit 4j + n of a word lies on d[8n + j]. The
 trees sample on the falling edge of the 2.5 GHz CMOS clock, half a period after the data change, and load their
 word register on the falling edge of clk312, so d[31:0] is stable around the rising edge of clk312. rst_n is
-synchronised on the falling edges of the 2.5 GHz clock. The synchroniser's decision lies about 155 ps ahead of the
-edge at ss_hot (release sweep, record of sweeps), so a rise of rst_n later than that is taken by the next edge. When
+synchronised on the falling edges of the 2.5 GHz clock. The synchroniser's decision lay about 155 ps ahead of the
+edge at ss_hot in the release sweep on commit 9e62ed4, and between 32 and 142 ps ahead at ss_cold in the sweep on
+commit c9454b0 (record of sweeps), so a rise of rst_n later than that is taken by the next edge. When
 rst_n rises clear of that point, the first word after its release holds the samples of the third to the tenth
 falling edge after rst_n rises.
 

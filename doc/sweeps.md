@@ -61,21 +61,32 @@ It moves the rise of rst_n from 2.10 to 2.50 ns in 10 ps steps (41 positions) at
 mismatch seed n + 1 at step n. A run passes when every tree's reset falls once and, across the four trees, the first
 divider edges after the release and the first ck312 rise and fall lie within 200 ps of each other, with ck312 high
 for 1.6 ns within 200 ps. A run whose simulation or measurement fails counts as a failure. Each run stops at 8.4 ns,
-shortly after the latest position's first word load. It ran on the schematic, on the circuits of commit 9e62ed4.
-ss_hot ran completely with `make tree-release-sweep TREE_SWEEP_JOBS=3`. ss_cold ran for steps 0 to 28 with
-`benches/tree_release_sweep.py --jobs 3 --corner ss_cold --corner ff_cold` and was stopped there for time. ff_cold
-was not run.
+shortly after the latest position's first word load. The trees, tree_rst and the capture flops power up in the
+first 100 ps of the transient, held in reset (design note on the release sweep's operating point).
 
-| corner | runs | passed | no operating point | trees stopped | trees out of step | ck312 spread of passing runs |
+It ran on 2026-12-21 on the schematic of commit c9454b0, with the clock converter c2c_ck and its duty restorer,
+as `benches/tree_release_sweep.py` invocations of one corner and a list of steps each (`--jobs` 1 to 4), and was
+stopped for time. The results below are those of `benches/tree_release_sweep.py --measure-only` over the runs
+that had finished. The other steps were not run to their end.
+
+| corner | steps run | passed | ck25 high phase | first divider edges apart | ck312 apart | least release setup |
 |---|---|---|---|---|---|---|
-| ss_hot | 41 | 23 | 9 | 8 | 1 (step 35) | 69.3 ps |
-| ss_cold | 29 | 10 | 15 | 3 | 1 (step 4) | 69.5 ps |
+| ss_cold | 0 to 30 | 31 of 31 | 200.3 to 223.6 ps | at most 3.4 ps | at most 31.4 ps | 193.9 ps |
+| ss_hot | 0 to 4, 7, 11 to 13 | 9 of 9 | 203.1 to 215.0 ps | at most 3.7 ps | at most 24.9 ps | 189.5 ps |
+| ff_cold | 2 | 1 of 1 | 203.6 ps | 0.3 ps | 6.8 ps | 285.3 ps |
 
-In every passing run the four trees left reset on the same ck25 edge, with their first divider edges within 2.5 ps.
-The failures follow the clock converter's duty over mismatch, whose ck25 high phase spread from 117 to 296 ps at
-ss_hot against 218 ps without mismatch (design note on the clock converter's duty under mismatch), and operating
-points that did not converge (design note on the release sweep's operating point). At ss_hot the synchroniser took
-a falling ck25 edge only when rst_n rose at least about 156 ps before it. This is listed as open.
+Every run found its operating point, and in every run the four trees left reset on the same ck25 edge. When rst_n
+rose 4 to 32 ps before a falling ck25 edge (steps 0 to 3 at ss_hot and ss_cold), the synchroniser missed that
+edge and the trees left reset on the fifth falling edge counted from it; from 142 ps before the edge (ss_cold step
+30) to 397 ps (step 4) they left on the fourth. Positions between 32 and 142 ps before the edge lie in steps 31 to
+40, which were not run to their end at ss_cold.
+
+The earlier record, on the circuits of commit 9e62ed4 with c2c as clock converter and the whole deck in the
+operating point, passed 23 of 41 positions at ss_hot and 10 of the first 29 at ss_cold. Its failures came from
+the clock converter's duty under mismatch (ck25 high for 117 to 296 ps at ss_hot) and from operating points that
+failed on 9 seeds at ss_hot and 15 at ss_cold (design notes on the clock converter's duty under mismatch and on
+the release sweep's operating point). In that record the synchroniser at ss_hot took a falling ck25 edge only
+when rst_n rose at least about 156 ps before it.
 
 ## Bias core spread
 
