@@ -214,11 +214,11 @@ whenever word_valid falls. ERRORS keeps its count until clear_errors or reset.
 
 From the clk312 edge that registers a word of d to the clk156 edge that registers it in word[63:0] takes 6.4 ns for
 the first word of a pair and 3.2 ns for the second. The logic bench prints the larger (`rtl_latency_ns`, 6.4 ns in
-the CI run on 2019971).
+the CI run on c9454b0).
 
 ## Blocks
 
-Sizes are the schematic's. The figures are from the clean-clone CI run of 2026-12-21 on commit 2019971 at tt, with
+Sizes are the schematic's. The figures are from the clean-clone CI run of 2026-12-21 on commit c9454b0 at tt, with
 the bench named, and the operating-figure tables give them at each corner.
 
 | block | contents | figures at tt |
@@ -240,10 +240,10 @@ the bench named, and the operating-figure tables give them at each corner.
 | samplers, retime | two master-slave flip-flops on opposite edges, one retime latch | clock pad to sampler_r's decision 16.5 ps (`lane`), aperture 23.0 ps (characterisation) |
 | div2 | CML divide-by-two toggling on the falling 5 GHz edge, start offset of about 3 mV | both phases reached, 200.0 ps apart (`demux`) |
 | demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107.3 ps, hold 90.2 ps least (`demux`) |
-| c2c | two followers, hv PMOS pair, diode loads with a cross-coupled pair, push-pull mirrors, three-stage output buffer | 278 ps, matching 5.9 ps (`tree`) |
-| c2c_ck | c2c's input stages, then a duty restorer (x through a MIM capacitor into the buffer, rhigh from the output back to its input) and the three-stage buffer with 13 fF on its middle node | rise 280.1 ps, fall 281.9 ps, matching 4.6 ps (`tree`) |
-| tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 195.8 ps, hold 193.9 ps, divider slack 141.9 ps (`tree`) |
-| tree_rst | two-flop single-phase synchroniser of rst_n and one release flop a tree on the falling 2.5 GHz edge, all cleared by rst_n | release setup 222.5 ps, hold 178.5 ps (`tree`) |
+| c2c | two followers, hv PMOS pair, diode loads with a cross-coupled pair, push-pull mirrors, three-stage output buffer | 278.2 ps (`tree`) |
+| c2c_ck | c2c's input stages, then a duty restorer (x through a MIM capacitor into the buffer, rhigh from the output back to its input) and the three-stage buffer with 13 fF on its middle node | rise 280.1 ps, fall 281.9 ps, 4.6 ps from the data converters' (`tree`) |
+| tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 201.2 ps, hold 185.6 ps, divider slack 145.9 ps (`tree`) |
+| tree_rst | two-flop single-phase synchroniser of rst_n and one release flop a tree on the falling 2.5 GHz edge, all cleared by rst_n | release setup 222.6 ps, hold 178.7 ps (`tree`) |
 | tree_load | input load of a tree, for the three trees that the lane does not simulate | |
 
 ## Layout of stage 1
@@ -262,7 +262,7 @@ core and the array. The emitter resistors sit under the trim lines, and the long
 ties ring the core and run under each array row, and the drivers' PMOS share one NWell tied to vdd. The sum nodes
 run apart on Metal4 and Metal5 over the switch row, because their capacitance costs stage 1 bandwidth.
 
-The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS in the CI run on 2019971:
+The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS in the CI run on c9454b0:
 
 | check | result |
 |---|---|
@@ -279,7 +279,7 @@ The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS 
 
 ## Operating figures
 
-Every figure below was printed by the clean-clone CI run of 2026-12-21 on commit 2019971 (`.ci/run`), unless it
+Every figure below was printed by the clean-clone CI run of 2026-12-21 on commit c9454b0 (`.ci/run`), unless it
 names another run. In that run stage 1 was simulated from its extraction in each bench that contains it, and the
 other blocks from their schematics. signoff's table and values file label these rows as schematic, while the cells
 in each bench's run folder hold stage 1's extracted netlist. The demux and tree benches contain no stage 1 and are
@@ -304,7 +304,7 @@ prove no low error rate.
 | eye height at the sampler input (mV) | 572 | 646 | 473 | 512 | |
 | sampling instant to the earlier eye edge (ps) | 49.4 | 51.8 | 45.5 | 48.4 | at least 15 |
 | sampling instant to the later eye edge (ps) | 41.9 | 39.0 | 46.1 | 42.5 | at least 15 |
-| rst_n rise to the nearest falling 2.5 GHz edge (ps) | 192 | 136 | 146 | 144 | at least 100 (measurement guard) |
+| rst_n rise to the nearest falling 2.5 GHz edge (ps) | 199 | 121 | 122 | 146 | at least 100 (measurement guard) |
 
 ### Chain at 800 mVppd
 
@@ -322,13 +322,18 @@ difference between the with-data point and the no-data null of the held chain.
 
 | figure (offset, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| samples with a value | 10 | 10 | 10 | 10 | 10 |
+| samples with a value | 10 | 9 in CI, 10 alone | 10 | 10 | 10 |
 | largest residual offset (mV, sample) | 0.45 (3) | 0.49 (3) | 0.54 (3) | 0.31 (3) | at most 1.5 |
 | largest loop-amplifier offset with ef4's (mV, sample) | 1.27 (10) | 1.10 (10) | 1.14 (2) | 1.46 (10) | at most 2 |
 | codes found | 19 to 35 | 19 to 35 | 20 to 35 | 19 to 35 | |
 
 Sample 8 at ss_hot retries its trim sweep from code 63 after the upward sweep stops at code 28, and takes about
-twice as long as the others (design note on the offset bench's time-out).
+twice as long as the others (design note on the offset bench's time-out). In the CI run on c9454b0 it ran into the
+bench's 20-minute time-out while other simulations shared the machine. Run again alone on the same clean clone
+(`signoff sim signoff/lane.toml offset --corner ss_hot --samples 10 -j 8`, with the fault runs below starting
+on the same machine 5 minutes later), it took about 18 minutes and gave code 30, a residual of -0.08 mV and a
+loop-amplifier offset of -0.06 mV, and the other nine samples repeated the CI run's values, so the ss_hot column
+holds all ten.
 
 The loop bench sweeps the trim codes, and then the integrator around the code found, without mismatch.
 
@@ -417,14 +422,20 @@ over the run.
 | figure (tree, schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | data converter delay (ps) | 278.2 | 331.9 | 352.1 | 243.4 | |
-| data against clock converter, worst edge (ps) | 5.9 | 9.0 | 24.8, open | 5.5 | at most 20 |
-| first tree flop setup / hold (ps) | 195.8 / 193.9 | 195.2 / 175.3 | 179.5 / 199.1 | 190.9 / 200.1 | at least 100 |
-| divider slack (ps) | 141.9 | 137.9 | 128.3 | 150.8 | at least 100 |
-| retiming flop setup / hold (ps) | 194.8 / 175.6 | 170.5 / 189.4 | 180.3 / 179.1 | 202.4 / 177.2 | at least 100 |
-| word register setup / hold to the shift updates (ps) | 199.2 / 156.1 | 186.7 / 148.9 | 198.9 / 138.1 | 203.3 / 165.3 | at least 100 |
-| release setup / hold (ps) | 222.5 / 178.5 | 156.4 / 239.4 | 160.4 / 235.7 | 269.6 / 131.5 | at least 100 |
+| clock converter delay, rising / falling (ps) | 280.1 / 281.9 | 338.6 / 344.5 | 346.6 / 352.3 | 238.3 / 237.6 | |
+| data against clock converter, worst edge (ps) | 4.6 | 15.8 | 8.9 | 8.2 | at most 20 |
+| first tree flop setup / hold (ps) | 201.2 / 185.6 | 198.8 / 167.1 | 194.5 / 181.9 | 187.0 / 198.6 | at least 100 |
+| divider slack (ps) | 145.9 | 126.1 | 126.6 | 159.3 | at least 100 |
+| retiming flop setup / hold (ps) | 191.6 / 179.5 | 183.6 / 176.9 | 182.9 / 177.3 | 194.7 / 185.7 | at least 100 |
+| word register setup / hold to the shift updates (ps) | 195.0 / 160.3 | 201.5 / 135.0 | 201.7 / 135.6 | 195.0 / 173.7 | at least 100 |
+| release setup / hold (ps) | 222.6 / 178.7 | 158.0 / 237.5 | 161.4 / 234.5 | 269.6 / 131.9 | at least 100 |
 | tree 0's words wrong (words checked) | 0 (5) | 0 (5) | 0 (5) | 0 (5) | 0 (at least 4) |
-| clk312 period (ps) | 3211.5 | 3213.6 | 3218.5 | 3208.1 | |
+| clk312 period (ps) | 3211.6 | 3213.5 | 3218.6 | 3208.1 | |
+
+The clock converter is c2c_ck, whose duty restorer holds ck25's mean at its buffer's threshold (design note on the
+clock converter's duty under mismatch). The bench also runs at the X1 crossing (ss_cold with vdd at 2.625 V and
+vddl at 1.26 V, row tree_c2c_match_x1): the converters differ there by 17.6 ps against 20, with the data converter
+at 314.6 ps, and every other tree row is met, the least being the divider slack of 138.7 ps.
 
 ### Model agreement
 
@@ -444,7 +455,7 @@ The lane bench compares the real-number model, characterised in the same run, wi
 
 The logic bench characterises its own model at tt in its run and closes the trim search, signal detect, squelch and
 checker around it in Verilator. The reset test runs the RTL in Icarus with clk312 stopped in reset. These rows have
-no process corner. The figures of this section are from the clean-clone CI run on commit 2019971, after the
+no process corner. The figures of this section are from the clean-clone CI run on commit c9454b0, after the
 dark search was changed to keep a window that an end of the code range cuts.
 
 | case (logic, model at tt and RTL) | result |
@@ -472,9 +483,9 @@ specification states it at tt.
 
 | figure (lane, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| energy (pJ/bit) | 17.99 | 18.07 | 13.39 | 18.52 | at most 25 at tt |
-| power, both supplies (mW) | 179.9 | 180.7 | 133.9 | 185.2 | |
-| power of the measured tree (mW) | 2.31 | 1.97 | 2.00 | 2.63 | |
+| energy (pJ/bit) | 18.00 | 18.07 | 13.39 | 18.53 | at most 25 at tt |
+| power, both supplies (mW) | 180.0 | 180.7 | 133.9 | 185.3 | |
+| power of the measured tree (mW) | 2.31 | 1.98 | 2.00 | 2.63 | |
 
 ### Latency
 
@@ -483,8 +494,8 @@ edge that samples the word, plus the logic's 6.4 ns. It is not given while a tre
 
 | figure (lane, extracted stage 1 and schematic, plus RTL cycles) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| pad to the clk312 edge (ns) | 6.24 | 6.52 | 6.50 | 6.04 | |
-| pad to the 64-bit word (ns) | 12.64 | 12.92 | 12.90 | 12.44 | at most 28 |
+| pad to the clk312 edge (ns) | 6.24 | 6.54 | 6.52 | 6.04 | |
+| pad to the 64-bit word (ns) | 12.64 | 12.94 | 12.92 | 12.44 | at most 28 |
 
 ### Channel
 
@@ -503,7 +514,7 @@ change with the corner. No compliance with a standard is claimed.
 rx_ctrl goes through the stock OpenROAD flow for IHP SG13G2 (flow/, described in the flow document in doc). The
 routed block is timed again with each corner's Liberty alone, with the flow's extracted parasitics and a 5 % derate
 early and late. The synthesised netlist runs the logic's reset test in Icarus. Figures from the clean-clone CI run on
-commit 2019971 (`flow` bench).
+commit c9454b0 (`flow` bench).
 
 | figure (flow, routed block) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -529,7 +540,7 @@ gain at 100 MHz. The clock jitter of 0.3 ps rms for the 5 GHz source and clk_buf
 simulated figure. Offset from mismatch is left out, because the residual offset has its own row. The estimate is
 limited by noise, and the jitter term changes the total by less than 0.01 %. No transistor run simulates enough bits
 to confirm it. Figures from the model, with the noise analysis on extracted stage 1 and the schematic, in the
-clean-clone CI run on commit 2019971.
+clean-clone CI run on commit c9454b0.
 
 | figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -549,7 +560,7 @@ picosecond for waveforms and eyes. The loop averages the limited output, as the 
 below, the model takes the channel's pulse response, the DAC's 64 input-referred levels, the summing pair's and the
 loop amplifier's transfer curves and the rectifier's curve as tables.
 
-The parameters below were characterised by the model bench in the CI run on 2019971, from extracted stage 1 and the
+The parameters below were characterised by the model bench in the CI run on c9454b0, from extracted stage 1 and the
 schematic of the rest. Time constants are those of a two-pole fit to each stage's ac response with its real load.
 
 | parameter (model bench, characterisation) | tt | ss_hot | ss_cold | ff_cold |
@@ -603,7 +614,7 @@ and followers ef2 and ef3. The estimated sensitivity is given under Noise budget
 
 doc/lane_eye_tt.png is the eye at the sampler input (o4p - o4n) at tt and 25 mVppd, with the latch clock crossings.
 It was drawn by `make eye` after a `make lane` run on the schematic and committed on a1cce92, before stage 1 was
-drawn, as its title says. It was not redrawn from the CI run on 2019971.
+drawn, as its title says. It was not redrawn from the CI run on c9454b0.
 
 ![lane eye at tt](lane_eye_tt.png)
 
@@ -636,18 +647,30 @@ time in the logic bench's dark_nominal case (model at tt, RTL in Verilator), dra
 ## Planted faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and the named check
-must fail on that copy. The verdicts are from the clean-clone CI run on commit 2019971.
+must fail on that copy. The verdicts of search_centre_stale_edge and stage1_dac_collectors_crossed are from the
+clean-clone CI run on commit c9454b0. In that run retime_clock_swapped and la_stage_load_short gave no verdict,
+because their runs at ff_cold (demux bench) and ss_cold (model bench) ran into their time-outs while other
+simulations shared the machine. Run again alone on the same clean clone (`signoff run signoff/lane.toml --only
+faults -j 6`), retime_clock_swapped's run at ff_cold again found no operating point within the 30 minutes (design
+note on the demux fault's operating point), so that fault is open and listed; la_stage_load_short's verdict below
+is from the clean-clone CI run on commit 2019971, as the rerun had not ended when this was written.
 
 | fault | slip | caught by | verdict |
 |---|---|---|---|
-| retime_clock_swapped | the retime latch's clock pair crossed | demux_setup_b (demux bench) | caught |
-| la_stage_load_short | la_stage's loads drawn 1u long in place of 1.38u, about 77 % of their resistance | stage2_eye_budget (model bench) | caught |
+| retime_clock_swapped | the retime latch's clock pair crossed | demux_setup_b (demux bench) | caught on 2019971; no verdict on c9454b0, open |
+| la_stage_load_short | la_stage's loads drawn 1u long in place of 1.38u, about 77 % of their resistance | stage2_eye_budget (model bench) | caught on 2019971; timed out on c9454b0 with other simulations on the machine |
 | search_centre_stale_edge | the search centre taken from the lo edge register before it is loaded | logic_bench (logic bench) | caught |
 | stage1_dac_collectors_crossed | a DAC switch pair's collectors crossed in stage 1's layout | LVS of signoff/stage1.toml | caught |
 
 ## Open items
 
 The list of open items (signoff/pending) holds the rows that are not met, with their best figures and the attempts
-made, and the open findings. In the clean-clone CI run on commit 2019971 the rows not met were sd_asserted_20mv
-and sd_released_5mv (three ss_hot samples without a value), tree_c2c_match (ss_cold) and tree_c2c_match_x1 (the X1
-crossing). The configuration of the lane ended SIGNOFF OPEN and that of stage 1 SIGNOFF PASS.
+made, and the open findings. In the clean-clone CI run on commit c9454b0 the rows not met were sd_asserted_20mv
+and sd_released_5mv (three ss_hot samples without a value, after four recorded attempts). That run also lost four
+items to time-outs while other simulations shared the machine (offset sample 8 at ss_hot for residual_offset and
+loop_amp_offset, and the fault runs of retime_clock_swapped and la_stage_load_short), so the configuration of the
+lane ended SIGNOFF FAIL; the README gives their runs alone afterwards. retime_clock_swapped gave no verdict alone
+either and is listed (design note on the demux fault's operating point). That of stage 1 ended SIGNOFF PASS. The
+converter-matching rows, open in the run on 2019971, are met. Also open: the release sweep of the trees, run for 41
+of its 123 runs, the lane's release run, the CI time, and the passives' crossings, which signoff cannot hold as a
+row.

@@ -73,7 +73,7 @@ with the last count in its log.
 | netlist_reset_unknown_bits | 0 | 0 |
 | netlist_reset_bits_checked | 89 | 89 |
 
-The figures were printed by the `flow` bench in the clean-clone CI run of 2026-12-21 on commit 2019971, on the
+The figures were printed by the `flow` bench in the clean-clone CI run of 2026-12-21 on commit c9454b0, on the
 routed block with the flow's extracted parasitics. The flow and the bench
 take about 11 minutes on two threads. The block holds about 470 flops and 4,200 cells. The PRBS7 checker registers
 a word's 64-bit mismatch count and adds it to the error register one clk156 cycle later. Added in the word's own

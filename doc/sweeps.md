@@ -142,7 +142,9 @@ again, the tree and op benches' rshunt at 1 Gohm), in the same way, on the schem
 | tree: words wrong of 5, converter matching (ps), least timing slack (ps) | 0, 20.1, 134.2 (divider) | 0, 7.8, 151.7 (divider) | 0, 9.7, 131.4 (release hold) | 0, 6.8, 144.4 (divider) |
 
 The tree bench now finds its operating point at X1, and the tree's words are right at X4, where ckfall's shortest
-high phase is 150 ps. At X1 the converter matching of 20.1 ps misses its 20 ps, as at ss_cold (listed).
+high phase is 150 ps. At X1 the converter matching of 20.1 ps missed its 20 ps, as at ss_cold. With the clock
+converter c2c_ck, the row at X1 (tree_c2c_match_x1) gave 17.6 ps in the clean-clone CI run on commit c9454b0, and
+is met.
 
 Signal detect at X4 asserted at 18 and released at 10 mVppd after its release lift was given a slope with
 temperature (design note on signal detect's assert level at X4), on the circuits of commit c7b1f33, schematic,
