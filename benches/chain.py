@@ -173,8 +173,9 @@ chi ofs_hi 0 2f
 clo ofs_lo 0 2f
 
 * Gear stops on a time step too small at 800 mVppd, and so does the plain trapezoidal rule in the lane at ss_hot,
-* so the trapezoidal rule is damped slightly.
-.option method=trap xmu=0.49
+* so the trapezoidal rule is damped slightly. KLU with reltol 1e-3 in the transient halved the first 4 ns at tt
+* (104 to 52 s) and moved the HBT voltages' extremes by at most 4 mV.
+.option method=trap xmu=0.49 klu
 
 {control}
 .end
@@ -196,6 +197,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=7
 op
+option reltol=1e-3
 tran 1p {STOP_NS:.3f}n 0 4p
 wrdata chain.dat {names}
 .endc"""

@@ -91,6 +91,9 @@ let follower4_im = imag(h_follower4)
 wrdata ac.dat stage1_re stage1_im follower1_re follower1_im stage2_re stage2_im follower2_re follower2_im stage3_re stage3_im follower3_re follower3_im stage4_re stage4_im follower4_re follower4_im
 destroy all
 
+* the transient at the lane's tolerance. At 1e-4, with stage 2 to 4's loads drawn short at ss_cold, the damped
+* trapezoidal rule had not reached 0.6 ns after 10 minutes, and at 1e-3 it did so in 49 s
+option reltol=1e-3
 tran 1p @STOP@ 0 4p
 let pad = v(padp) - v(padn)
 let s2 = v(s2p) - v(s2n)

@@ -45,6 +45,13 @@ cqba qba 0 10f
 cqbb qbb 0 10f
 cqck qck 0 40f
 
+* start
+* Plain Newton iterations from zero can overflow an HBT's self-heating node, and with the retime latch's clock
+* crossed no stepping then found the operating point at ff_cold. Gmin stepping from a nodeset near the bias
+* core's own solution finds it.
+.option noopiter
+.nodeset v(iref)=1.05 v(xbias.qbase)=0.8 v(xbias.pcore)=1.3 v(vbn)=0.46 v(vbnh)=1.05
+
 .control
 * both div2 phases
 * The second run starts the clock one 5 GHz period later, which moves div2's phase against the data while

@@ -129,10 +129,15 @@ vicp icp icq {-integrator_mv / 1000:.6f}
 vpreset preset 0 pwl(0 0 1p 1 {PRESET_NS}n 1 {PRESET_NS + 0.01}n 0)
 spreset icq xafe.ctlp preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* KLU and reltol 1e-3 for the transient alone, whose start is held by the .ic cards. On the first 6 ns at tt they
+* cut 478 to 284 s and moved o4 by at most 11 mV on its edges, and KLU alone moved nothing
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=7
+option reltol=1e-3
 tran 1p {STOP_NS:.3f}n 0 4p
 meas tran preset_ctlp find v(xafe.ctlp) at={PRESET_NS}n
 meas tran preset_ctln find v(xafe.ctln) at={PRESET_NS}n

@@ -22,9 +22,10 @@ from benches.trim import GMIN_FIRST, NEWTON_FIRST, TRANSIENT_STARTS, run_ngspice
 from tools.offset import OffsetError  # noqa: E402
 
 NOMINAL_CODE = 32
-# The limit check only asks whether sd_raw changes inside each 200-bit segment. At ss_hot sample 1, reltol 1e-3
-# moved the rise by 58 ps and the fall by 5 ps and cut the transient from about 130 to 43 CPU seconds.
-LIMITS_RELTOL = 1e-3
+# Both the search and the limit check only ask whether sd_raw changes inside each 200-bit segment. At ss_hot
+# sample 1, reltol 1e-3 moved the rise by 58 ps and the fall by 5 ps and cut the transient from about 130 to 43
+# CPU seconds, and the search at ss_cold found the same amplitudes in 5 minutes, not 17.
+RELTOL = 1e-3
 STEP_RAW = "sd_step.raw"
 
 
@@ -241,7 +242,7 @@ def main(argv=None):
     if not (isinstance(code, int) and 0 <= code <= 63):
         sys.exit(f"error: trim code {code!r} is not one of 0 to 63")
     print(f"trim_code = {code}")
-    response = Response(header, netlist, folder, code, vddl, LIMITS_RELTOL if args.limits else None)
+    response = Response(header, netlist, folder, code, vddl, RELTOL)
 
     try:
         if args.limits:

@@ -47,11 +47,11 @@ def test_not_a_number():
         edge(log("sd_rise.log").replace("5.69985E-08", "nan"), "rise", 129.0, True, 0.6)
 
 
-def test_limit_check_alone_runs_at_the_looser_tolerance():
-    from benches.sd import LIMITS_RELTOL, deck
-    limits = deck("sd1", "header", "netlist", "source", 32, 40.0, "fall", 1.2, LIMITS_RELTOL)
+def test_transient_runs_at_the_looser_tolerance():
+    from benches.sd import RELTOL, deck
+    looser = deck("sd1", "header", "netlist", "source", 32, 40.0, "fall", 1.2, RELTOL)
     nominal = deck("sd1", "header", "netlist", "source", 32, 40.0, "fall", 1.2)
-    assert limits.index("option reltol=0.001") < limits.index("tran ")
+    assert looser.index("option reltol=0.001") < looser.index("tran ")
     assert "reltol" not in nominal
 
 

@@ -12,13 +12,16 @@ dynamic gmin stepping, and its tt, ss_hot and ss_cold runs with the fault conver
 
 ## Cause
 
-Not found. In the clean-clone CI run on commit 2019971 the fault was caught. The demux deck has changed since
-then in one place: its clock output now drives the clock converter c2c_ck in place of c2c. c2c_ck has a duty
-restorer, a dc loop through its three buffer inverters that holds their input at its threshold. In the release
-sweep such a mid-rail clock made operating points harder to find (design note on the release sweep's operating
-point).
+The demux deck had no start of its own. Plain Newton iterations from zero overflow an HBT's self-heating node
+(ngspice reports NaN in the temperature limiting function), and with the retime latch's clock crossed at ff_cold no
+stepping recovered from that state. The change that exposed it was the clock converter c2c_ck as the deck's clock
+load, whose duty restorer holds its buffer input at mid-rail; on commit 2019971, before it, the fault was caught.
 
 ## Fix
 
-None yet. Holding the restorer's input at ground during the operating point (`.ic v(xcck.y)=0`) was tried on a
-copy of the fault's ff_cold deck, and every stepping still failed. The fault stays listed in signoff/pending.
+The demux deck now starts like the lane and the offset benches: `.option noopiter` and a nodeset near the bias
+core's own solution (iref, the core's base and PMOS gate, vbn and vbnh). On a copy of the fault's ff_cold deck,
+dynamic gmin stepping then completed, and setup_b came out at 3.46 and 3.43 ps for the two div2 phases, against
+30 ps. The unpatched bench, run at the four corners with `signoff sim signoff/lane.toml demux` on the
+working tree, gave the same figures as the CI run on commit c9454b0 at tt, ss_hot and ss_cold, and moved by at
+most 0.06 ps at ff_cold.
