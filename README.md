@@ -28,23 +28,18 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
-The figures below were printed by the clean-clone CI run of 2026-12-21 on commit c9454b0 (`.ci/run`, which drew
+The figures below were printed by the clean-clone CI run of 2026-12-21 on commit ea799dd (`.ci/run`, which drew
 stage 1's GDS, ran the 678 measurement tests and then `signoff run` on signoff/lane.toml and signoff/stage1.toml).
 In every bench that contains it, stage 1 with its summing pair and trim DAC was simulated from its extracted layout
 (capacitance only), and every other block from its schematic with estimated wire loads. Figures of the real-number
 model are marked as such. The lane simulates 280 bits a corner, so its error counts prove no low error rate.
 
-That run did not pass. It started at 10:26 UTC and ended at 13:14 UTC, 10092 s on 8 cores, while other
-simulations shared the machine: the release sweep of the trees until 12:09 (run at the lowest priority, but a
-part of its simulations at normal priority until 11:29) and a lane release run from 12:29. Four items ran into
-their time-outs in those hours and gave no value: offset sample 8 at ss_hot (rows residual_offset and
-loop_amp_offset, 20 minutes), and the fault runs retime_clock_swapped (demux bench at ff_cold, 30 minutes) and
-la_stage_load_short (model bench at ss_cold, 30 minutes), so signoff/lane.toml ended SIGNOFF FAIL. Every other
-row was met or is listed in `signoff/pending`, which CI prints, and signoff/stage1.toml ended SIGNOFF PASS, with no
-DRC violation, an LVS match of 71 devices and 17 ports, and 649 fF of extracted wiring. The items that timed out
-were run again alone afterwards (below). The clean-clone CI run on commit 2019971, before the clock converter
-c2c_ck, passed in 5581 s with the same four items met and caught. Both are over the plan's 30 minutes (listed).
-The datasheet in doc/ gives every figure at each corner.
+That run passed. It started at 17:11 UTC and ended at 18:54 UTC, 6151 s on 8 cores with nothing else on the machine
+(5058 s for the rows, 935 s for the faults). signoff/lane.toml ended SIGNOFF OPEN: every row was met but
+sd_asserted_20mv and sd_released_5mv, which are listed in `signoff/pending` (CI prints it), and the three planted
+faults were caught. signoff/stage1.toml ended SIGNOFF PASS, with no DRC violation, an LVS match of 71 devices and 17
+ports, 649 fF of extracted wiring and its layout fault caught. The run is over the plan's 30 minutes (listed). The
+datasheet in doc/ gives every figure at each corner.
 
 | figure | result, worst corner | limit | bench |
 |---|---|---|---|
@@ -52,12 +47,12 @@ The datasheet in doc/ gives every figure at each corner.
 | errors in the transistor tree's words | 0 over 56 bits at every corner | 0 | lane |
 | latency, pad to the 64-bit word | 12.44 ns (ff_cold) to 12.94 ns (ss_hot), of which 6.4 ns are the logic's | at most 28 ns | lane and logic |
 | energy, both supplies, four trees | 18.00 pJ/bit at tt | at most 25 | lane |
-| model eye height at the sampler input against transistors | 2.5 % (ff_cold) to 3.8 % (ss_hot) | at most 20 % | lane (model against transistors) |
-| model against transistors: stage-2 eye, sampling instant, data and clock delays | 4.7 % (ff_cold), 3.5 ps (ss_cold), 3.8 ps (ss_cold) and 0.03 ps (ss_hot) | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model against transistors) |
-| sampling instant to the eye edges | 45.5 ps (earlier edge, ss_cold) and 39.0 ps (later edge, ss_hot) | at least 15 ps each (own rows) | lane |
+| model eye height at the sampler input against transistors | 2.6 % (ff_cold) to 3.4 % (tt) | at most 20 % | lane (model against transistors) |
+| model against transistors: stage-2 eye, sampling instant, data and clock delays | 4.7 % (ff_cold), 3.4 ps (ss_cold), 3.8 ps (ss_cold) and 0.05 ps (tt) | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model against transistors) |
+| sampling instant to the eye edges | 45.3 ps (earlier edge, ss_cold) and 38.7 ps (later edge, ss_hot) | at least 15 ps each (own rows) | lane |
 | PRBS7 at 800 mVppd, chain and samplers | 0 errors over 127 bits at every corner | 0 | chain |
-| residual offset after trim, 10 mismatch samples a corner | 0.54 mV (ss_cold sample 3) over 40 samples, ss_hot sample 8 from its run alone | at most 1.5 mV | offset |
-| loop-amplifier offset with ef4's, same samples | 1.46 mV (ff_cold sample 10) over 40 samples, ss_hot sample 8 from its run alone | at most 2 mV (own row) | offset |
+| residual offset after trim, 10 mismatch samples a corner | 0.54 mV (ss_cold sample 3) over 40 samples | at most 1.5 mV | offset |
+| loop-amplifier offset with ef4's, same samples | 1.46 mV (ff_cold sample 10) over 40 samples | at most 2 mV (own row) | offset |
 | logic bench on the model | 0 failures of 9 cases, reset test 0 unknown of 89 bits | 0 failures | logic (model at tt, RTL) |
 | gain, pad to chain output, loop closed | 40.46 dB (ss_hot) to 46.59 dB (ff_cold) | at least 38 dB | ac |
 | bandwidth, pad to chain output | 13.91 GHz (ss_hot) | at least 6 GHz | ac |
@@ -78,18 +73,20 @@ The datasheet in doc/ gives every figure at each corner.
 | channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.032 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
 | rx_ctrl through the stock OpenROAD flow, slow and fast Liberty alone, 5 % derate | 0 route violations, setup 0.145 ns at slow and 0.741 ns at fast, hold 0.287 and 0.122 ns | no violation, no negative slack | flow |
 | reset test on the synthesised netlist | 0 unknown of 89 bits | 0 (own row) | flow |
-| model eye height at stage 2's output from 25 mVppd | 160.4 mV (ss_hot) to 201.3 mV (ff_cold) | at least 140 mV (own row) | model |
+| model eye height at stage 2's output from 25 mVppd | 160.5 mV (ss_hot) to 201.4 mV (ff_cold) | at least 140 mV (own row) | model |
 | amplitude for an estimated 1e-12, stretch row | 5.22 mVppd at tt, 5.65 mVppd at worst (ss_hot), with 228 uV rms of input noise at tt and 0.3 ps rms of assumed jitter | at most 10 mVppd (stretch) | model |
-| planted faults | 2 of 4 caught on c9454b0 (search_centre_stale_edge, stage1_dac_collectors_crossed), 2 timed out; 4 of 4 on 2019971; retime_clock_swapped listed | every one | faults of both configurations |
+| planted faults | 4 of 4 caught (retime_clock_swapped, search_centre_stale_edge, la_stage_load_short, stage1_dac_collectors_crossed) | every one | faults of both configurations |
 
-The items that timed out in the CI run on c9454b0 were run again on its clean clone after it had ended.
-`signoff sim signoff/lane.toml offset --corner ss_hot --samples 10 -j 8` met residual_offset and loop_amp_offset on
-all ten samples (0.49 mV at sample 3 and 1.10 mV at sample 10), sample 8 taking about 18 minutes against its 20,
-with the fault runs starting on the same machine 5 minutes in. `signoff run signoff/lane.toml --only faults -j 6`
-then ran the faults alone: retime_clock_swapped's demux run at ff_cold again found no operating point by any
-stepping and was still in its transient operating point at 29.6 minutes of its 30, so that fault is listed as
-open (design note on the demux fault's operating point); it was caught on 2019971, before c2c_ck became the demux
-bench's clock load. la_stage_load_short's rerun had not ended when this was written.
+The CI run on commit c9454b0 had lost two fault verdicts to runs that did not end: the demux bench with the retime
+latch's clock crossed found no operating point at ff_cold, and the characterisation's lane deck stalled with
+la_stage's loads drawn short at ss_cold. Both are fixed in their benches (design notes on the demux fault's
+operating point and on the characterisation's lane deck under that fault). The lane, chain and sd transients now
+run at reltol 1e-3, the lane's and the chain's with KLU. Run side by side, that cut the first 6 ns of the lane at
+tt from 478 to 284 s and the first 4 ns of the chain at tt from 104 to 52 s. The clean-clone CI run on commit
+2019971, before the clock converter c2c_ck and these changes, had taken 5581 s alone. Against the run on c9454b0, the lane's eye margins moved by at most
+0.4 ps and its eye heights by at most 3 mV, the chain's eye edges by at most 0.2 ps and its clock swing by 3 mV, and
+the demux figures at ff_cold by at most 0.06 ps. The sd bench's amplitudes and the offset, loop, ac, op, tree and
+flow figures did not change.
 
 The sweep of the trees' release against rst_n (`make tree-release-sweep`, outside CI, schematic with mismatch) ran
 41 of its 123 runs on commit c9454b0 before it was stopped for time: 31 of 31 at ss_cold (steps 0 to 30), 9 of 9 at

@@ -84,8 +84,8 @@ stream on d[8n+7:8n], with d[8n] holding the earliest bit, so serial bit 4j + n 
 trees sample on the falling edge of the 2.5 GHz CMOS clock, half a period after the data change, and load their
 word register on the falling edge of clk312, so d[31:0] is stable around the rising edge of clk312. rst_n is
 synchronised on the falling edges of the 2.5 GHz clock. The synchroniser's decision lay about 155 ps ahead of the
-edge at ss_hot in the release sweep on commit 9e62ed4, and between 32 and 142 ps ahead at ss_cold in the sweep on
-commit c9454b0 (record of sweeps), so a rise of rst_n later than that is taken by the next edge. When
+edge at ss_hot in the release sweep on commit 9e62ed4, and between 116 and 126 ps ahead at ss_cold in the sweep
+on the circuits of commit c9454b0 (record of sweeps), so a rise of rst_n later than that is taken by the next edge. When
 rst_n rises clear of that point, the first word after its release holds the samples of the third to the tenth
 falling edge after rst_n rises.
 
@@ -214,11 +214,11 @@ whenever word_valid falls. ERRORS keeps its count until clear_errors or reset.
 
 From the clk312 edge that registers a word of d to the clk156 edge that registers it in word[63:0] takes 6.4 ns for
 the first word of a pair and 3.2 ns for the second. The logic bench prints the larger (`rtl_latency_ns`, 6.4 ns in
-the CI run on c9454b0).
+the CI run on ea799dd).
 
 ## Blocks
 
-Sizes are the schematic's. The figures are from the clean-clone CI run of 2026-12-21 on commit c9454b0 at tt, with
+Sizes are the schematic's. The figures are from the clean-clone CI run of 2026-12-21 on commit ea799dd at tt, with
 the bench named, and the operating-figure tables give them at each corner.
 
 | block | contents | figures at tt |
@@ -237,7 +237,7 @@ the bench named, and the operating-figure tables give them at each corner.
 | sd_cmp | input pair of eight Nx=1 a side, hysteresis current set by an rppd resistor | asserts at 12, releases at 6 mVppd (`sd`) |
 | clk_buf | 50 ohm termination, two CML stages (2 mA, 3 mA), followers of 3 mA a side | 369 mV single-ended at the latches (`demux`) |
 | cml_latch | HBT CML latch with a hold capacitor (24 fF at 2 mA), design swing 0.21 V, used in the samplers, retime, div2 and demuxes | |
-| samplers, retime | two master-slave flip-flops on opposite edges, one retime latch | clock pad to sampler_r's decision 16.5 ps (`lane`), aperture 23.0 ps (characterisation) |
+| samplers, retime | two master-slave flip-flops on opposite edges, one retime latch | clock pad to sampler_r's decision 16.7 ps (`lane`), aperture 23.0 ps (characterisation) |
 | div2 | CML divide-by-two toggling on the falling 5 GHz edge, start offset of about 3 mV | both phases reached, 200.0 ps apart (`demux`) |
 | demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107.3 ps, hold 90.2 ps least (`demux`) |
 | c2c | two followers, hv PMOS pair, diode loads with a cross-coupled pair, push-pull mirrors, three-stage output buffer | 278.2 ps (`tree`) |
@@ -262,7 +262,7 @@ core and the array. The emitter resistors sit under the trim lines, and the long
 ties ring the core and run under each array row, and the drivers' PMOS share one NWell tied to vdd. The sum nodes
 run apart on Metal4 and Metal5 over the switch row, because their capacitance costs stage 1 bandwidth.
 
-The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS in the CI run on c9454b0:
+The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS in the CI run on ea799dd:
 
 | check | result |
 |---|---|
@@ -279,7 +279,7 @@ The stage1 configuration (`signoff run signoff/stage1.toml`) ended SIGNOFF PASS 
 
 ## Operating figures
 
-Every figure below was printed by the clean-clone CI run of 2026-12-21 on commit c9454b0 (`.ci/run`), unless it
+Every figure below was printed by the clean-clone CI run of 2026-12-21 on commit ea799dd (`.ci/run`), unless it
 names another run. In that run stage 1 was simulated from its extraction in each bench that contains it, and the
 other blocks from their schematics. signoff's table and values file label these rows as schematic, while the cells
 in each bench's run folder hold stage 1's extracted netlist. The demux and tree benches contain no stage 1 and are
@@ -297,13 +297,13 @@ prove no low error rate.
 | figure (lane, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | trim code from the logic on the model | 32 | 32 | 32 | 32 | |
-| clock phase (ps) | 42.5 | 49.4 | 41.7 | 37.7 | |
-| integrator start (mV) | -66.4 | -63.2 | -75.5 | -64.4 | |
+| clock phase (ps) | 42.4 | 49.3 | 41.6 | 37.6 | |
+| integrator start (mV) | -69.6 | -66.4 | -75.8 | -70.3 | |
 | bit errors at the 2.5 Gb/s outputs (distinct bits) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | 0 (at least 127) |
 | tree word errors (bits compared) | 0 (56) | 0 (56) | 0 (56) | 0 (56) | 0 (at least 32) |
-| eye height at the sampler input (mV) | 572 | 646 | 473 | 512 | |
-| sampling instant to the earlier eye edge (ps) | 49.4 | 51.8 | 45.5 | 48.4 | at least 15 |
-| sampling instant to the later eye edge (ps) | 41.9 | 39.0 | 46.1 | 42.5 | at least 15 |
+| eye height at the sampler input (mV) | 571 | 643 | 472 | 512 | |
+| sampling instant to the earlier eye edge (ps) | 49.5 | 52.2 | 45.3 | 48.3 | at least 15 |
+| sampling instant to the later eye edge (ps) | 42.0 | 38.7 | 45.9 | 42.5 | at least 15 |
 | rst_n rise to the nearest falling 2.5 GHz edge (ps) | 199 | 121 | 122 | 146 | at least 100 (measurement guard) |
 
 ### Chain at 800 mVppd
@@ -311,8 +311,8 @@ prove no low error rate.
 | figure (chain, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | bit errors (distinct bits) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | 0 (at least 127) |
-| sampling instant to the earlier / later eye edge (ps) | 33.5 / 58.4 | 29.0 / 63.1 | 30.9 / 61.5 | 37.5 / 54.3 | |
-| clock swing at the latches, single-ended (mV) | 369 | 420 | 320 | 336 | |
+| sampling instant to the earlier / later eye edge (ps) | 33.6 / 58.4 | 28.8 / 63.2 | 30.9 / 61.5 | 37.7 / 54.4 | |
+| clock swing at the latches, single-ended (mV) | 366 | 419 | 318 | 333 | |
 
 ### Offset and trim
 
@@ -322,18 +322,14 @@ difference between the with-data point and the no-data null of the held chain.
 
 | figure (offset, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| samples with a value | 10 | 9 in CI, 10 alone | 10 | 10 | 10 |
+| samples with a value | 10 | 10 | 10 | 10 | 10 |
 | largest residual offset (mV, sample) | 0.45 (3) | 0.49 (3) | 0.54 (3) | 0.31 (3) | at most 1.5 |
 | largest loop-amplifier offset with ef4's (mV, sample) | 1.27 (10) | 1.10 (10) | 1.14 (2) | 1.46 (10) | at most 2 |
 | codes found | 19 to 35 | 19 to 35 | 20 to 35 | 19 to 35 | |
 
 Sample 8 at ss_hot retries its trim sweep from code 63 after the upward sweep stops at code 28, and takes about
-twice as long as the others (design note on the offset bench's time-out). In the CI run on c9454b0 it ran into the
-bench's 20-minute time-out while other simulations shared the machine. Run again alone on the same clean clone
-(`signoff sim signoff/lane.toml offset --corner ss_hot --samples 10 -j 8`, with the fault runs below starting
-on the same machine 5 minutes later), it took about 18 minutes and gave code 30, a residual of -0.08 mV and a
-loop-amplifier offset of -0.06 mV, and the other nine samples repeated the CI run's values, so the ss_hot column
-holds all ten.
+twice as long as the others (design note on the offset bench's time-out), 14 minutes of its 20 in the CI run on
+ea799dd, where it gave code 30.
 
 The loop bench sweeps the trim codes, and then the integrator around the code found, without mismatch.
 
@@ -394,9 +390,9 @@ AC-coupled, so their HBTs are taken in the chain bench's 800 mVppd transient.
 | lowest Vce of a conducting HBT (V) | 0.627 | 0.554 | 0.659 | 0.675 | at least 0.4 |
 | highest HBT Vbc (V) | 0.209 | 0.255 | 0.236 | 0.191 | at most 0.3 |
 | least Vds of an NMOS current source (V) | 0.383 | 0.372 | 0.277 | 0.409 | at least 0.25 |
-| sd_rect and sd_cmp at 800 mVppd, highest Vce (V) | 1.410 | 1.330 | 1.549 | 1.492 | at most 1.6 |
-| sd_rect and sd_cmp at 800 mVppd, lowest conducting Vce (V) | 0.638 | 0.633 | 0.758 | 0.785 | at least 0.4 |
-| sd_rect and sd_cmp at 800 mVppd, highest Vbc (V) | 0.111 | 0.200 | 0.041 | 0.010 | at most 0.3 |
+| sd_rect and sd_cmp at 800 mVppd, highest Vce (V) | 1.409 | 1.330 | 1.548 | 1.492 | at most 1.6 |
+| sd_rect and sd_cmp at 800 mVppd, lowest conducting Vce (V) | 0.639 | 0.633 | 0.758 | 0.785 | at least 0.4 |
+| sd_rect and sd_cmp at 800 mVppd, highest Vbc (V) | 0.110 | 0.200 | 0.040 | 0.009 | at most 0.3 |
 
 ### Demultiplexers and clock
 
@@ -443,19 +439,19 @@ The lane bench compares the real-number model, characterised in the same run, wi
 
 | figure (lane, model against extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| eye height at the sampler input, model / transistors (mV) | 552 / 572 | 622 / 646 | 456 / 473 | 499 / 512 | |
-| eye height error (%) | 3.5 | 3.8 | 3.5 | 2.5 | at most 20 |
+| eye height at the sampler input, model / transistors (mV) | 552 / 571 | 622 / 643 | 456 / 472 | 499 / 512 | |
+| eye height error (%) | 3.4 | 3.3 | 3.3 | 2.6 | at most 20 |
 | eye height at stage 2's output, model / transistors (mV) | 179 / 187 | 160 / 168 | 167 / 172 | 201 / 211 | |
-| stage-2 eye error (%) | 4.4 | 4.6 | 2.9 | 4.7 | at most 20 |
-| model's sampling instant against the transistor eye centre (ps) | 2.82 | 2.76 | 3.46 | 2.95 | at most 10 |
+| stage-2 eye error (%) | 4.3 | 4.6 | 2.9 | 4.7 | at most 20 |
+| model's sampling instant against the transistor eye centre (ps) | 2.81 | 2.74 | 3.43 | 2.86 | at most 10 |
 | data delay, pad to sampler input, model / transistors (ps) | 28.6 / 31.8 | 36.9 / 39.9 | 33.6 / 37.5 | 21.9 / 25.3 | within 5 |
-| clock delay, pad to latch clock, model / transistors (ps) | 15.22 / 15.23 | 19.37 / 19.34 | 17.85 / 17.82 | 12.08 / 12.10 | within 5 |
+| clock delay, pad to latch clock, model / transistors (ps) | 15.38 / 15.43 | 19.47 / 19.46 | 17.99 / 17.96 | 12.27 / 12.29 | within 5 |
 
 ### Logic
 
 The logic bench characterises its own model at tt in its run and closes the trim search, signal detect, squelch and
 checker around it in Verilator. The reset test runs the RTL in Icarus with clk312 stopped in reset. These rows have
-no process corner. The figures of this section are from the clean-clone CI run on commit c9454b0, after the
+no process corner. The figures of this section are from the clean-clone CI run on commit ea799dd, after the
 dark search was changed to keep a window that an end of the code range cuts.
 
 | case (logic, model at tt and RTL) | result |
@@ -514,7 +510,7 @@ change with the corner. No compliance with a standard is claimed.
 rx_ctrl goes through the stock OpenROAD flow for IHP SG13G2 (flow/, described in the flow document in doc). The
 routed block is timed again with each corner's Liberty alone, with the flow's extracted parasitics and a 5 % derate
 early and late. The synthesised netlist runs the logic's reset test in Icarus. Figures from the clean-clone CI run on
-commit c9454b0 (`flow` bench).
+commit ea799dd (`flow` bench).
 
 | figure (flow, routed block) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | limit |
 |---|---|---|---|
@@ -540,7 +536,7 @@ gain at 100 MHz. The clock jitter of 0.3 ps rms for the 5 GHz source and clk_buf
 simulated figure. Offset from mismatch is left out, because the residual offset has its own row. The estimate is
 limited by noise, and the jitter term changes the total by less than 0.01 %. No transistor run simulates enough bits
 to confirm it. Figures from the model, with the noise analysis on extracted stage 1 and the schematic, in the
-clean-clone CI run on commit c9454b0.
+clean-clone CI run on commit ea799dd.
 
 | figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -560,7 +556,7 @@ picosecond for waveforms and eyes. The loop averages the limited output, as the 
 below, the model takes the channel's pulse response, the DAC's 64 input-referred levels, the summing pair's and the
 loop amplifier's transfer curves and the rectifier's curve as tables.
 
-The parameters below were characterised by the model bench in the CI run on c9454b0, from extracted stage 1 and the
+The parameters below were characterised by the model bench in the CI run on ea799dd, from extracted stage 1 and the
 schematic of the rest. Time constants are those of a two-pole fit to each stage's ac response with its real load.
 
 | parameter (model bench, characterisation) | tt | ss_hot | ss_cold | ff_cold |
@@ -574,8 +570,8 @@ schematic of the rest. Time constants are those of a two-pole fit to each stage'
 | stage 4 time constants (ps) | 2.94 / 2.94 | 3.71 / 3.62 | 3.35 / 3.35 | 2.39 / 2.33 |
 | follower gain, 1 / 2 / 3 / 4 | 0.997 / 0.997 / 0.997 / 0.998 | 0.995 / 0.995 / 0.995 / 0.997 | 0.997 / 0.997 / 0.997 / 0.998 | 0.998 / 0.998 / 0.998 / 0.998 |
 | follower delay, 1 / 2 / 3 / 4 (ps) | 3.67 / 3.67 / 3.67 / 2.88 | 4.43 / 4.42 / 4.42 / 3.41 | 4.20 / 4.19 / 4.19 / 3.28 | 2.99 / 2.99 / 2.99 / 2.39 |
-| data delay, pad to stage 2 / to sampler input (ps) | 14.4 / 32.0 | 18.2 / 39.9 | 17.0 / 37.6 | 11.4 / 25.6 |
-| clock delay, pad to latch clock, rising / falling / mean (ps) | 16.5 / 13.9 / 15.2 | 20.5 / 18.3 / 19.4 | 19.1 / 16.5 / 17.8 | 13.5 / 10.6 / 12.1 |
+| data delay, pad to stage 2 / to sampler input (ps) | 14.4 / 32.0 | 18.2 / 39.9 | 17.0 / 37.6 | 11.4 / 25.5 |
+| clock delay, pad to latch clock, rising / falling / mean (ps) | 16.7 / 14.1 / 15.4 | 20.6 / 18.4 / 19.5 | 19.3 / 16.7 / 18.0 | 13.8 / 10.8 / 12.3 |
 | sampler aperture (ps) | 23.0 | 26.3 | 25.7 | 20.0 |
 | sampler centre (ps) | -5.2 | -7.4 | -1.6 | -4.4 |
 | DAC LSB, input-referred (mV) | 0.401 | 0.519 | 0.386 | 0.312 |
@@ -591,20 +587,20 @@ schematic of the rest. Time constants are those of a two-pole fit to each stage'
 | integrator at ofs_lo / ofs_hi (mV) | -232 / +258 | -305 / +338 | -208 / +245 | -187 / +206 |
 | rectifier filter / dc block (ns) | 3.22 / 7.06 | 3.83 / 8.60 | 3.88 / 3.22 | 2.65 / 12.51 |
 | comparator assert / release at the rectifier output (mV) | 20.7 / 1.3 | 21.1 / 2.9 | 24.8 / 1.7 | 20.9 / -0.1 |
-| deserializer delay (ps) | 6020 | 6275 | 6262 | 5844 |
-| channel pulse peak (ps) | 153 | 153 | 151 | 153 |
+| deserializer delay (ps) | 6022 | 6295 | 6279 | 5835 |
+| channel pulse peak (ps) | 152 | 152 | 151 | 151 |
 
 The model bench then runs the logic's bring-up on the model and prints the figures that the lane starts from.
 
 | figure (model bench) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | trim code | 32 | 32 | 32 | 32 |
-| with-data integrator state (mV) | -66.5 | -63.2 | -75.5 | -64.4 |
-| clock phase at the model's eye centre (ps) | 42.5 | 49.4 | 41.7 | 37.7 |
+| with-data integrator state (mV) | -69.6 | -66.4 | -75.9 | -70.3 |
+| clock phase at the model's eye centre (ps) | 42.4 | 49.3 | 41.6 | 37.6 |
 | eye height at the sampler input (mV) | 552 | 622 | 456 | 499 |
 | eye height at stage 2's output (mV) | 179 | 160 | 167 | 201 |
-| clock pad to the sampler's decision (ps) | 10.0 | 11.9 | 16.2 | 7.6 |
-| sampling instant to either eye edge (ps) | 46.1 | 46.0 | 46.0 | 46.2 |
+| clock pad to the sampler's decision (ps) | 10.2 | 12.0 | 16.4 | 7.8 |
+| sampling instant to either eye edge (ps) | 46.1 | 45.9 | 46.0 | 46.2 |
 
 The model's eye height at stage 2's output from 25 mVppd must be at least 140 mV at every corner (row
 stage2_eye_budget). This is the sensitivity budget's 1.5 V at the samplers, referred back through stages 3 and 4
@@ -614,7 +610,7 @@ and followers ef2 and ef3. The estimated sensitivity is given under Noise budget
 
 doc/lane_eye_tt.png is the eye at the sampler input (o4p - o4n) at tt and 25 mVppd, with the latch clock crossings.
 It was drawn by `make eye` after a `make lane` run on the schematic and committed on a1cce92, before stage 1 was
-drawn, as its title says. It was not redrawn from the CI run on c9454b0.
+drawn, as its title says. It was not redrawn from the CI run on ea799dd.
 
 ![lane eye at tt](lane_eye_tt.png)
 
@@ -647,30 +643,24 @@ time in the logic bench's dark_nominal case (model at tt, RTL in Verilator), dra
 ## Planted faults
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and the named check
-must fail on that copy. The verdicts of search_centre_stale_edge and stage1_dac_collectors_crossed are from the
-clean-clone CI run on commit c9454b0. In that run retime_clock_swapped and la_stage_load_short gave no verdict,
-because their runs at ff_cold (demux bench) and ss_cold (model bench) ran into their time-outs while other
-simulations shared the machine. Run again alone on the same clean clone (`signoff run signoff/lane.toml --only
-faults -j 6`), retime_clock_swapped's run at ff_cold again found no operating point within the 30 minutes (design
-note on the demux fault's operating point), so that fault is open and listed; la_stage_load_short's verdict below
-is from the clean-clone CI run on commit 2019971, as the rerun had not ended when this was written.
+must fail on that copy. The verdicts are from the clean-clone CI run on commit ea799dd. In the run on c9454b0 two
+faults had given no verdict: the demux bench with the retime latch's clock crossed found no operating point at
+ff_cold, and the characterisation's lane deck stalled with la_stage's loads drawn short at ss_cold. The demux
+deck now starts from gmin stepping and a nodeset near the bias core's solution, and the characterisation's lane
+transient runs at reltol 1e-3 (design notes on the demux fault's operating point and on the characterisation's
+lane deck under that fault).
 
 | fault | slip | caught by | verdict |
 |---|---|---|---|
-| retime_clock_swapped | the retime latch's clock pair crossed | demux_setup_b (demux bench) | caught on 2019971; no verdict on c9454b0, open |
-| la_stage_load_short | la_stage's loads drawn 1u long in place of 1.38u, about 77 % of their resistance | stage2_eye_budget (model bench) | caught on 2019971; timed out on c9454b0 with other simulations on the machine |
-| search_centre_stale_edge | the search centre taken from the lo edge register before it is loaded | logic_bench (logic bench) | caught |
+| retime_clock_swapped | the retime latch's clock pair crossed | demux_setup_b (demux bench) | caught, 3.4 ps at ff_cold, all 8 values under 30 ps |
+| la_stage_load_short | la_stage's loads drawn 1u long in place of 1.38u, about 77 % of their resistance | stage2_eye_budget (model bench) | caught, 122.6 mV at ss_hot, 3 of 4 corners under 140 mV |
+| search_centre_stale_edge | the search centre taken from the lo edge register before it is loaded | logic_bench (logic bench) | caught, 6 failures |
 | stage1_dac_collectors_crossed | a DAC switch pair's collectors crossed in stage 1's layout | LVS of signoff/stage1.toml | caught |
 
 ## Open items
 
 The list of open items (signoff/pending) holds the rows that are not met, with their best figures and the attempts
-made, and the open findings. In the clean-clone CI run on commit c9454b0 the rows not met were sd_asserted_20mv
-and sd_released_5mv (three ss_hot samples without a value, after four recorded attempts). That run also lost four
-items to time-outs while other simulations shared the machine (offset sample 8 at ss_hot for residual_offset and
-loop_amp_offset, and the fault runs of retime_clock_swapped and la_stage_load_short), so the configuration of the
-lane ended SIGNOFF FAIL; the README gives their runs alone afterwards. retime_clock_swapped gave no verdict alone
-either and is listed (design note on the demux fault's operating point). That of stage 1 ended SIGNOFF PASS. The
-converter-matching rows, open in the run on 2019971, are met. Also open: the release sweep of the trees, run for 41
-of its 123 runs, the lane's release run, the CI time, and the passives' crossings, which signoff cannot hold as a
-row.
+made, and the open findings. In the clean-clone CI run on commit ea799dd the rows not met were sd_asserted_20mv
+and sd_released_5mv (three ss_hot samples without a value, after four recorded attempts), so the configuration of
+the lane ended SIGNOFF OPEN, and that of stage 1 SIGNOFF PASS. Also open: the release sweep of the trees, the
+lane's release run, the CI time, and the passives' crossings, which signoff cannot hold as a row.
