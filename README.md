@@ -99,9 +99,9 @@ edges within 31.4 ps. The rest, among them the positions nearest the synchronise
 `signoff run signoff/stage1.toml --release` was run once outside CI on commit 2019971 and ended SIGNOFF PASS (DRC,
 LVS, extraction, the bandwidth row and the layout fault, stage 1 extracted). `signoff run signoff/lane.toml
 --release` has not been run to its end. It was started on commit 6c565ed at 12:29 UTC on 2026-12-21, during the
-last 45 minutes of the CI run above, and stopped at 13:18 UTC, before its verdict, because the two runs slowed each
-other into time-outs. A release run is a whole run of every check, about 75 minutes on 8 cores alone, and its bar
-admits nothing open, while signoff/pending still holds the rows and findings listed there.
+last 45 minutes of a CI run on c9454b0, and stopped at 13:18 UTC, before its verdict, because the two runs slowed
+each other into time-outs. A release run is a whole run of every check, about as long as the CI run above on 8
+cores alone, and its bar admits nothing open, while signoff/pending still holds the rows and findings listed there.
 
 ## Set-up
 

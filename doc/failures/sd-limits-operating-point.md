@@ -28,3 +28,9 @@ extracted, alongside other simulations on the same cores). Sample 9's held run s
 message, and its 5 ps run had just found its operating point when the bench's 15-minute time-out stopped it.
 Samples 4 and 10 were still in the held start's gmin stepping at the time-out. The retry was not kept, because it
 gave no value and made the failing samples run into the time-out.
+
+A fifth was tried on the same day on copies of the three failing decks from the clean-clone CI run on commit
+ea799dd, with the damped trapezoidal rule in place of gear, run side by side outside signoff. At xmu 0.49 all three
+stopped early (samples 4, 9 and 10 at 4.92, 2.82 and 3.32 ns). At xmu 0.3 sample 10 ran through, asserting at
+10.0 ns and releasing at 32.9 ns, while samples 4 and 9 stopped at 9.62 and 6.82 ns. It was not kept, because two
+of the three samples still give no value and the other 37 samples were not run with it.
