@@ -82,13 +82,11 @@ Findings of the first review
      - moderate
      - Two-flop synchroniser on the 2.5 GHz clock, then a local release flop per tree on the same edge.
      - ``make tree-release-sweep`` at ss_hot, ss_cold and ff_cold with mismatch seeds, recorded in the record of
-       sweeps. On commit c9454b0, with the clock converter's duty restorer and the trees powered up in the
-       transient, 41 of its 123 runs were run to their end (ss_cold steps 0 to 30, nine ss_hot steps, one
-       ff_cold step), and all 41 released the four trees on one ck25 edge. The other 82, among them the
-       positions nearest the synchroniser's decision point, were not run for time and are listed as
-       ``tree_release_sweep``. Tree rows ``tree_release_setup`` and ``tree_release_hold`` at every corner,
-       whose 100 ps guard counts from the ck25 edge, although the earlier sweep on commit 9e62ed4 put the
-       synchroniser's decision about 155 ps ahead of it at ss_hot.
+       sweeps. With the clock converter's duty restorer and the trees powered up in the transient (commits
+       c9454b0 and ea799dd, the same circuits), all 123 runs released the four trees on one ck25 edge, the
+       positions on either side of the synchroniser's decision point included (122 to 134 ps ahead of the edge
+       at ss_hot, 116 to 126 ps at ss_cold, 50 to 61 ps at ff_cold). Tree rows ``tree_release_setup`` and
+       ``tree_release_hold`` at every corner, whose 100 ps guard counts from the ck25 edge.
    * - DR-9
      - rst_n stops the tree dividers and clk312, so a synchronous reset in rx_ctrl is never applied.
      - moderate

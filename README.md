@@ -89,10 +89,10 @@ the demux figures at ff_cold by at most 0.06 ps. The sd bench's amplitudes and t
 flow figures did not change.
 
 The sweep of the trees' release against rst_n (`make tree-release-sweep`, outside CI, schematic with mismatch) ran
-41 of its 123 runs on commit c9454b0 before it was stopped for time: 31 of 31 at ss_cold (steps 0 to 30), 9 of 9 at
-ss_hot and 1 of 1 at ff_cold passed, each with the four trees released on one 2.5 GHz edge and their first ck312
-edges within 31.4 ps. The rest, among them the positions nearest the synchroniser's decision point, is listed
-(record of sweeps).
+all 123 of its runs (41 positions of rst_n in 10 ps steps at ss_hot, ss_cold and ff_cold) on commits c9454b0 and
+ea799dd, whose trees and converters are the same. Every run passed, with the four trees released on one 2.5 GHz edge
+and their first ck312 edges within 38.3 ps, at the positions on either side of the synchroniser's decision point
+too (record of sweeps).
 
 ## Release runs
 

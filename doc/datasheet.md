@@ -83,10 +83,9 @@ div2's phase at power-up is arbitrary and shifts all four streams by two serial 
 stream on d[8n+7:8n], with d[8n] holding the earliest bit, so serial bit 4j + n of a word lies on d[8n + j]. The
 trees sample on the falling edge of the 2.5 GHz CMOS clock, half a period after the data change, and load their
 word register on the falling edge of clk312, so d[31:0] is stable around the rising edge of clk312. rst_n is
-synchronised on the falling edges of the 2.5 GHz clock. The synchroniser's decision lay about 155 ps ahead of the
-edge at ss_hot in the release sweep on commit 9e62ed4, and between 116 and 126 ps ahead at ss_cold in the sweep
-on the circuits of commit c9454b0 (record of sweeps), so a rise of rst_n later than that is taken by the next edge. When
-rst_n rises clear of that point, the first word after its release holds the samples of the third to the tenth
+synchronised on the falling edges of the 2.5 GHz clock. In the release sweep the synchroniser's decision lay
+between 122 and 134 ps ahead of the edge at ss_hot, 116 and 126 ps at ss_cold and 50 and 61 ps at ff_cold (record
+of sweeps), so a rise of rst_n later than that is taken by the next edge. When rst_n rises clear of that point, the first word after its release holds the samples of the third to the tenth
 falling edge after rst_n rises.
 
 rx_ctrl pairs two words of d into word[63:0], with word[32h + 4j + n] = d_h[8n + j], where h = 0 is the earlier
@@ -662,5 +661,6 @@ lane deck under that fault).
 The list of open items (signoff/pending) holds the rows that are not met, with their best figures and the attempts
 made, and the open findings. In the clean-clone CI run on commit ea799dd the rows not met were sd_asserted_20mv
 and sd_released_5mv (three ss_hot samples without a value, after four recorded attempts), so the configuration of
-the lane ended SIGNOFF OPEN, and that of stage 1 SIGNOFF PASS. Also open: the release sweep of the trees, the
-lane's release run, the CI time, and the passives' crossings, which signoff cannot hold as a row.
+the lane ended SIGNOFF OPEN, and that of stage 1 SIGNOFF PASS. Also open: the lane's release run, the CI time,
+and the passives' crossings, which signoff cannot hold as a row. The release sweep of the trees passed all 123 of
+its runs (record of sweeps).

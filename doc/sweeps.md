@@ -64,24 +64,24 @@ for 1.6 ns within 200 ps. A run whose simulation or measurement fails counts as 
 shortly after the latest position's first word load. The trees, tree_rst and the capture flops power up in the
 first 100 ps of the transient, held in reset (design note on the release sweep's operating point).
 
-It ran on 2026-12-21 on the schematic of commit c9454b0, with the clock converter c2c_ck and its duty restorer,
-as `benches/tree_release_sweep.py` invocations of one corner and a list of steps each (`--jobs` 1 to 6), and was
-stopped for time. Steps 31 to 40 at ss_cold ran on commit ea799dd, whose trees, converters, tree_rst and sweep
-deck are those of c9454b0. The results below are those of `benches/tree_release_sweep.py --measure-only` over
-the runs that had finished. The other steps were not run to their end.
+It ran on 2026-12-21 on the schematic with the clock converter c2c_ck and its duty restorer, as
+`benches/tree_release_sweep.py` invocations of one corner and a list of steps each (`--jobs` 1 to 6). 41 of its 123
+runs ran on commit c9454b0, and the other 82 (ss_cold steps 31 to 40, ss_hot steps 5, 6, 8 to 10 and 14 to 40, and
+ff_cold's steps but step 2) on commit ea799dd, whose trees, converters, tree_rst and sweep deck are those of
+c9454b0. The results below are those of `benches/tree_release_sweep.py --measure-only` over all 123 runs.
 
 | corner | steps run | passed | ck25 high phase | first divider edges apart | ck312 apart | least release setup |
 |---|---|---|---|---|---|---|
 | ss_cold | 0 to 40 | 41 of 41 | 200.3 to 223.6 ps | at most 3.4 ps | at most 38.3 ps | 193.9 ps |
-| ss_hot | 0 to 4, 7, 11 to 13 | 9 of 9 | 203.1 to 215.0 ps | at most 3.7 ps | at most 24.9 ps | 189.5 ps |
-| ff_cold | 2 | 1 of 1 | 203.6 ps | 0.3 ps | 6.8 ps | 285.3 ps |
+| ss_hot | 0 to 40 | 41 of 41 | 203.1 to 215.0 ps | at most 3.7 ps | at most 36.5 ps | 189.5 ps |
+| ff_cold | 0 to 40 | 41 of 41 | 191.1 to 209.5 ps | at most 3.3 ps | at most 19.6 ps | 283.6 ps |
 
 Every run found its operating point, and in every run the four trees left reset on the same ck25 edge. When rst_n
-rose 4 to 32 ps before a falling ck25 edge (steps 0 to 3 at ss_hot and ss_cold) or 36 to 116 ps before it (steps
-32 to 40 at ss_cold), the synchroniser missed that edge and the trees left reset on the fifth falling edge counted
-from it; from 126 ps before the edge (ss_cold step 31) to 397 ps (step 4) they left on the fourth. At ss_cold the
-synchroniser's decision point therefore lies between 116 and 126 ps before the edge, and the steps on either side
-of it passed with the four trees' first ck312 edges 10.4 and 26.3 ps apart.
+rose shortly before a falling ck25 edge, the synchroniser missed that edge and the trees left reset on the fifth
+falling edge counted from it; when it rose earlier, they left on the fourth. The synchroniser's decision point lies
+between 122 and 134 ps before the edge at ss_hot (steps 31 and 30), between 116 and 126 ps at ss_cold (steps 32 and
+31) and between 50 and 61 ps at ff_cold (steps 27 and 26). The runs on either side of it passed with the four
+trees' first ck312 edges at most 26.3 ps apart.
 
 The earlier record, on the circuits of commit 9e62ed4 with c2c as clock converter and the whole deck in the
 operating point, passed 23 of 41 positions at ss_hot and 10 of the first 29 at ss_cold. Its failures came from
