@@ -24,7 +24,7 @@ from tools.offset import OffsetError  # noqa: E402
 NOMINAL_CODE = 32
 # Both the search and the limit check only ask whether sd_raw changes inside each 200-bit segment. At ss_hot
 # sample 1, reltol 1e-3 moved the rise by 58 ps and the fall by 5 ps and cut the transient from about 130 to 43
-# CPU seconds, and the search at ss_cold found the same amplitudes in 5 minutes, not 17.
+# CPU seconds. The search at 1e-3 found the same amplitudes at the four corners as at 1e-4.
 RELTOL = 1e-3
 STEP_RAW = "sd_step.raw"
 
