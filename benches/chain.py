@@ -173,8 +173,8 @@ chi ofs_hi 0 2f
 clo ofs_lo 0 2f
 
 * Gear stops on a time step too small at 800 mVppd, and so does the plain trapezoidal rule in the lane at ss_hot,
-* so the trapezoidal rule is damped slightly. KLU with reltol 1e-3 in the transient halved the first 4 ns at tt
-* (104 to 52 s) and moved the HBT voltages' extremes by at most 4 mV.
+* so the trapezoidal rule is damped slightly. KLU, which also solves the operating point here, with reltol 1e-3 in
+* the transient halved the first 4 ns at tt (104 to 52 s) and moved the HBT voltages' extremes by at most 4 mV.
 .option method=trap xmu=0.49 klu
 
 {control}
