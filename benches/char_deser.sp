@@ -4,6 +4,7 @@ demlarx characterisation: deserializer delay from the latch decision to the word
 vvcc vcc 0 {vdd}
 vvdd vdd 0 {vddl}
 vvddt vddt 0 {vddl}
+vvddq vddq 0 {vddl}
 iiref 0 iref 100u
 riref iref 0 1meg
 ciref iref 0 1p
@@ -27,7 +28,7 @@ vrst rst_n 0 pwl(0 0 @RELEASE@n 0 @RELEASE_END@n {vddl})
 
 xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
 xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck312
-+ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
++ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt vddq 0 cmos_deser
 
 * the lane's operating-point and integration options
 .option rshunt=1e12 noopiter method=trap xmu=0.49

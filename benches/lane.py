@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import characterise  # noqa: E402
 import deckparts  # noqa: E402
+import integrator  # noqa: E402
 import logic  # noqa: E402
 import model_eye  # noqa: E402
 import noise  # noqa: E402
@@ -28,9 +28,13 @@ STOP_NS = prbs.LEAD_IN * 1e9 + BITS * 0.1
 RESET_RELEASE_NS = 3.24
 RELEASE_ON = "falling"
 RELEASE_EDGES = 3
-# the integrator is held at the model's with-data state until then
-PRESET_NS = 0.5
 OP_RAW = "lane_op.raw"
+INTEGRATOR = ["xafe.ctlp", "xafe.ctln"]
+# the kit's cap_cmim holds its charge behind 55 mohm on an inner node of its own
+INTEGRATOR_CHARGE = "xafe.xofs.xcint.1"
+# the integrator slews at about 0.7 mV/ns, so a state that moves by more than this in its first 0.1 ns was not set
+INTEGRATOR_TOLERANCE_MV = 0.5
+INTEGRATOR_HOLD_NS = 0.1
 
 # converter 0 carries bit 4k (demux_b's b output), then 4k+1 (demux_a's b), 4k+2 (demux_b's a), 4k+3 (demux_a's a)
 STREAM_ORDER = ["dd0", "dd1", "dd2", "dd3"]
@@ -40,8 +44,10 @@ EYE = ["o4p", "o4n"]
 STAGE2 = ["s2p", "s2n"]
 PAD = ["padp", "padn"]
 CLOCK_PAD = ["ckp", "ckn"]
-# sampler_r's master latch decides where its track and hold emitters cross
+# each sampler's master latch decides where its track emitter rises through its hold emitter, sampler_r just
+# after the clock's rising edge and sampler_f just after its falling edge
 DECISION = ["xcml.xsamp.xmr.et", "xcml.xsamp.xmr.eh"]
+DECISION_FALLING = ["xcml.xsamp.xmf.et", "xcml.xsamp.xmf.eh"]
 LATCH_CLOCK = ["xcml.clkp", "xcml.clkn"]
 # the logic's capture flops, 150 um of route on each word bit and 300 um to its clock root, on their own supply
 WORD_LOADS = "\n".join([
@@ -54,7 +60,7 @@ WORD_LOADS = "\n".join([
 ])
 MODEL_VIN_MVPPD = 25.0
 PROBES = [*STREAM_ORDER, "ck25", *(f"q{index}" for index in range(8)), "ck312", "rst_n", *EYE, *STAGE2, *PAD,
-          *CLOCK_PAD, *DECISION, *LATCH_CLOCK]
+          *CLOCK_PAD, *DECISION, *DECISION_FALLING, *LATCH_CLOCK, *INTEGRATOR]
 
 
 def deck(header, netlist, source, code, phase_ps, control):
@@ -67,6 +73,7 @@ def deck(header, netlist, source, code, phase_ps, control):
 
 {deckparts.SUPPLIES}
 vvddt vddt 0 {{vddl}}
+vvddq vddq 0 {{vddl}}
 
 {deckparts.CHANNEL}
 
@@ -88,7 +95,7 @@ xrect s2p s2n sig ref vbn vcc 0 sd_rect
 xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
 xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
 xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck312
-+ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
++ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt vddq 0 cmos_deser
 
 * capture of the word
 {WORD_LOADS}
@@ -115,20 +122,23 @@ write {OP_RAW} all
 .endc"""
 
 
-def lane_control(initial, integrator_mv, probes):
+def initial_cards(voltages, integrator_mv):
     # The transient starts from the dark operating point that lane_op solved: every named node is held at its
     # value while the transient's own operating point is found (at ss_hot that one failed every stepping from
-    # the bias core's nodeset alone).
-    # The integrator starts from the model's with-data state, not from the dark operating point (DR-11). A switch
-    # ties ctlp to ctln plus the model's integrator voltage from the first picosecond to PRESET_NS of the lead-in
-    # and then opens, so the transient moves the integrator from the dark state. 10 ohm against the 4 pF
-    # integrator settles in well under a nanosecond; open, the switch leaves 1 Tohm.
+    # the bias core's nodeset alone), and released at t=0.
+    # The integrator starts from the model's with-data state instead (DR-11). ctlp and the capacitor's inner node
+    # are set that far above ctln, and ctln keeps its dark value, because it is a resistive reference that data
+    # do not move and that would relax back from any other value within the run.
+    positive, negative = INTEGRATOR
+    missing = [name for name in (*INTEGRATOR, INTEGRATOR_CHARGE) if name not in voltages]
+    if missing:
+        raise spicerun.SpiceError(f"{OP_RAW}: no {missing[0]}")
+    start = voltages[negative] + integrator_mv * 1e-3
+    return spicerun.cards({**voltages, positive: start, INTEGRATOR_CHARGE: start}, ".ic")
+
+
+def lane_control(initial, probes):
     return f"""{initial}
-eicp icp 0 xafe.ctln 0 1
-vicp icp icq {-integrator_mv / 1000:.6f}
-vpreset preset 0 pwl(0 0 1p 1 {PRESET_NS}n 1 {PRESET_NS + 0.01}n 0)
-spreset icq xafe.ctlp preset 0 preset_switch
-.model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * KLU and reltol 1e-3 for the transient alone, whose start is held by the .ic cards. On the first 6 ns at tt they
 * cut 478 to 284 s and moved o4 by at most 11 mV on its edges, and KLU alone moved nothing
@@ -139,10 +149,6 @@ set wr_vecnames
 set numdgt=7
 option reltol=1e-3
 tran 1p {STOP_NS:.3f}n 0 4p
-meas tran preset_ctlp find v(xafe.ctlp) at={PRESET_NS}n
-meas tran preset_ctln find v(xafe.ctln) at={PRESET_NS}n
-let integrator_start_mv = 1000*(preset_ctlp - preset_ctln)
-echo "integrator_start_mv = $&integrator_start_mv"
 wrdata lane.dat {probes}
 .endc"""
 
@@ -154,18 +160,12 @@ STARTS = [".option rshunt=1e9 noopiter method=trap xmu=0.49",
 
 
 def ngspice(folder, name, text):
+    """Run a deck from the starts in turn; returns the number of starts it took."""
     try:
-        return spicerun.run_started(folder, name, lambda start: text.replace(STARTS[0], start), STARTS,
-                                    report=lambda line: print(line, file=sys.stderr))
+        return spicerun.run_counted(folder, name, lambda start: text.replace(STARTS[0], start), STARTS,
+                                    report=lambda line: print(line, file=sys.stderr))[1]
     except spicerun.SpiceError as error:
         sys.exit(f"error: ngspice {error}")
-
-
-def echoed(text, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        sys.exit(f"error: {name} printed {len(found)} times")
-    return float(found[0])
 
 
 def model_side(folder, header, netlist, amplitude):
@@ -206,27 +206,43 @@ def main(argv=None):
 
     bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude)
     if args.model_only:
+        try:
+            transistor_mv = integrator.equilibrium(folder / "integrator", header, netlist, vddl, bringup.code,
+                                                   amplitude, model_mv=bringup.integrator_mv)
+            percent = integrator.error_pct(bringup.integrator_mv, transistor_mv)
+        except integrator.IntegratorError as error:
+            sys.exit(f"error: integrator: {error}")
+        print("\n".join(lanemeasure.figure_lines([("integrator_equilibrium_mv", transistor_mv),
+                                                   ("integrator_error_pct", percent)])), flush=True)
         return noise.budget_side(folder / "budget", header, netlist, folder / "char" / "slice_model.params", bringup.code)
 
     source = folder / "tia.inc"
     prbs.write_nrz_source(source, BITS, amplitude)
-    probes = " ".join(f"v({name})" for name in PROBES) + " i(vvcc) i(vvdd) i(vvddt)"
+    probes = " ".join(f"v({name})" for name in PROBES) + " i(vvcc) i(vvdd) i(vvddt) i(vvddq)"
     (folder / OP_RAW).unlink(missing_ok=True)
-    ngspice(folder, "lane_op", deck(header, netlist, source, bringup.code, eye.clock_phase_ps, op_control()))
+    op_starts = ngspice(folder, "lane_op", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
+                                                op_control()))
     try:
-        initial = spicerun.cards(spicerun.read_op(folder / OP_RAW), ".ic")
+        initial = initial_cards(spicerun.read_op(folder / OP_RAW), bringup.integrator_mv)
     except spicerun.SpiceError as error:
         sys.exit(f"error: lane_op: {error}")
-    text = ngspice(folder, "lane", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
-                                        lane_control(initial, bringup.integrator_mv, probes)))
-    print(f"integrator_start_mv = {echoed(text, 'integrator_start_mv'):.3f}", flush=True)
+    lane_starts = ngspice(folder, "lane", deck(header, netlist, source, bringup.code, eye.clock_phase_ps,
+                                               lane_control(initial, probes)))
+    print(f"starts_used = {max(op_starts, lane_starts)}", flush=True)
+    try:
+        start_mv = lanemeasure.integrator_start(lanemeasure.read_table(folder / "lane.dat"), INTEGRATOR,
+                                                bringup.integrator_mv, INTEGRATOR_TOLERANCE_MV, INTEGRATOR_HOLD_NS)
+    except lanemeasure.MeasureError as error:
+        sys.exit(f"error: {error}")
+    print(f"integrator_start_mv = {start_mv:.3f}", flush=True)
 
+    # the tree loads' supply vddq stays out of the energy, because tree 0 counted four times already holds it
     arguments = [
         "--data", str(folder / "lane.dat"), "--order", ",".join(STREAM_ORDER), "--vdd", str(vddl),
         "--settle-ns", str(SETTLE_NS), "--offset-ps", str(STREAM_OFFSET_PS),
         "--supply", f"i(vvcc):{deckparts.environment('SIGNOFF_VDD')}", "--supply", f"i(vvdd):{vddl}",
         "--tree-supply", f"i(vvddt):{vddl}",
-        "--eye", ",".join(EYE), "--eye-clock", ",".join(DECISION),
+        "--eye", ",".join(EYE), "--eye-clock", ",".join(DECISION), "--eye-clock-falling", ",".join(DECISION_FALLING),
         "--reset", "rst_n", "--release-on", RELEASE_ON, "--release-edges", str(RELEASE_EDGES),
         "--pad", ",".join(PAD), "--clock-pad", ",".join(CLOCK_PAD), "--clock-delay-to", ",".join(LATCH_CLOCK),
         "--stage2", ",".join(STAGE2),

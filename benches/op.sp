@@ -14,6 +14,7 @@ demlarx slice operating point, zero input and overdriven
 vvcc vcc 0 {vdd}
 vvdd vdd 0 {vddl}
 vvddt vddt 0 {vddl}
+vvddq vddq 0 {vddl}
 iiref 0 iref 100u
 riref iref 0 1meg
 ciref iref 0 1p
@@ -56,7 +57,7 @@ xrect s2p s2n sig ref vbn vcc 0 sd_rect
 xsd sig ref sd_raw vbn vcc vdd 0 sd_cmp
 xcml o4p o4n ckp ckn aap aan abp abn bap ban bbp bbn c2op c2on vbn vbnh vcc 0 cml_deser
 xcmos bbp bbn abp abn bap ban aap aan c2op c2on rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck312
-+ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
++ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt vddq 0 cmos_deser
 
 * the tree's dynamic latch nodes have no dc path while their gates are off, and a node between two off
 * devices of a stack floats. rshunt is 1 Gohm (at most 2.6 nA a node), because with 1 Tohm the overdriven

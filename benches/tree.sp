@@ -58,8 +58,10 @@ cwd3n d3n 0 10f
 vrst srst 0 pwl(0 0 2.28n 0 2.32n {vddl})
 rrst srst rst_n 50
 
+* the tree loads share vdd in this bench, because with a source of their own the operating point at tt failed
+* every stepping
 xdeser d0p d0n d1p d1n d2p d2n d3p d3n ckp ckn rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck312
-+ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt 0 cmos_deser
++ dd0 dd1 dd2 dd3 ck25 vbn vbnh vcc vdd vddt vdd 0 cmos_deser
 
 * rtl capture of the word
 * each q bit runs 150 um to a capture flop, and ck312 runs 300 um to the root buffer of the rtl clock tree

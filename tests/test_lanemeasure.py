@@ -7,9 +7,9 @@ import pytest
 
 from tools.lanemeasure import (
     BitResult, CentreResult, DelayResult, MeasureError, WordResult, align_prbs, clock_delay, compare_bits,
-    compare_words, crossings, data_delay, energy_per_bit, error_pct, eye_centre, eye_height, eye_margins,
-    latency_analog, latency_total, read_table, release_edge, sampling_error_ps, sampling_instants,
-    shifted_eye_height, supply_power,
+    compare_words, crossings, data_delay, decision_delay, decision_instants, energy_per_bit, error_pct, eye_centre,
+    eye_height, eye_margins, integrator_start, latency_analog, latency_total, read_table, release_edge,
+    sampler_margins, sampling_error_ps, sampling_instants, shifted_eye_height, supply_power,
 )
 from tools.prbs import prbs7
 
@@ -129,6 +129,9 @@ def build_lane(flip=None, one_mv=200.0, zero_mv=-200.0, eye_levels=None, word_ph
     columns["v(vcc)"] = np.full(len(GRID), 2.5)
     columns["vvdd#branch"] = np.full(len(GRID), -0.004)
     columns["vvddt#branch"] = np.full(len(GRID), -0.0025)
+    columns["vvddq#branch"] = np.full(len(GRID), -0.003)
+    columns["v(ctlp)"] = np.interp(GRID, [0.0, 10e-9], [1.6125, 1.6135])
+    columns["v(ctln)"] = np.full(len(GRID), 1.6)
     return columns
 
 
@@ -605,6 +608,63 @@ def test_eye_centre_needs_both_directions(tmp_path):
         eye_centre(table.time, table.differential(("eyep", "eyen")), instants[up], up[up])
 
 
+# both samplers
+
+def test_decision_instants_of_both_samplers():
+    # sampler_r decides at 30 + 200 k ps, sampler_f at 137 + 200 k ps, and their downward crossings are left out
+    instants, rising = decision_instants(GRID, clock_wave(0, 20), -clock_wave(20, 7), settle_ns=8)
+    expected = np.sort(np.concatenate([30 + 200 * np.arange(40, 200), 137 + 200 * np.arange(40, 200)])) * 1e-12
+    assert np.allclose(instants, expected, atol=1e-15)
+    assert np.array_equal(rising, np.arange(len(expected)) % 2 == 0)
+    moved, _ = decision_instants(GRID, clock_wave(0, 20), -clock_wave(20, 7), offset_ps=10, settle_ns=8)
+    assert np.allclose(moved[:2], np.array([8040.0, 8147.0]) * 1e-12, atol=1e-15)
+
+
+def test_decision_instants_match_one_latch_clock(lane):
+    clock = lane.differential(("clkp", "clkn"))
+    instants, rising = decision_instants(lane.time, clock, -clock, offset_ps=30, settle_ns=8)
+    single, up = sampling_instants(lane.time, clock, offset_ps=30, settle_ns=8)
+    assert np.allclose(instants, single, atol=1e-15)
+    assert np.array_equal(rising, up)
+
+
+@pytest.mark.parametrize("rising_shift, falling_shift, rising, falling", [
+    (12, -9, (42.0, 58.0), (21.0, 79.0)),
+    (-9, 12, (21.0, 79.0), (42.0, 58.0)),
+])
+def test_sampler_margins_take_the_worse_sampler(tmp_path, rising_shift, falling_shift, rising, falling):
+    # eye edges at 100 m ps, each sampler 30 ps after its own clock crossing and then moved
+    table = edge_table(tmp_path)
+    instants, owners = decision_instants(table.time, clock_wave(rising_shift, 0), -clock_wave(0, falling_shift),
+                                         settle_ns=8)
+    margins = sampler_margins(table.time, table.differential(("eyep", "eyen")), instants, owners)
+    assert (margins.rising.left_ps, margins.rising.right_ps) == pytest.approx(rising, abs=1e-6)
+    assert (margins.falling.left_ps, margins.falling.right_ps) == pytest.approx(falling, abs=1e-6)
+    assert (margins.left_ps, margins.right_ps) == pytest.approx((21.0, 58.0), abs=1e-6)
+
+
+def test_sampler_margins_need_both_samplers(tmp_path):
+    table = edge_table(tmp_path)
+    instants, owners = decision_instants(table.time, clock_wave(0, 0), -clock_wave(0, 0), settle_ns=8)
+    with pytest.raises(MeasureError, match="0 falling-edge sampler instants"):
+        sampler_margins(table.time, table.differential(("eyep", "eyen")), instants[owners], owners[owners])
+
+
+@pytest.mark.parametrize("rising_ps, falling_ps", [(40, 55), (55, 40)])
+def test_decision_delay_of_each_sampler(rising_ps, falling_ps):
+    # sampler_r's decision follows the pad's rising crossing, sampler_f's its falling one
+    delay = decision_delay(GRID, clock_wave(0, 0), clock_wave(rising_ps, 90), -clock_wave(90, falling_ps),
+                           settle_ns=8)
+    assert (delay.rising_ps, delay.falling_ps) == pytest.approx((rising_ps, falling_ps), abs=1e-6)
+    assert delay.mean_ps == pytest.approx(47.5, abs=0.05)
+    assert (delay.least_ps, delay.greatest_ps) == pytest.approx((40.0, 55.0), abs=1e-6)
+
+
+def test_decision_delay_of_a_sampler_taken_the_wrong_way_round_fails():
+    with pytest.raises(MeasureError, match="0 crossings"):
+        decision_delay(GRID, clock_wave(0, 0), clock_wave(40, 90), clock_wave(90, 55), settle_ns=8)
+
+
 # data and clock delays
 
 def bit_wave(delay_ps, shifts=None, level=0.2, ramp_ps=20):
@@ -787,6 +847,39 @@ def test_sampling_error_takes_the_worse_direction(rising, falling, worst):
     assert sampling_error_ps(50.0, clock, centre) == pytest.approx(worst, abs=1e-9)
 
 
+# integrator start
+
+@pytest.mark.parametrize("model_mv", [12.5, 12.9, 12.1])
+def test_integrator_start_at_the_first_instant(lane, model_mv):
+    # ctlp - ctln is 12.5 mV at t = 0 and drifts by 0.1 mV/ns
+    assert integrator_start(lane, ("ctlp", "ctln"), model_mv, 0.5, 0.1) == pytest.approx(12.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("pair, model_mv, hold_ns, message", [
+    (("ctlp", "ctln"), 25.0, 0.1, "12.500 mV at 0 ns, -12.500 mV from the model"),
+    (("ctlp", "ctln"), 20.0, 0.1, "outside"),
+    (("ctlp", "ctln"), -12.5, 0.1, "outside"),
+    (("ctln", "ctlp"), 12.5, 0.1, "outside"),
+    (("ctlp", "ctln"), 12.5, 6.0, "13.100 mV at 6 ns"),
+    (("ctlp", "ctln"), 12.5, 50.0, "ends before 50 ns"),
+    (("ctlp", "ctln"), 12.5, 0.0, "not positive"),
+    (("ctlp", "ctlq"), 12.5, 0.1, "no column 'ctlq'"),
+    (("ctlp", "ctln"), float("nan"), 0.1, "not a finite number"),
+])
+def test_integrator_start_off_the_model_fails(lane, pair, model_mv, hold_ns, message):
+    with pytest.raises(MeasureError, match=message):
+        integrator_start(lane, pair, model_mv, 0.5, hold_ns)
+
+
+def test_integrator_that_jumps_after_the_first_instant_fails(tmp_path):
+    # the .ic holds ctlp at the first instant while the capacitor's charge stays at the dark state
+    columns = build_lane()
+    columns["v(ctlp)"] = np.interp(GRID, [0.0, 1e-12, 40e-9], [1.5304, 1.5936, 1.5939])
+    table = read_table(write_table(tmp_path / "jump.dat", columns))
+    with pytest.raises(MeasureError, match=r"-6.399 mV at 0.1 ns, \+63.201 mV"):
+        integrator_start(table, ("ctlp", "ctln"), -69.6, 0.5, 0.1)
+
+
 # energy
 
 def energy_table(tmp_path, vcc_sign=-1.0):
@@ -862,6 +955,7 @@ def test_cli_prints_figures(tmp_path):
     assert figures["word_delay_words"] == "1"
     assert float(figures["release_margin_ps"]) == pytest.approx(200.0, abs=1e-3)
     assert float(figures["eye_height_mv"]) == pytest.approx(400.0, abs=1e-3)
+    # the table's vvddq is not given, so it stays out of the energy
     assert float(figures["energy_pj_per_bit"]) == pytest.approx(18.18, rel=1e-5)
     assert float(figures["latency_analog_ns"]) == pytest.approx(7.58, abs=1e-5)
     assert float(figures["eye_left_ps"]) == pytest.approx(50.0, abs=1e-3)
@@ -889,6 +983,36 @@ def test_cli_model_comparison(tmp_path):
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_cli_both_samplers(tmp_path):
+    # sampler_f decides 10 ps after the latch clock's falling crossing, so its instants sit 10 ps later in the eye
+    columns = build_lane()
+    late = -clock_wave(0, 10)
+    columns["v(mfp)"], columns["v(mfn)"] = 1.5 + late / 2, 1.5 - late / 2
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", columns))
+    result = run_cli(*arguments, "--eye", "eyep,eyen", "--eye-clock", "clkp,clkn", "--eye-clock-falling", "mfp,mfn",
+                     "--clock-pad", "ckp,ckn", "--model-sampling-ps", "42")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    expected = {
+        "eye_left_ps": 50.0, "eye_right_ps": 40.0, "eye_left_rising_ps": 50.0, "eye_right_rising_ps": 50.0,
+        "eye_left_falling_ps": 60.0, "eye_right_falling_ps": 40.0, "eye_centre_rising_ps": 0.0,
+        "eye_centre_falling_ps": -10.0, "eye_centre_ps": -10.0, "decision_delay_rising_ps": 45.0,
+        "decision_delay_falling_ps": 55.0, "sampling_error_ps": 3.0, "eye_height_mv": 400.0,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+    # one sampler has a pair more than the other inside the window
+    assert figures["decision_delay_ps"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_cli_both_samplers_name_a_missing_pair(tmp_path):
+    arguments = cli_arguments(write_table(tmp_path / "lane.dat", build_lane()))
+    result = run_cli(*arguments, "--eye-clock", "clkp,clkn", "--eye-clock-falling", "mfp,mfn")
+    assert result.returncode == 0, result.stderr
+    assert "eye_left_ps = " not in result.stdout and "eye_height_mv = " not in result.stdout
+    assert "no column 'mfp'" in result.stderr
 
 
 def test_cli_clock_delay_to_another_pair(tmp_path):

@@ -73,6 +73,27 @@ def test_run_started_fails_from_every_start(tmp_path, monkeypatch):
         spicerun.run_started(tmp_path, "lane", lambda start: start, ["a", "b"], report=lambda _: None)
 
 
+@pytest.mark.parametrize("failing, used", [((), 1), (("first",), 2), (("first", "second"), 3)])
+def test_run_counted_counts_the_starts(tmp_path, failing, used):
+    def fake(folder, name, text, marker=None):
+        if text in failing:
+            raise SpiceError(f"{name}: timestep too small")
+        return f"log of {name}"
+
+    text, starts = spicerun.run_counted(tmp_path, "lane", lambda start: start, ["first", "second", "third"],
+                                        report=lambda _: None, runner=fake)
+    assert starts == used
+    assert text == ("log of lane" if used == 1 else f"log of lane_start{used - 1}")
+
+
+def test_run_counted_fails_from_every_start(tmp_path):
+    def fake(folder, name, text, marker=None):
+        raise SpiceError(f"{name}: no convergence")
+
+    with pytest.raises(SpiceError, match="lane_start1: no convergence"):
+        spicerun.run_counted(tmp_path, "lane", lambda start: start, ["a", "b"], report=lambda _: None, runner=fake)
+
+
 # operating point read back
 def test_read_op_known_divider():
     voltages = spicerun.read_op(CASES / "op_divider.raw")

@@ -408,6 +408,24 @@ def sampling_instants(time, clock, offset_ps=0.0, settle_ns=0.0):
     return instants[keep], directions[keep] > 0
 
 
+def decision_instants(time, rising_clock, falling_clock, offset_ps=0.0, settle_ns=0.0):
+    """Decision instants of both samplers plus offset_ps, in time order, and a mask of the rising-edge sampler's.
+
+    Each clock is a sampler's own decision waveform, oriented so that it crosses zero upwards
+    where that sampler decides. Its downward crossings are left out.
+    """
+    instants, owners = [], []
+    for clock, owner in ((rising_clock, True), (falling_clock, False)):
+        found = crossings(time, clock, 0.0, True, CML_HYSTERESIS) + offset_ps * 1e-12
+        instants.append(found)
+        owners.append(np.full(len(found), owner))
+    instants, owners = np.concatenate(instants), np.concatenate(owners)
+    order = np.argsort(instants, kind="stable")
+    instants, owners = instants[order], owners[order]
+    keep = (instants >= settle_ns * 1e-9) & (instants <= time[-1])
+    return instants[keep], owners[keep]
+
+
 def eye_instants(table, clock, offset_ps=0.0, settle_ns=0.0):
     """Sampling instants of the eye: both crossings of the latch clock pair plus offset_ps."""
     return sampling_instants(table.time, table.differential(clock), offset_ps, settle_ns)[0]
@@ -489,6 +507,29 @@ def eye_margins(table, pair=("eyep", "eyen"), clock=("clkp", "clkn"), offset_ps=
     instants = eye_instants(table, clock, offset_ps, settle_ns)
     left, right, _ = eye_edges(table.time, table.differential(pair), instants, hysteresis, min_instants)
     return MarginResult(float(left.min() * 1e12), float(right.min() * 1e12), len(left))
+
+
+@dataclass
+class SamplerMargins:
+    left_ps: float
+    right_ps: float
+    rising: MarginResult
+    falling: MarginResult
+
+
+def sampler_margins(time, voltage, instants, rising, hysteresis=EDGE_HYSTERESIS, min_instants=MIN_EDGE_INSTANTS):
+    """Eye margins of each sampler apart (rising marks the rising-edge sampler's instants) and the worse of the two."""
+    left, right, keep = eye_edges(time, voltage, instants, hysteresis, min_instants)
+    rising = np.asarray(rising, dtype=bool)[keep]
+    results = []
+    for mask, name in ((rising, "rising"), (~rising, "falling")):
+        count = int(np.count_nonzero(mask))
+        if count < min_instants:
+            raise MeasureError(f"{count} {name}-edge sampler instants have an eye edge on both sides, "
+                               f"at least {min_instants} needed")
+        results.append(MarginResult(float(left[mask].min() * 1e12), float(right[mask].min() * 1e12), count))
+    return SamplerMargins(min(result.left_ps for result in results), min(result.right_ps for result in results),
+                          *results)
 
 
 @dataclass
@@ -609,6 +650,25 @@ def clock_delay(time, reference, delayed, window_ps=CLOCK_DELAY_PS, settle_ns=0.
     or two crossings in the window is an error. Reference crossings whose window runs past
     the table are skipped.
     """
+    return delay_result(*paired_delays(time, reference, delayed, window_ps, settle_ns))
+
+
+def decision_delay(time, pad, rising_clock, falling_clock, window_ps=CLOCK_DELAY_PS, settle_ns=0.0):
+    """Delay from the clock pad to each sampler's decisions, from their upward crossings (decision_instants).
+
+    The rising-edge sampler's decisions are paired with the pad's rising crossings and the
+    falling-edge sampler's with its falling ones, each as clock_delay pairs them. The
+    result's rising_ps and falling_ps belong to the two samplers.
+    """
+    rising, _ = paired_delays(time, pad, rising_clock, window_ps, settle_ns, only=1)
+    falling, _ = paired_delays(time, -np.asarray(pad), falling_clock, window_ps, settle_ns, only=1)
+    return delay_result(np.concatenate([rising, falling]),
+                        np.concatenate([np.ones(len(rising), dtype=int), -np.ones(len(falling), dtype=int)]))
+
+
+def paired_delays(time, reference, delayed, window_ps=CLOCK_DELAY_PS, settle_ns=0.0, only=None):
+    """clock_delay's pairs as arrays of delays in s and of directions, from the reference crossings of direction
+    only (1 or -1) alone when it is given."""
     low, high = window_ps
     if not low < high:
         raise MeasureError(f"the delay window {low:g} to {high:g} ps is empty")
@@ -617,7 +677,7 @@ def clock_delay(time, reference, delayed, window_ps=CLOCK_DELAY_PS, settle_ns=0.
 
     delays, directions = [], []
     for instant, direction in zip(first, first_directions):
-        if instant + high * 1e-12 > time[-1]:
+        if instant + high * 1e-12 > time[-1] or (only is not None and direction != only):
             continue
         match = second[(second_directions == direction) & (second >= instant + low * 1e-12)
                        & (second < instant + high * 1e-12)]
@@ -628,7 +688,7 @@ def clock_delay(time, reference, delayed, window_ps=CLOCK_DELAY_PS, settle_ns=0.
         directions.append(direction)
     if len(delays) < MIN_EDGE_INSTANTS:
         raise MeasureError(f"{len(delays)} clock crossings paired, at least {MIN_EDGE_INSTANTS} needed")
-    return delay_result(delays, directions)
+    return np.array(delays), np.array(directions, dtype=int)
 
 
 @dataclass
@@ -671,6 +731,29 @@ def sampling_error_ps(model_clock_delay_ps, clock, centre):
     """
     return max(abs(model_clock_delay_ps - (clock.rising_ps + centre.rising_ps)),
                abs(model_clock_delay_ps - (clock.falling_ps + centre.falling_ps)))
+
+
+def integrator_start(table, pair, model_mv, tolerance_mv, hold_ns):
+    """Integrator state P - N at the table's first instant, in mV.
+
+    It must lie within tolerance_mv of model_mv there and again hold_ns later, because an
+    .ic that reaches the node but not the charge shows the set value at the first instant alone.
+    """
+    if not math.isfinite(model_mv):
+        raise MeasureError(f"model integrator state {model_mv} is not a finite number")
+    time = table.time
+    if not hold_ns > 0:
+        raise MeasureError(f"the integrator's hold time {hold_ns:g} ns is not positive")
+    if hold_ns * 1e-9 > time[-1] - time[0]:
+        raise MeasureError(f"the table ends before {hold_ns:g} ns after its first instant")
+    state = table.differential(pair) * 1e3
+    for instant in (time[0], time[0] + hold_ns * 1e-9):
+        value = float(np.interp(instant, time, state))
+        if abs(value - model_mv) > tolerance_mv:
+            raise MeasureError(f"the integrator is at {value:.3f} mV at {instant * 1e9:.3g} ns, "
+                               f"{value - model_mv:+.3f} mV from the model's {model_mv:.3f} mV, "
+                               f"outside +/- {tolerance_mv:g} mV")
+    return float(state[0])
 
 
 def mean_after(time, values, start):
@@ -800,6 +883,9 @@ def parser():
     eye.add_argument("--eye", type=pair_argument, default=["eyep", "eyen"], metavar="P,N", help="sampler input pair (default eyep,eyen)")
     eye.add_argument("--eye-clock", type=pair_argument, default=["clkp", "clkn"], metavar="P,N",
                      help="pair whose crossings are the sampling instants, the latch's decision node (default clkp,clkn)")
+    eye.add_argument("--eye-clock-falling", type=pair_argument, metavar="P,N",
+                     help="the falling-edge sampler's decision pair; when it is given, each sampler decides where its "
+                          "own pair crosses upwards, and --eye-clock is the rising-edge sampler's pair")
     eye.add_argument("--eye-offset-ps", type=float, default=0.0, metavar="PS", help="sampling delay after each clock crossing, ps (default 0)")
     eye.add_argument("--eye-hysteresis-mv", type=float, default=EDGE_HYSTERESIS * 1e3, metavar="MV",
                      help="eye excursions within this of zero are not edges when timing the sampling instant "
@@ -897,16 +983,30 @@ def measure(args):
                     lambda value: (value,))
 
     # eye at the sampler input
+    def sampled():
+        if args.eye_clock_falling:
+            return decision_instants(time, table.differential(args.eye_clock),
+                                     table.differential(args.eye_clock_falling), args.eye_offset_ps, args.settle_ns)
+        return sampling_instants(time, table.differential(args.eye_clock), args.eye_offset_ps, args.settle_ns)
+
     eye = figures.attempt(["eye_height_mv", "eye_mean_mv", "eye_samples"],
-                          lambda: eye_height(table, args.eye, args.eye_clock, args.eye_offset_ps, args.settle_ns, args.eye_labels),
+                          lambda: eye_opening(np.interp(sampled()[0], time, table.differential(args.eye)),
+                                              args.eye_labels),
                           lambda result: (result.height_mv, result.mean_mv, result.samples))
-    figures.attempt(["eye_left_ps", "eye_right_ps"],
-                    lambda: eye_margins(table, args.eye, args.eye_clock, args.eye_offset_ps, args.settle_ns, hysteresis),
-                    lambda result: (result.left_ps, result.right_ps))
+    if args.eye_clock_falling:
+        figures.attempt(["eye_left_ps", "eye_right_ps", "eye_left_rising_ps", "eye_right_rising_ps",
+                         "eye_left_falling_ps", "eye_right_falling_ps"],
+                        lambda: sampler_margins(time, table.differential(args.eye), *sampled(), hysteresis),
+                        lambda result: (result.left_ps, result.right_ps, result.rising.left_ps, result.rising.right_ps,
+                                        result.falling.left_ps, result.falling.right_ps))
+    else:
+        figures.attempt(["eye_left_ps", "eye_right_ps"],
+                        lambda: eye_margins(table, args.eye, args.eye_clock, args.eye_offset_ps, args.settle_ns,
+                                            hysteresis),
+                        lambda result: (result.left_ps, result.right_ps))
     centre = figures.attempt(
         ["eye_centre_ps", "eye_centre_rising_ps", "eye_centre_falling_ps"],
-        lambda: eye_centre(time, table.differential(args.eye), *sampling_instants(
-            time, table.differential(args.eye_clock), args.eye_offset_ps, args.settle_ns), hysteresis),
+        lambda: eye_centre(time, table.differential(args.eye), *sampled(), hysteresis),
         lambda result: (result.centre_ps, result.rising_ps, result.falling_ps))
 
     # delays and stage 2
@@ -919,11 +1019,19 @@ def measure(args):
             lambda result: (result.mean_ps, result.least_ps, result.greatest_ps))
     latch = None
     if args.clock_pad:
-        clock = figures.attempt(
-            ["decision_delay_ps"],
-            lambda: clock_delay(time, table.differential(args.clock_pad), table.differential(args.eye_clock),
-                                args.clock_delay_range_ps, args.settle_ns),
-            lambda result: (result.mean_ps,))
+        if args.eye_clock_falling:
+            clock = figures.attempt(
+                ["decision_delay_ps", "decision_delay_rising_ps", "decision_delay_falling_ps"],
+                lambda: decision_delay(time, table.differential(args.clock_pad), table.differential(args.eye_clock),
+                                       table.differential(args.eye_clock_falling), args.clock_delay_range_ps,
+                                       args.settle_ns),
+                lambda result: (result.mean_ps, result.rising_ps, result.falling_ps))
+        else:
+            clock = figures.attempt(
+                ["decision_delay_ps"],
+                lambda: clock_delay(time, table.differential(args.clock_pad), table.differential(args.eye_clock),
+                                    args.clock_delay_range_ps, args.settle_ns),
+                lambda result: (result.mean_ps,))
         latch = figures.attempt(
             ["clock_delay_ps", "clock_delay_least_ps", "clock_delay_greatest_ps"],
             lambda: clock_delay(time, table.differential(args.clock_pad),
@@ -934,8 +1042,8 @@ def measure(args):
         stage2 = figures.attempt(
             ["stage2_eye_mv", "stage2_delay_ps"],
             lambda: shifted_eye_height(time, table.differential(args.stage2), table.differential(args.eye),
-                                       eye_instants(table, args.eye_clock, args.eye_offset_ps, args.settle_ns),
-                                       1 / bit_rate, args.data_delay_range_ps, args.settle_ns, args.eye_labels),
+                                       sampled()[0], 1 / bit_rate, args.data_delay_range_ps, args.settle_ns,
+                                       args.eye_labels),
             lambda result: (result.height_mv, result.delay_ps))
 
     # model against transistors

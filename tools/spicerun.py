@@ -80,6 +80,19 @@ def run_started(folder, name, deck, starts, marker=None, report=print, runner=No
     raise SpiceError(f"{name} failed from every start: {'; '.join(failures)}")
 
 
+def run_counted(folder, name, deck, starts, marker=None, report=print, runner=None):
+    """run_started, returning the log's text and the number of starts tried (1 when the first one ran through)."""
+    runner = runner or run
+    tried = []
+
+    def counted(*arguments):
+        tried.append(arguments[1])
+        return runner(*arguments)
+
+    text = run_started(folder, name, deck, starts, marker, report, counted)
+    return text, len(tried)
+
+
 def read_op(path):
     """Node voltages of an ASCII raw file of one operating point, by node name (v(...) stripped)."""
     path = Path(path)
