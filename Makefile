@@ -4,7 +4,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := lane model logic ac op demux sd tree loop channel flow
+BENCHES := lane model logic ac op demux sd tree loop channel flow converter clock
 
 .PHONY: venv test unit signoff layout layout-plot eye bathtub chain sources offset-samples loop-sensitivity $(BENCHES)
 
@@ -49,6 +49,7 @@ sources: venv
 	$(PYTHON) benches/demux_source.py
 	$(PYTHON) benches/channel_ladder.py
 	$(PYTHON) benches/tree_source.py
+	$(PYTHON) benches/converter_source.py
 
 # redraws doc/lane_eye_tt.png from the last make lane
 eye: venv

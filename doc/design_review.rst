@@ -390,3 +390,65 @@ Findings in the flow of rx_ctrl
      - moderate
      - SKIP_INCREMENTAL_REPAIR, with the repair after the clock tree aiming 0.2 ns above zero setup slack.
      - ``flow_routing``.
+
+Findings on the trained slice
+-----------------------------
+
+The slice as built to the specification was reviewed again, with what-if runs in scratch copies and a whole CI
+run. The table gives the findings that the converter and lane work answers. The figures are schematic unless
+stated, from the runs named in the design notes and in the record of the CI run in README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-4
+     - c2c_ck's duty restorer closed an RC loop around three inversions, so with the 5 GHz clock stopped it rang
+       and the trees and clk312 ran at a wrong rate. Every bench started from the operating point, which hid it.
+       The clock bench on the old cell counted 4 to 11 ck25 edges before the clock arrived and 15 to 41 while it
+       was still, at tt, ss_cold and ff_cold.
+     - serious
+     - The three-inversion restorer is removed. c2c_ck keeps a self-biased single inversion (rhigh from the first
+       buffer inverter's output to its input, x coupled by a MIM), which comes to rest when the clock stops, and
+       rhigh from x holds that inverter's output at least 0.16 V clear of the next threshold while still.
+     - The clock bench at every corner (power-up with the clock arriving after the supplies, 20 ns still, restart),
+       rows ``clock_start_*``, ``clock_still_*`` and ``clock_restart_*``, and ``converter_clock_held`` on 10
+       mismatch samples a corner. At ss_hot the clock bench gives no value (listed).
+   * - R4-5
+     - The converter-matching and tree rows had no mismatch samples. The input stage's near-latching diode loads
+       let mismatch set ck25's high phase (117 to 296 ps at ss_hot) and the data converters' rise and fall skew.
+     - serious
+     - The diode loads and their cross-coupled pair are replaced by rhigh loads in the stage that c2c and c2c_ck
+       share. ck25's high phase over 10 samples is 204.5 to 224.4 ps at ss_hot with the restorer of R4-4. The
+       data converters' skew under mismatch (-39 to 35 ps) still sets the matching, which misses (listed).
+     - The converter bench, 10 samples at every corner: ``converter_match`` and the window rows
+       ``converter_ck25_high_min_*`` and ``converter_ck25_high_max_*``, whose bounds come from the tree bench's
+       window at each corner.
+   * - R4-10
+     - The lane preset its integrator through a switch and a controlled source on rx_afe's internal node, and
+       nothing compared the model's with-data state with the transistors' own.
+     - serious
+     - The lane sets ctlp and the MIM's inner node by ``.ic`` alone and checks the start in the table it writes.
+       A short transistor bench finds the with-data equilibrium by held transients from ``.ic`` starts.
+     - ``integrator_state`` at every corner (model bench), met at tt and missed at the other three (listed).
+       The budget part of R4-10 is not answered here.
+   * - R4-11
+     - Lane runs at ss_hot that differed from CI's only in the clock's phase or the input's amplitude stopped
+       within 110 ps at the converters' level-shift HBT xq4, from both starts.
+     - serious
+     - Self-heating is off on the converters' four level-shift HBTs (193 to 309 uW each, a shared rise of 2.1 to
+       3.5 K, the data-dependent part under 1.5 mV of vbe), stated beside each device. The lane prints the starts
+       it used. A lane at ss_hot with 30 mVppd then stopped at demux_b's clock-pair HBT instead (listed).
+     - ``lane_starts`` at every corner.
+
+Lesser points of the same reading answered here: the lane's sampling instants now come from both samplers, and
+its eye margins and sampling error are the worse of the two (``sample_left_margin``, ``sample_right_margin`` and
+``model_sampling_instant``). The energy figure counts tree 0 and three copies of it, with the three tree loads
+on a supply of their own that it leaves out (``energy``). The ten floating pieces of stage 1's extraction are the
+bodies of its ten rppd resistors, which Magic extracts as nodes of their own and which carry no metal, so the
+drawing is unchanged (design note on stage 1's resistor bodies).

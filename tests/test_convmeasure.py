@@ -1,5 +1,4 @@
 import importlib.util
-import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +7,8 @@ import pytest
 from tools import convmeasure as cm
 from tools import treemeasure as tm
 from tools.prbs import prbs7
+
+from test_tree_source import sources
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -242,21 +243,6 @@ def test_main_prints_figures_and_fails_on_bad_inputs(tmp_path, capsys):
 
 
 # stimulus
-
-def sources(text):
-    bodies, name = {}, None
-    for line in text.splitlines():
-        if line.startswith("v"):
-            name, _, _, body = line.split(" ", 3)
-            bodies[name] = body
-        elif line.startswith("+") and name:
-            bodies[name] += " " + line[1:]
-    found = {}
-    for name, body in bodies.items():
-        numbers = [float(entry) for entry in re.sub(r"pwl\(|\)", " ", body).split()]
-        found[name] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
-    return found
-
 
 def test_committed_include_equals_the_generator():
     assert (ROOT / "benches" / "converter_source.inc").read_text() == converter_source.include_text()

@@ -119,8 +119,8 @@ make unit     # the measurement tests alone
 make signoff  # the GDS, then signoff run on signoff/lane.toml alone
 ```
 
-`make model`, `make logic`, `make ac`, `make op`, `make demux`, `make sd`, `make tree`, `make loop`, `make channel`
-and `make chain` run one bench at one corner, and `make flow` runs rx_ctrl through the OpenROAD flow (`CORNER=ss_hot` and so on). The longer sweeps are `make
+`make model`, `make logic`, `make ac`, `make op`, `make demux`, `make sd`, `make tree`, `make loop`, `make channel`,
+`make converter`, `make clock` and `make chain` run one bench at one corner, and `make flow` runs rx_ctrl through the OpenROAD flow (`CORNER=ss_hot` and so on). The longer sweeps are `make
 offset-samples`, `make sd-mismatch`, `make tree-release-sweep` and `make loop-sensitivity`, and their recorded
 results are in the record of sweeps in doc/. `make sources` writes the generated bench parts again from their
 scripts. The plots in doc/ are drawn by scripts in benches/: `doc/channel_loss.png` by `channel_check.py` and

@@ -25,6 +25,20 @@ the CML latches that wake at the restart after 20 ns of still clock are stiff ev
 The bench runs two decks. The power-up deck runs from zero to 155 ns with steps of 20 ps at most and writes its
 last point. The run deck holds every named node at that point while it finds its start, and runs the clock, the
 still period and the restart with the lane's 4 ps steps. The measurement joins the two tables at 155 ns.
-The ss_hot stop at the restart is open, and the bench fails there. The same ss_hot run deck with steps of 2 ps
-at most, from the same power-up point, ran past the restart to 197 ns with ck25 running again (a hand-edited
-copy of the deck, stopped there, so its words after the restart were not checked).
+The ss_hot stop at the restart is open, and the bench fails there, so none of its rows has a value at ss_hot.
+These runs of the ss_hot run deck, from the same power-up point with the new c2c_ck, were tried:
+
+| run deck | result |
+|---|---|
+| steps of 2 ps at most (a hand-edited copy) | past the restart, stopped at 197 ns with ck25 running again |
+| without KLU (a copy) | stopped at 192.155 ns, xb3.xq6, "temperature limiting function received NaN" |
+| gear in place of the damped trapezoidal rule (a copy) | the same stop |
+| the trapezoidal rule damped at xmu 0.3 (a copy) | stopped at 155.155 ns, xb3.xq6 |
+| the clock held high from one period later (a copy, rhigh loads 10.5 um long) | ran to the end in 8.2 minutes |
+| the clock held high from the last rising edge of the run (the bench, rhigh loads 10.4 um long) | stopped at the restart's first edge, 192.055 ns, xb3.xq6 |
+
+The NaN comes from the self-heating of the demux latch's clock-pair HBT that turns on at the restart after
+20 ns off, and no integration setting removed it. Where the stop falls depends on small differences of the deck,
+as the lane's did at ss_hot before the converters' level-shift HBTs lost their self-heating (design review,
+finding R4-11). The runs with the clock held low counted no edge at ck25 or ck312 while the clock was still at
+ss_hot, read from the run's table up to the stop, but the bench gives no figure there.

@@ -35,6 +35,7 @@ runs did not vary one device at a time.
 
 ## Fix
 
-None in the tree. The converter bench holds ck25's high phase to 195 to 224 ps, the farthest values at which
-every tree row passed at ss_hot. The tree bench's rows should measure the shift register's settling, so that
-the timing rows see what the word row sees.
+None in the tree. The converter bench holds ck25's high phase, at each corner, to the farthest values at which
+every tree row and word passed there: 195 to 224 ps at ss_hot, and the windows of tt, ss_cold and ff_cold from the
+design note on the trees' high-phase window at the other corners. The tree bench's rows should measure the shift
+register's settling, so that the timing rows see what the word row sees (listed as open).
