@@ -38,23 +38,10 @@ xm13 pu pu vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 ad=0.816p as=0.816p pd=5
 xm14 x pu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xm15 x dp gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* duty restorer
-* x reaches the first inverter through cac, and rfb biases that inverter at its own threshold, so a long high
-* phase at xb pulls y down and shortens it. The loop holds a single inversion, so a still clock leaves it at
-* rest instead of ringing. rdc, twice rfb, pulls y to x's side while x is still, so xb rests at least 0.16 v clear
-* of the next inverter's threshold rather than on it.
-* cac (about 40 fF, five times the inverter's gate) keeps most of x's swing at y. The time constant is a
-* compromise: 6 by 6 um left the high phase 9 to 17 ps short at 2.3 ns at ss_hot, and half the time constant
-* let y droop within each half period and lost the correction.
-xcac x y cap_cmim w=5u l=5u
-xrfb xb y gnd rhigh w=0.5u l=5u b=0
-xrdc x y gnd rhigh w=0.5u l=10u b=0
-cwy y gnd 1f
-
 * output buffer
 * as c2c's, so that the clock and data delays track over the corners
-xm16 xb y gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm17 xb y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm16 xb x gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm17 xb x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm18 xd xb gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm19 xd xb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 m=1 ad=1.71p as=2.385p pd=10.52u ps=15.62u
 xm20 out xd gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 m=1 ad=1.52p as=2.72p pd=8.76u ps=17.36u

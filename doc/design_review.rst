@@ -413,9 +413,9 @@ stated, from the runs named in the design notes and in the record of the CI run 
        The clock bench on the old cell counted 4 to 11 ck25 edges before the clock arrived and 15 to 41 while it
        was still, at tt, ss_cold and ff_cold.
      - serious
-     - The three-inversion restorer is removed. c2c_ck keeps a self-biased single inversion (rhigh from the first
-       buffer inverter's output to its input, x coupled by a MIM), which comes to rest when the clock stops, and
-       rhigh from x holds that inverter's output at least 0.16 V clear of the next threshold while still.
+     - The restorer is removed, and c2c_ck has the same stages as c2c with no loop. A self-biased single
+       inversion was tried and not kept, because at ss_cold it lost one ck25 cycle at the restart and the
+       trees' word boundary moved (design note on the self-biased restorer).
      - The clock bench at every corner (power-up with the clock arriving after the supplies, 20 ns still, restart),
        rows ``clock_start_*``, ``clock_still_*`` and ``clock_restart_*``, and ``converter_clock_held`` on 10
        mismatch samples a corner. At ss_hot the clock bench gives no value (listed).
@@ -424,8 +424,9 @@ stated, from the runs named in the design notes and in the record of the CI run 
        let mismatch set ck25's high phase (117 to 296 ps at ss_hot) and the data converters' rise and fall skew.
      - serious
      - The diode loads and their cross-coupled pair are replaced by rhigh loads in the stage that c2c and c2c_ck
-       share. ck25's high phase over 10 samples is 204.5 to 224.4 ps at ss_hot with the restorer of R4-4. The
-       data converters' skew under mismatch (-39 to 35 ps) still sets the matching, which misses (listed).
+       share. ck25's high phase over 10 samples spread from 189.6 to 241.8 ps at ss_hot, against 117 to 296 ps
+       before, which is still outside the trees' window there, and the data converters' skew under mismatch
+       (-40 to 35 ps) sets the matching. Both rows miss and are listed with their attempts.
      - The converter bench, 10 samples at every corner: ``converter_match`` and the window rows
        ``converter_ck25_high_min_*`` and ``converter_ck25_high_max_*``, whose bounds come from the tree bench's
        window at each corner.

@@ -240,7 +240,7 @@ the bench named, and the operating-figure tables give them at each corner.
 | div2 | CML divide-by-two toggling on the falling 5 GHz edge, start offset of about 3 mV | both phases reached, 200.0 ps apart (`demux`) |
 | demux_a, demux_b | CML 1:2 at 2.5 GHz | setup 107.3 ps, hold 90.2 ps least (`demux`) |
 | c2c | two follower and diode level shifts without self-heating, hv PMOS pair into rhigh loads (3 by 10.4 um), push-pull mirrors, three-stage output buffer | see Converters and trees |
-| c2c_ck | c2c's input stages, then x through a 5 by 5 um MIM into the first buffer inverter, self-biased by rhigh from its own output, with rhigh from x for its level while the clock is still, and c2c's buffer | see Converters and trees |
+| c2c_ck | the same stages as c2c, with no restorer and no loop, as a cell of its own for the clock's load | see Converters and trees |
 | tree8 | latch-based 1:8, single-phase divide-by-2 on the falling 2.5 GHz edge, two-flop ring at 1.25 GHz, flop that retimes the word clock | setup 201.2 ps, hold 185.6 ps, divider slack 145.9 ps (`tree`) |
 | tree_rst | two-flop single-phase synchroniser of rst_n and one release flop a tree on the falling 2.5 GHz edge, all cleared by rst_n | release setup 222.6 ps, hold 178.7 ps (`tree`) |
 | tree_load | input load of a tree, for the three trees that the lane does not simulate | |

@@ -1,4 +1,4 @@
-# c2c_ck: a self-biased restorer narrows ck25's high phase
+# c2c_ck: a self-biased restorer narrows ck25's high phase but loses a cycle at a restart
 
 ## Failure
 
@@ -122,3 +122,15 @@ ff_cold) sets the matching row.
 Against each corner's own window (174 to 266 ps at tt, 195 to 224 ps at ss_hot, 191 to 231 ps at ss_cold, 154 to
 285 ps at ff_cold) only ss_hot's sample 8 is outside, by 0.4 ps. The input stage's own error was not cut (longer devices in the push-pull mirror, a steeper decision, or a
 second push-pull for the complement), so the data converters' skew and the corner offset of ck25 remain.
+
+## Not kept
+
+The clock bench at ss_cold with this cell (`signoff sim signoff/lane.toml clock --corner ss_cold`, schematic,
+commit 8cdac6b) counted no edge while the clock was still, but the tree's words after the restart came back 11
+bits wrong at the word boundary held from before the stop. While the clock is still, rdc pulls y to x's level, so
+at the restart the coupling capacitor starts far from its running charge: ck25 fell at 192.54 ns, stayed low
+until 193.24 ns, rose for a 104 ps pulse and took three more periods to come within 3 ps of its running 216 ps.
+One ck25 cycle was lost, and the trees' word boundary moved with it. tt and ff_cold met every row of the clock
+bench. A restorer must settle within the first period after a restart, which this time constant cannot do while
+it also holds the duty, so the cell is removed again and c2c_ck has no restorer.
+

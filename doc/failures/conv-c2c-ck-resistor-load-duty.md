@@ -15,6 +15,8 @@ and 10.4 um long in the others.
 
 At ss_hot, samples 1, 3, 5 and 8 kept ck25 high for 229.2 to 241.8 ps, around and beyond the 231.7 ps at which
 the tree bench lost every word (design note on tree8's high-phase window), and sample 6 for 189.6 ps.
+Against each corner's own window (design note on the trees' high-phase window at the other corners) ff_cold lies
+inside (154 to 285 ps), and ss_hot and ss_cold lie outside.
 
 ## Cause
 
@@ -26,4 +28,5 @@ stage and output buffer, as before the restorer was added. The devices were not 
 
 None in the converter bench. The held clock no longer moves ck25, because the restorer's loop is gone, but
 ck25's high phase needs a correction that cannot oscillate when the clock stops (Design review, section Review
-of the trained slice, R4-4).
+of the trained slice, R4-4). The self-biased restorer tried for it was not kept (design note on the self-biased
+restorer).
