@@ -5,7 +5,8 @@
 Lane runs at ss_hot that differed from CI's only in the clock's phase or the input's amplitude stopped at 68 to
 108 ps with a time step too small at the clock converter's level-shift HBT xq4, from the first start and again
 from the second. With self-heating off on c2c_ck's HBTs the stop moved to a data converter's xq4 at the same
-instant, and with it off on both cells the same deck ran through.
+instant, and with it off on both cells the same deck ran through (design review, finding R4-11, whose runs
+these are).
 
 ## Cause
 
