@@ -206,14 +206,6 @@ def main(argv=None):
 
     bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude)
     if args.model_only:
-        try:
-            transistor_mv = integrator.equilibrium(folder / "integrator", header, netlist, vddl, bringup.code,
-                                                   amplitude, model_mv=bringup.integrator_mv)
-            percent = integrator.error_pct(bringup.integrator_mv, transistor_mv)
-        except integrator.IntegratorError as error:
-            sys.exit(f"error: integrator: {error}")
-        print("\n".join(lanemeasure.figure_lines([("integrator_equilibrium_mv", transistor_mv),
-                                                   ("integrator_error_pct", percent)])), flush=True)
         return noise.budget_side(folder / "budget", header, netlist, folder / "char" / "slice_model.params", bringup.code)
 
     source = folder / "tia.inc"
@@ -235,6 +227,16 @@ def main(argv=None):
     except lanemeasure.MeasureError as error:
         sys.exit(f"error: {error}")
     print(f"integrator_start_mv = {start_mv:.3f}", flush=True)
+
+    # the model's with-data state that the lane starts from, against the transistors' own equilibrium
+    try:
+        transistor_mv = integrator.equilibrium(folder / "integrator", header, netlist, vddl, bringup.code,
+                                               amplitude, model_mv=bringup.integrator_mv)
+        percent = integrator.error_pct(bringup.integrator_mv, transistor_mv)
+    except integrator.IntegratorError as error:
+        sys.exit(f"error: integrator: {error}")
+    print("\n".join(lanemeasure.figure_lines([("integrator_equilibrium_mv", transistor_mv),
+                                               ("integrator_error_pct", percent)])), flush=True)
 
     # the tree loads' supply vddq stays out of the energy, because tree 0 counted four times already holds it
     arguments = [

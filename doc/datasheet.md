@@ -290,20 +290,30 @@ The lane bench carries PRBS7 at 10 Gb/s from 25 mVppd through the channel, the p
 converter outputs on transistors, with one transistor tree loaded by the logic's capture flops and three tree
 loads. It characterises the blocks at the corner, runs the logic's bring-up on the model for the trim code, takes
 the clock phase at the model's eye centre, and starts the transistor run from the model's with-data integrator
-state. Each corner simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. 127 distinct bits
-prove no low error rate.
+state, set by `.ic` on ctlp and the integrator capacitor's inner node with no element on an internal node. Each
+corner simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. 127 distinct bits prove no low
+error rate. The eye margins are the worse of the two samplers (sampler_r on the rising clock edge, sampler_f on
+the falling one). The figures in this table are from the clean-clone run of `.ci/run` on commit 672c5eb
+(2026-12-22), with the converters of the section on converters.
 
 | figure (lane, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | trim code from the logic on the model | 32 | 32 | 32 | 32 | |
 | clock phase (ps) | 42.4 | 49.3 | 41.6 | 37.6 | |
-| integrator start (mV) | -69.6 | -66.4 | -75.8 | -70.3 | |
+| integrator start, read at the transient's first point (mV) | -69.6 | -66.4 | -75.9 | -70.3 | |
+| starts used by the operating point and the transient | 2 (open) | 1 | 1 | 1 | at most 1 |
 | bit errors at the 2.5 Gb/s outputs (distinct bits) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | 0 (at least 127) |
 | tree word errors (bits compared) | 0 (56) | 0 (56) | 0 (56) | 0 (56) | 0 (at least 32) |
 | eye height at the sampler input (mV) | 571 | 643 | 472 | 512 | |
-| sampling instant to the earlier eye edge (ps) | 49.5 | 52.2 | 45.3 | 48.3 | at least 15 |
-| sampling instant to the later eye edge (ps) | 42.0 | 38.7 | 45.9 | 42.5 | at least 15 |
-| rst_n rise to the nearest falling 2.5 GHz edge (ps) | 199 | 121 | 122 | 146 | at least 100 (measurement guard) |
+| sampling instant to the earlier eye edge, sampler_r / sampler_f (ps) | 50.7 / 50.0 | 53.6 / 52.9 | 47.1 / 46.1 | 49.2 / 48.5 | at least 15 |
+| sampling instant to the later eye edge, sampler_r / sampler_f (ps) | 42.0 / 42.9 | 38.7 / 39.5 | 45.9 / 46.9 | 42.5 / 43.5 | at least 15 |
+| rst_n rise to the nearest falling 2.5 GHz edge (ps) | 183 | 150 | 151 | 153 | at least 100 (measurement guard) |
+
+Against the run at tt on commit 86041a2 (before the converters and the lane's start changed, run alone with
+`signoff sim`), the bit and word errors and the model's figures are unchanged, the integrator start moved by 0.01 mV, the earlier
+eye margin moved from 49.5 to 50.0 ps because sampler_f's counts now, the later one by 0.001 ps, the eye height
+by 0.3 mV, the latency from 12.64 to 12.63 ns and the energy from 17.99 to 17.95 pJ/bit, of which 0.03 pJ/bit
+are the tree loads' own power, no longer counted.
 
 ### Chain at 800 mVppd
 
@@ -473,13 +483,15 @@ dark search was changed to keep a window that an end of the code range cuts.
 
 ### Energy
 
-Energy counts both supplies with the clock buffers, and the three other trees at the measured tree's power. The
-specification states it at tt.
+Energy counts both supplies with the clock buffers, and each tree once: the measured tree on its own supply and
+three copies of its power. The three tree loads, which copy the measured tree's input gates, sit on a supply of
+their own (vddq) that the figure leaves out. The specification states it at tt. The figures are from the
+clean-clone run on commit 672c5eb.
 
 | figure (lane, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| energy (pJ/bit) | 18.00 | 18.07 | 13.39 | 18.53 | at most 25 at tt |
-| power, both supplies (mW) | 180.0 | 180.7 | 133.9 | 185.3 | |
+| energy (pJ/bit) | 17.95 | 18.04 | 13.36 | 18.44 | at most 25 at tt |
+| power, both supplies and four trees (mW) | 179.5 | 180.4 | 133.6 | 184.4 | |
 | power of the measured tree (mW) | 2.31 | 1.98 | 2.00 | 2.63 | |
 
 ### Latency
