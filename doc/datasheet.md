@@ -420,27 +420,69 @@ ps later, so that both div2 phases are taken. The table gives the worse run.
 
 ### Converters and trees
 
-The tree bench drives the five converters and one tree8 with tree_rst from PWL sources through 50 ohm into CML
-latches held transparent, with the logic's capture flops and clock root as load. Tree timing figures are the least
-over the run.
+The converters c2c and c2c_ck share one input stage: two npn13G2 follower and diode level shifts with self-heating
+switched off (193 to 309 uW each, a shared rise of 2.1 to 3.5 K), an hv PMOS pair into rhigh loads, push-pull
+mirrors and a three-stage buffer. c2c_ck has no duty restorer and no loop, so a stopped clock leaves ck25 at a
+rail. The tree bench drives the five converters and one tree8 with tree_rst from PWL sources through 50 ohm into
+CML latches held transparent, with the logic's capture flops and clock root as load. Tree timing figures are the
+least over the run. The figures are from the clean-clone run on commit 672c5eb.
 
 | figure (tree, schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| data converter delay (ps) | 278.2 | 331.9 | 352.1 | 243.4 | |
-| clock converter delay, rising / falling (ps) | 280.1 / 281.9 | 338.6 / 344.5 | 346.6 / 352.3 | 238.3 / 237.6 | |
-| data against clock converter, worst edge (ps) | 4.6 | 15.8 | 8.9 | 8.2 | at most 20 |
-| first tree flop setup / hold (ps) | 201.2 / 185.6 | 198.8 / 167.1 | 194.5 / 181.9 | 187.0 / 198.6 | at least 100 |
-| divider slack (ps) | 145.9 | 126.1 | 126.6 | 159.3 | at least 100 |
-| retiming flop setup / hold (ps) | 191.6 / 179.5 | 183.6 / 176.9 | 182.9 / 177.3 | 194.7 / 185.7 | at least 100 |
-| word register setup / hold to the shift updates (ps) | 195.0 / 160.3 | 201.5 / 135.0 | 201.7 / 135.6 | 195.0 / 173.7 | at least 100 |
-| release setup / hold (ps) | 222.6 / 178.7 | 158.0 / 237.5 | 161.4 / 234.5 | 269.6 / 131.9 | at least 100 |
+| data converter delay (ps) | 259.8 | 306.1 | 323.8 | 248.2 | |
+| clock converter delay, rising / falling (ps) | 267.9 / 265.8 | 302.7 / 319.9 | 318.1 / 328.5 | 259.0 / 245.1 | |
+| data against clock converter, worst edge (ps) | 8.3 | 8.2 | 2.5 | 6.9 | at most 20 |
+| first tree flop setup / hold (ps) | 206.1 / 185.1 | 210.9 / 163.9 | 203.2 / 177.5 | 192.7 / 195.1 | at least 100 |
+| divider slack (ps) | 141.8 | 137.7 | 131.1 | 145.7 | at least 100 |
+| retiming flop setup / hold (ps) | 194.8 / 175.4 | 170.6 / 189.2 | 177.8 / 181.8 | 207.4 / 172.2 | at least 100 |
+| word register setup / hold to the shift updates (ps) | 199.2 / 156.1 | 186.8 / 148.7 | 195.4 / 141.3 | 208.5 / 160.1 | at least 100 |
+| release setup / hold (ps) | 222.5 / 178.5 | 156.3 / 239.4 | 160.2 / 235.9 | 269.6 / 131.4 | at least 100 |
 | tree 0's words wrong (words checked) | 0 (5) | 0 (5) | 0 (5) | 0 (5) | 0 (at least 4) |
-| clk312 period (ps) | 3211.6 | 3213.5 | 3218.6 | 3208.1 | |
 
-The clock converter is c2c_ck, whose duty restorer holds ck25's mean at its buffer's threshold (design note on the
-clock converter's duty under mismatch). The bench also runs at the X1 crossing (ss_cold with vdd at 2.625 V and
-vddl at 1.26 V, row tree_c2c_match_x1): the converters differ there by 17.6 ps against 20, with the data converter
-at 314.6 ps, and every other tree row is met, the least being the divider slack of 138.7 ps.
+The bench also runs at the X1 crossing (ss_cold with vdd at 2.625 V and vddl at 1.26 V, row tree_c2c_match_x1):
+the converters differ there by 1.8 ps against 20, with the data converter at 287.6 ps, and every other tree row
+is met, the least being the divider slack of 137.8 ps.
+
+### Converters over mismatch
+
+The converter bench drives the four data converters and c2c_ck from the CML latches that drive them in the slice
+(the demultiplexers' output latch, units 8, and div2's, units 16), each fed through 50 ohm with PRBS7 at 2.5 Gb/s
+from the project's generator and the 2.5 GHz clock, and loads them with four tree_load copies of the trees' inputs,
+tree_rst and the routes of cmos_deser. Each stream carries a whole PRBS7 period in the measured window, and the
+clock is held low for 2.2 ns once. Each corner runs 10 mismatch samples. ck25's window at each corner is the range
+of high phase over which the tree bench passed every row and word, found by moving ck25's duty in the tree bench
+(design notes on the trees' high-phase window). The figures are the least and greatest over the samples, from
+the clean-clone run on commit 672c5eb (schematic). Rows marked open are listed.
+
+| figure (converter, schematic, 10 samples) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| data against clock converter, worst edge (ps) | 10.8 to 25.4 | 11.8 to 26.8 | 6.5 to 31.8 | 12.5 to 26.1 | at most 20 (open) |
+| ck25 high phase, least to greatest (ps) | 180.9 to 211.0 | 189.0 to 240.5 | 183.0 to 241.2 | 166.9 to 200.1 | |
+| trees' window for ck25's high phase (ps) | 174 to 266 | 195 to 224 (open) | 191 to 231 (open) | 154 to 285 | |
+| data converters' fall minus rise delay (ps) | -24.4 to 25.0 | -38.9 to 14.8 | -35.7 to 24.5 | -9.1 to 35.3 | |
+| ck25 edges while the 2.5 GHz clock is held | 0 | 0 | 0 | 0 | 0 |
+
+### Clock stop and restart
+
+The clock bench runs the real clock path (the 5 GHz clock through 50 ohm into clk_buf, div2, samplers and
+demultiplexers, the five converters, tree_rst, tree 0 and three tree loads, with the capture flops as load), with
+PRBS7 at 10 Gb/s into the samplers. The supplies rise from zero with the clock static, the clock starts at
+155 ns, runs 85 periods, is held low for 100 periods (20 ns) and runs again. The bias core takes 62 to 126 ns over
+the corners to settle after the supplies, so edges are counted from 150 ns. After the restart the streams must
+keep their order and their PRBS7 position moved by exactly the lost bits, and tree 0's word boundary must move by
+the lost ck25 periods. The figures are from the clean-clone run on commit 672c5eb (schematic).
+
+| figure (clock, schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| ck25 / ck312 edges before the clock arrives | 0 / 0 | no value (open) | 0 / 0 | 0 / 0 | 0 |
+| ck25 / ck312 edges while the clock is still | 0 / 0 | no value (open) | 0 / 0 | 0 / 0 | 0 |
+| tree 0's words wrong after the start (words) | 0 (3) | no value | 0 (3) | 0 (3) | 0 (at least 3) |
+| stream bits wrong after the restart (bits) | 0 (148) | no value | 0 (148) | 0 (148) | 0 (at least 100) |
+| tree 0's words wrong after the restart (words) | 0 (3) | no value | 0 (3) | 0 (3) | 0 (at least 3) |
+
+At ss_hot the run stops with a time step too small at demux_b's clock-pair HBT on the restart's first edge (design
+note on the clock bench's time step). The same bench on the clock converter with the old three-inversion restorer
+counted 8, 4 and 11 ck25 edges before the clock at tt, ss_cold and ff_cold, and 28, 15 and 41 while it was still.
 
 ### Model agreement
 
