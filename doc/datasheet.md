@@ -713,8 +713,10 @@ lane deck under that fault).
 ## Open items
 
 The list of open items (signoff/pending) holds the rows that are not met, with their best figures and the attempts
-made, and the open findings. In the clean-clone CI run on commit ea799dd the rows not met were sd_asserted_20mv
-and sd_released_5mv (three ss_hot samples without a value, after four recorded attempts), so the configuration of
-the lane ended SIGNOFF OPEN, and that of stage 1 SIGNOFF PASS. Also open: the lane's release run, the CI time,
-and the passives' crossings, which signoff cannot hold as a row. The release sweep of the trees passed all 123 of
-its runs (record of sweeps).
+made, and the open findings. In the clean-clone run on commit 672c5eb the rows not met were converter matching and
+ck25's high phase over mismatch at ss_hot and ss_cold, every row of the clock bench at ss_hot (no value), the lane's
+integrator state at ss_hot, ss_cold and ff_cold, the lane's start at tt (two starts), and sd_asserted_20mv and
+sd_released_5mv on three ss_hot samples. Also open: a lane at ss_hot with 30 mVppd, which stops at a demultiplexer
+latch's clock-pair HBT, a tree row for the shift register's settling, the lane's release run, the CI time, and the
+passives' crossings, which signoff cannot hold as a row. The release sweep of the trees passed all 123 of its runs
+on the earlier converters (record of sweeps) and has not been run on the present ones.
