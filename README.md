@@ -37,7 +37,7 @@ figures of the offset, signal-detect, loop, ac, op, chain, channel and logic ben
 2026-12-21 on commit ea799dd.
 
 That run started at 05:00 UTC with nothing else on the machine but, for about two minutes, three operating-point
-runs of the lane deck. Its rows took 3726 s on 8 cores. signoff/lane.toml ended SIGNOFF FAIL there, because the lane took two starts at tt (row lane_starts), which was not yet listed; it is listed from commit 35f8a82 on. Every other row that it did not meet is listed in `signoff/pending` (CI prints it):
+runs of the lane deck. Its rows took 3726 s on 8 cores, and its planted faults were still running at 06:20 UTC, when this was written, so its whole time and the faults' verdicts are not recorded here. signoff/lane.toml ended SIGNOFF FAIL there, because the lane took two starts at tt (row lane_starts), which was not yet listed; it is listed from commit 35f8a82 on. Every other row that it did not meet is listed in `signoff/pending` (CI prints it):
 converter matching and ck25's high phase over mismatch, the clock bench at ss_hot, the lane's integrator state at
 three corners, the lane's start at tt and the signal-detect limits on three ss_hot samples. The commits after it
 move the integrator comparison from the model bench into the lane bench and change documents and the pending list.
