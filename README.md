@@ -83,7 +83,7 @@ The datasheet in doc/ gives every figure at each corner.
 | reset test on the synthesised netlist | 0 unknown of 89 bits | 0 (own row) | flow |
 | model eye height at stage 2's output from 25 mVppd | 160.5 mV (ss_hot) to 201.4 mV (ff_cold) | at least 140 mV (own row) | model |
 | amplitude for an estimated 1e-12, stretch row | 5.22 mVppd at tt, 5.65 mVppd at worst (ss_hot), with 228 uV rms of input noise at tt and 0.3 ps rms of assumed jitter | at most 10 mVppd (stretch) | model |
-| planted faults | 4 of 4 caught (retime_clock_swapped, search_centre_stale_edge, la_stage_load_short, stage1_dac_collectors_crossed) | every one | faults of both configurations |
+| planted faults | 4 of 4 caught in the run on ea799dd (retime_clock_swapped, search_centre_stale_edge, la_stage_load_short, stage1_dac_collectors_crossed); not recorded for the run on 672c5eb | every one | faults of both configurations |
 
 The CI run on commit c9454b0 had lost two fault verdicts to runs that did not end: the demux bench with the retime
 latch's clock crossed found no operating point at ff_cold, and the characterisation's lane deck stalled with
