@@ -25,8 +25,8 @@ the CML latches that wake at the restart after 20 ns of still clock are stiff ev
 The bench runs two decks. The power-up deck runs from zero to 155 ns with steps of 20 ps at most and writes its
 last point. The run deck holds every named node at that point while it finds its start, and runs the clock, the
 still period and the restart with the lane's 4 ps steps. The measurement joins the two tables at 155 ns.
-The ss_hot stop at the restart is open, and the bench fails there, so none of its rows has a value at ss_hot.
-These runs of the ss_hot run deck, from the same power-up point with the new c2c_ck, were tried:
+At ss_hot the run deck still stopped at the restart, and these runs of it, from the same power-up point with
+the new c2c_ck, were tried:
 
 | run deck | result |
 |---|---|
@@ -40,5 +40,10 @@ These runs of the ss_hot run deck, from the same power-up point with the new c2c
 The NaN comes from the self-heating of the demux latch's clock-pair HBT that turns on at the restart after
 20 ns off, and no integration setting removed it. Where the stop falls depends on small differences of the deck,
 as the lane's did at ss_hot before the converters' level-shift HBTs lost their self-heating (design review,
-finding R4-11). The runs with the clock held low counted no edge at ck25 or ck312 while the clock was still at
-ss_hot, read from the run's table up to the stop, but the bench gives no figure there.
+finding R4-11).
+
+Self-heating is now off on the clock-pair HBTs of every CML latch, with their dissipation stated in the cell
+(design note on the latches' clock-pair self-heating). With that change the bench ran through at ss_hot and met
+all ten of its rows, with no edge at ck25 or ck312 before the clock or while it was still, and 148 bits and three
+words right after the restart (`signoff sim signoff/lane.toml clock --corner ss_hot`, schematic, uncommitted
+working tree on commit d99af65).
