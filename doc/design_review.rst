@@ -444,9 +444,10 @@ stated, from the runs named in the design notes and in the record of the CI run 
      - serious
      - Self-heating is off on the converters' four level-shift HBTs (193 to 309 uW each, a shared rise of 2.1 to
        3.5 K, the data-dependent part under 1.5 mV of vbe), stated beside each device. The lane prints the starts
-       it used. A lane at ss_hot with 30 mVppd then stopped at demux_b's clock-pair HBT instead (listed).
-     - ``lane_starts`` at every corner: 1 at ss_hot, ss_cold and ff_cold, 2 at tt, where the operating point's
-       first start failed (listed).
+       it used. A lane at ss_hot with 30 mVppd then stopped at demux_b's clock-pair HBT instead, so self-heating
+       is off on the six HBTs of the CML latch too, with their dissipation (0.05 to 1.47 mW) stated in the cell.
+     - ``lane_starts`` at every corner: 1 at ss_hot, ss_cold and ff_cold, 2 at tt in the run on commit 672c5eb.
+       On commit 4fe37ae single lane runs at tt and at ss_hot with 30 mVppd took one start; no whole run yet.
 
 Lesser points of the same reading answered here: the lane's sampling instants now come from both samplers, and
 its eye margins and sampling error are the worse of the two (``sample_left_margin``, ``sample_right_margin`` and

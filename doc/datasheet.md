@@ -474,14 +474,16 @@ the lost ck25 periods. The figures are from the clean-clone run on commit 672c5e
 
 | figure (clock, schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| ck25 / ck312 edges before the clock arrives | 0 / 0 | no value (open) | 0 / 0 | 0 / 0 | 0 |
-| ck25 / ck312 edges while the clock is still | 0 / 0 | no value (open) | 0 / 0 | 0 / 0 | 0 |
-| tree 0's words wrong after the start (words) | 0 (3) | no value | 0 (3) | 0 (3) | 0 (at least 3) |
-| stream bits wrong after the restart (bits) | 0 (148) | no value | 0 (148) | 0 (148) | 0 (at least 100) |
-| tree 0's words wrong after the restart (words) | 0 (3) | no value | 0 (3) | 0 (3) | 0 (at least 3) |
+| ck25 / ck312 edges before the clock arrives | 0 / 0 | 0 / 0 (see below) | 0 / 0 | 0 / 0 | 0 |
+| ck25 / ck312 edges while the clock is still | 0 / 0 | 0 / 0 (see below) | 0 / 0 | 0 / 0 | 0 |
+| tree 0's words wrong after the start (words) | 0 (3) | 0 (3) | 0 (3) | 0 (3) | 0 (at least 3) |
+| stream bits wrong after the restart (bits) | 0 (148) | 0 (148) | 0 (148) | 0 (148) | 0 (at least 100) |
+| tree 0's words wrong after the restart (words) | 0 (3) | 0 (3) | 0 (3) | 0 (3) | 0 (at least 3) |
 
-At ss_hot the run stops with a time step too small at demux_b's clock-pair HBT on the restart's first edge (design
-note on the clock bench's time step). The same bench on the clock converter with the old three-inversion restorer
+In the run on commit 672c5eb the bench stopped at ss_hot with a time step too small at demux_b's clock-pair HBT on
+the restart's first edge (design note on the clock bench's time step). The ss_hot column comes from a single run of
+the bench at ss_hot on commit 4fe37ae, whose CML latches have no self-heating (`signoff sim signoff/lane.toml clock
+--corner ss_hot`, schematic); the other corners have not been run on that commit outside CI. The same bench on the clock converter with the old three-inversion restorer
 counted 8, 4 and 11 ck25 edges before the clock at tt, ss_cold and ff_cold, and 28, 15 and 41 while it was still.
 
 ### Model agreement
@@ -716,7 +718,8 @@ The list of open items (signoff/pending) holds the rows that are not met, with t
 made, and the open findings. In the clean-clone run on commit 672c5eb the rows not met were converter matching and
 ck25's high phase over mismatch at ss_hot and ss_cold, every row of the clock bench at ss_hot (no value), the lane's
 integrator state at ss_hot, ss_cold and ff_cold, the lane's start at tt (two starts), and sd_asserted_20mv and
-sd_released_5mv on three ss_hot samples. Also open: a lane at ss_hot with 30 mVppd, which stops at a demultiplexer
-latch's clock-pair HBT, a tree row for the shift register's settling, the lane's release run, the CI time, and the
+sd_released_5mv on three ss_hot samples. Commit 4fe37ae turns self-heating off in the CML latches, after which
+the clock bench at ss_hot, the lane at tt and a lane at ss_hot with 30 mVppd ran through from their first start in
+single runs; no whole run has been made on it. Also open: a tree row for the shift register's settling, the lane's release run, the CI time, and the
 passives' crossings, which signoff cannot hold as a row. The release sweep of the trees passed all 123 of its runs
 on the earlier converters (record of sweeps) and has not been run on the present ones.
