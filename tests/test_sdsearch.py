@@ -97,6 +97,50 @@ def test_limits_never_asserted():
         check_limits(Detector(21, 7))
 
 
+class Toggling:
+    """sd_raw toggling at the given times in ns from the data start.
+
+    Like the bench, it reports the first rise and, when asked for the fall, the first fall after it.
+    """
+
+    def __init__(self, moments_ns):
+        self.moments_ns = moments_ns
+
+    def __call__(self, segments, stop):
+        start = starts_ns(segments)[0]
+        rise = start + self.moments_ns[0]
+        fall = start + self.moments_ns[1] if stop == "fall" and len(self.moments_ns) > 1 else None
+        return Edges(rise, fall)
+
+
+def test_slow_detector_misses_the_assert_window():
+    """A detector that asserts 25 ns into the 20 ns of 20 mVppd, in the 5 mVppd segment.
+
+    Mutants: sd_assert_window_end.
+    """
+    slow = Detector(13.4, 7.6, delay_ns=24.0)
+    asserted, released, assert_ns, release_ns = check_limits(slow)
+    assert 25.0 < assert_ns < 30.0
+    assert not asserted and not released
+    assert release_ns is None
+    assert check_limits(Toggling([25.0]))[:2] == (False, False)
+
+
+def test_chattering_detector_misses_its_windows():
+    """A detector that rises at 4 ns and toggles every 0.8 ns after, while 20 mVppd is still applied.
+
+    Mutants: sd_assert_not_held.
+    """
+    chattering = Toggling([4.0 + 0.8 * index for index in range(45)])
+    asserted, released, assert_ns, release_ns = check_limits(chattering)
+    assert assert_ns == pytest.approx(4.0)
+    assert release_ns == pytest.approx(4.8 - 20.0)
+    assert not asserted and not released
+    # one fall only, still before the step, fails both as well
+    assert check_limits(Toggling([4.0, 19.9]))[:2] == (False, False)
+    assert check_limits(Toggling([4.0, 20.1]))[:2] == (True, True)
+
+
 # garbled responses
 
 @pytest.mark.parametrize("edges", [None, (10.0, None), Edges(None, 12.0), Edges(20.0, 12.0), Edges(-1.0, None),

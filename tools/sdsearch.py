@@ -171,7 +171,7 @@ def limit_segments(high=LIMIT_ASSERT, low=LIMIT_RELEASE, bits=LIMIT_BITS):
 
 
 def check_limits(response, high=LIMIT_ASSERT, low=LIMIT_RELEASE, bits=LIMIT_BITS):
-    """Whether sd_raw rises within the high segment and falls within the low one after it.
+    """Whether sd_raw rises within the high segment and stays high to its end, and falls within the low one.
 
     Returns (asserted, released, assert_ns, release_ns), the times counted from each segment's start. A run
     that never asserts raises, because its release would prove nothing.
@@ -182,7 +182,7 @@ def check_limits(response, high=LIMIT_ASSERT, low=LIMIT_RELEASE, bits=LIMIT_BITS
     if edges.rise_ns is None or edges.rise_ns < times[0]:
         raise SearchError(f"signal detect did not assert at {high} mVppd" if edges.rise_ns is None
                           else f"signal detect rose at {edges.rise_ns:.2f} ns, before the data started")
-    asserted = edges.rise_ns < times[1]
+    asserted = edges.rise_ns < times[1] and (edges.fall_ns is None or edges.fall_ns >= times[1])
     released = asserted and edges.fall_ns is not None and times[1] <= edges.fall_ns <= times[2]
     assert_ns = edges.rise_ns - times[0]
     release_ns = edges.fall_ns - times[1] if edges.fall_ns is not None else None

@@ -361,7 +361,8 @@ loop-sensitivity` on commit d45d25d with stage 1 extracted, record of sweeps).
 
 The sd bench runs rx_afe with sd_rect and sd_cmp, PRBS7 through the channel, at code 32 and in 2 mVppd steps. The
 sd_limits bench checks each of 10 mismatch samples a corner at its trimmed code. A sample passes when signal detect
-asserts within 20 ns at 20 mVppd and releases within 20 ns of the step from 20 to 5 mVppd.
+asserts within 20 ns at 20 mVppd, stays asserted until the step, and releases within 20 ns of the step from 20 to
+5 mVppd.
 
 | figure (sd and sd_limits, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
