@@ -149,7 +149,7 @@ built GDS by layout/plot.py (`make layout-plot`).
 | layout/ | the klayout.db script that draws stage 1, and its plot |
 | benches/ | ngspice decks, the command scripts that run them, and the model's characterisation |
 | tools/ | PRBS7 source and the measurements of the lane, tree, offset and signal detect |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, the planted faults in tests/faults/ and the bugs planted in the measurement code in tests/mutants/ |
 | signoff/ | lane.toml, stage1.toml for the drawn stage 1, the locked limits and the pending list |
 | doc/ | datasheet, design review, sweeps, design failure notes and plots |
 | .ci/ | the CI entry script, run in a clean clone |
