@@ -168,9 +168,10 @@ def ngspice(folder, name, text):
         sys.exit(f"error: ngspice {error}")
 
 
-def model_side(folder, header, netlist, amplitude):
+def model_side(folder, header, netlist, amplitude, deser=True):
     try:
-        params = characterise.characterise(folder / "char", header, netlist, os.environ, vin_mvppd=amplitude)
+        params = characterise.characterise(folder / "char", header, netlist, os.environ, vin_mvppd=amplitude,
+                                           deser=deser)
         bringup = logic.bringup(params, folder / "logic")
         latency = logic.latency_test(folder / "latency")
         eye = model_eye.model_eye(params, folder / "model", amplitude, bringup.code)
@@ -204,7 +205,8 @@ def main(argv=None):
         float(deckparts.environment("SIGNOFF_VIN_MVPPD"))
     vddl = float(deckparts.environment("SIGNOFF_VDDL"))
 
-    bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude)
+    # the model bench's rows need no word timing, so it leaves out the deserializer deck, half its time
+    bringup, eye, rtl_latency_ns = model_side(folder, header, netlist, amplitude, deser=not args.model_only)
     if args.model_only:
         return noise.budget_side(folder / "budget", header, netlist, folder / "char" / "slice_model.params", bringup.code)
 

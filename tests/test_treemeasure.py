@@ -193,9 +193,18 @@ def test_log_with_a_failed_step_fails(tmp_path):
     recovered = tmp_path / "recovered.log"
     recovered.write_text("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")
     tm.check_log(recovered)
+    recovered.write_text("Warning: singular matrix:  check nodes x and y\nWarning: Dynamic gmin stepping failed\n"
+                         "Warning: True gmin stepping failed\nNote: Source stepping completed\n")
+    tm.check_log(recovered)
+    recovered.write_text("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                         "Warning: source stepping failed\nNote: Transient op started\n"
+                         "Note: Transient op finished successfully\n")
+    tm.check_log(recovered)
     for line in ("doAnalyses: TRAN:  Timestep too small", "Warning: singular matrix:  check node x",
                  "Error: no such vector xdeser.xtree.rst",
-                 "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed"):
+                 "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed",
+                 "Warning: source stepping failed\nNote: Transient op started\nWarning: Transient op failed",
+                 "Note: Source stepping completed\nWarning: Dynamic gmin stepping failed"):
         bad = tmp_path / "bad.log"
         bad.write_text(f"Circuit: tree\n{line}\n")
         with pytest.raises(tm.MeasureError):

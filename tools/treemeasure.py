@@ -372,15 +372,18 @@ def measure(table, vdd, settle):
     return figures
 
 
-LOG_FAILURES = re.compile(r"singular matrix|timestep too small|could not be simulated|no such vector|^\s*error\b",
+LOG_FAILURES = re.compile(r"timestep too small|could not be simulated|no such vector|^\s*error\b",
                           re.IGNORECASE | re.MULTILINE)
-STEPPING = re.compile(r"stepping (completed|failed)", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+# each method that ngspice tries for an operating point ends in one of these, the transient op last of all
+STEPPING = re.compile(r"stepping (completed|failed)|transient op (finished successfully|failed)", re.IGNORECASE)
 
 
 def check_log(path):
-    """Fail on any ngspice error, and on an operating point whose last stepping method failed.
+    """Fail on any ngspice error, and on an operating point whose last method failed.
 
-    gmin stepping may fail and source stepping then complete, which leaves a valid operating point.
+    gmin stepping may fail and source stepping or the transient op then complete, which leaves a valid operating
+    point. A singular matrix is met on the way and fails the run only when no method completed.
     """
     try:
         text = Path(path).read_text(errors="replace")
@@ -389,9 +392,11 @@ def check_log(path):
     found = LOG_FAILURES.search(text)
     if found:
         raise MeasureError(f"{path}: the simulation reports '{found.group(0).strip()}'")
-    steps = STEPPING.findall(text)
+    steps = [completed or finished for completed, finished in STEPPING.findall(text)]
     if steps and steps[-1].lower() == "failed":
         raise MeasureError(f"{path}: the operating point's last stepping method failed")
+    if SINGULAR.search(text) and not steps:
+        raise MeasureError(f"{path}: the simulation reports 'singular matrix' and no stepping method completed")
 
 
 def main(argv=None):
