@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import deckparts  # noqa: E402
+from benches import deckparts, integrator  # noqa: E402
 from tools import lanemeasure, prbs, spicerun  # noqa: E402
 
 PARALLEL = 2
@@ -34,6 +34,8 @@ LOOP_INPUT_MV = [0, 2, 4, 6, 8, 10, 13, 16, 20, 25, 30, 40, 50, 65, 80, 100, 125
 LOOP_POLE_LIMIT_HZ = 2e6
 LOOP_CAP_HZ = 1e6
 HOLD_RESISTOR_OHM = 1e9
+# the code that the other decks hold
+BALANCED_CODE = 32
 
 # rectifier levels: differential peak of a 2.5 GHz square wave at stage 2's collectors
 SD_LEVELS_MV = [0, 15, 30, 45, 60, 80, 110, 160, 300]
@@ -477,6 +479,20 @@ def loop_transfer(folder, log, stage1_gain, vddl):
     return params, tables, figures
 
 
+def edge_area(folder, header, netlist, vddl, vin_mvppd):
+    """ef4's area at each data edge (mV ps) beyond the model's tanh chain, from its average with balanced data,
+    and that average (mV)."""
+    try:
+        average_mv, edges = integrator.balanced_average(folder, header, netlist, vddl, BALANCED_CODE, vin_mvppd,
+                                                        report=lambda line: None)
+    except integrator.IntegratorError as error:
+        raise CharacteriseError(f"balanced data: {error}") from None
+    if edges < 1:
+        raise CharacteriseError("the balanced pattern holds no edge")
+    period_ps = 2 * prbs.PERIOD * UNIT_PS
+    return average_mv * period_ps / edges, average_mv
+
+
 def rectifier(folder, vddl):
     """Rectifier curve against the square wave's peak, its filter and dc block, and the comparator's thresholds."""
     data = table(folder, "sd.dat")
@@ -659,7 +675,7 @@ SCALARS = [
     *[f"stage{k}_{name}" for k in range(1, STAGES + 1) for name in ("gain", "swing_mv", "pole1_ps", "pole2_ps")],
     *[f"follower{k}_{name}" for k in range(1, STAGES + 1) for name in ("gain", "delay_ps")],
     "loop_cap_pf", "loop_leak_mohm", "loop_input_pole_ns", "loop_rail_hi_mv", "loop_rail_lo_mv",
-    "win_hi_mv", "win_lo_mv", "sd_block_ns", "sd_filter_ns", "sd_assert_mv", "sd_release_mv",
+    "loop_edge_area_mv_ps", "win_hi_mv", "win_lo_mv", "sd_block_ns", "sd_filter_ns", "sd_assert_mv", "sd_release_mv",
     "sampler_offset_mv", "sampler_centre_ps", "sampler_aperture_ps", "clock_delay_ps", "data_delay_ps", "deser_delay_ps",
 ]
 TABLES = ["dac_mv", "sum_ctl_mv", "sum_mv", "loop_input_mv", "loop_current_ua", "sd_level_mv", "sd_rect_mv", "channel_pulse"]
@@ -742,6 +758,8 @@ def characterise(folder, header, netlist, corner_env=None, vin_mvppd=25.0, deser
     params.update(loop_params)
     tables.update(loop_tables)
     figures.update(loop_figures)
+    params["loop_edge_area_mv_ps"], figures["balanced_ef4_mv"] = edge_area(folder / "balanced", header, netlist,
+                                                                          vddl, vin_mvppd)
 
     copies, vectors = sampler_copies()
     sampler_stop = SAMPLER_CLOCK_PHASE_PS + SOURCE_HALF_EDGE_PS + SAMPLER_EXPECTED_PS + SAMPLER_SPAN_PS + SAMPLER_SETTLE_PS + 100

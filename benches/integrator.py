@@ -32,6 +32,9 @@ WARM_UP_PERIODS = 5
 # the period before must agree to this, or the trial fails
 SETTLE_MV = 0.05
 
+# balanced data for the model's edge area: PRBS7 and then its complement, read in the fourth 254-bit period
+BALANCED_WARM_UP_PERIODS = 3
+
 # added input offset for the null sweep, about 1 mV for 10 uA, so 230 mV of integrator at tt
 NULL_SWEEP_UA = 8
 NULL_STEP_UA = 0.5
@@ -135,8 +138,8 @@ def transient_control(code, vddl, stop, name):
     ])
 
 
-def read_drive(path, null, integrator_mv=None, warm_up=WARM_UP_PERIODS):
-    """The integrator and the loop amplifier's drive (ef4's average less null(integrator)) over the PRBS7 period
+def read_drive(path, null, integrator_mv=None, warm_up=WARM_UP_PERIODS, period=PERIOD):
+    """The integrator and the loop amplifier's drive (ef4's average less null(integrator)) over the pattern period
     after warm_up whole periods, which must agree with the period before to SETTLE_MV.
 
     The drive is read at ef4 and not as the integrator's drift, because fp - fn follows PRBS7's runs by about
@@ -145,14 +148,14 @@ def read_drive(path, null, integrator_mv=None, warm_up=WARM_UP_PERIODS):
     """
     if warm_up < 1:
         raise IntegratorError("the settling check needs a period before the one read")
-    start = AVERAGE_START + warm_up * PERIOD
+    start = AVERAGE_START + warm_up * period
     try:
         time, e4, control = offset.read_columns(path, 3)
         if integrator_mv is not None and abs(1e3 * control[0] - integrator_mv) > START_TOLERANCE_MV:
             raise IntegratorError(f"{path}: the integrator starts at {1e3 * control[0]:.3f} mV, not {integrator_mv:.3f} mV")
-        before, _ = offset.period_average(time, e4, start - PERIOD, PERIOD, 1)
-        e4_mean, _ = offset.period_average(time, e4, start, PERIOD, 1)
-        control_mean, _ = offset.period_average(time, control, start, PERIOD, 1)
+        before, _ = offset.period_average(time, e4, start - period, period, 1)
+        e4_mean, _ = offset.period_average(time, e4, start, period, 1)
+        control_mean, _ = offset.period_average(time, control, start, period, 1)
     except OSError as error:
         raise IntegratorError(f"cannot read {path}: {error.strerror or error}") from None
     except offset.OffsetError as error:
@@ -257,6 +260,51 @@ def equilibrium(folder, header, netlist, vddl, code, amplitude_mvppd, model_mv=N
     except (spicerun.SpiceError, OSError, ValueError) as error:
         raise IntegratorError(str(error)) from None
     return result
+
+
+def balanced_bits(count):
+    """count bits of PRBS7 followed by its complement, repeated: PRBS7's runs and edges, as many ones as zeros."""
+    period = prbs.prbs7(prbs.PERIOD)
+    pattern = period + [1 - bit for bit in period]
+    return [pattern[index % len(pattern)] for index in range(count)]
+
+
+def pattern_edges(pattern):
+    """Edges of a repeated pattern in one of its periods."""
+    return sum(bit != pattern[index - 1] for index, bit in enumerate(pattern))
+
+
+def balanced_average(folder, header, netlist, vddl, code, amplitude_mvppd, report=None):
+    """ef4's average (mV) with balanced data at the dark integrator of code, and the edges a pattern period holds.
+
+    A symmetric chain holds this average at the dark level's few uV, so what is left is the chain's own duty
+    distortion and the asymmetry of its edges, which the held PRBS7 trials see on top of PRBS7's extra one.
+    """
+    report = report or (lambda line: print(line, file=sys.stderr))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vddl = float(vddl)
+    pattern = balanced_bits(2 * prbs.PERIOD)
+    period = len(pattern) / prbs.BIT_RATE
+    try:
+        dark, _ = dark_point(folder, header, netlist, vddl, code)
+        dark_mv = 1e3 * (dark[INTEGRATOR[0]] - dark[INTEGRATOR[1]])
+        stop = AVERAGE_START + (BALANCED_WARM_UP_PERIODS + 1) * period + 0.05e-9
+        source = folder / "balanced_tia.inc"
+        prbs.write_pattern_source(source, balanced_bits(math.ceil((stop - LEAD_IN) * prbs.BIT_RATE) + 2),
+                                  amplitude_mvppd, lead_in=LEAD_IN)
+        cards = held_cards(dark, dark_mv)
+        control = transient_control(code, vddl, stop, "balanced")
+        trimming.run_started(folder, "balanced",
+                             lambda start: trimming.afe_deck(header, netlist, vddl, control, source, f"{start}\n{cards}"),
+                             trimming.TRANSIENT_STARTS)
+        trial = read_drive(folder / "balanced.dat", lambda mv: 0.0, dark_mv, BALANCED_WARM_UP_PERIODS, period)
+    except IntegratorError:
+        raise
+    except (spicerun.SpiceError, OSError, ValueError) as error:
+        raise IntegratorError(str(error)) from None
+    report(f"balanced data at code {code}: ef4 average {trial.drive_mv:.4f} mV, integrator {trial.integrator_mv:.3f} mV")
+    return trial.drive_mv, pattern_edges(pattern)
 
 
 def error_pct(model_mv, transistor_mv):

@@ -15,7 +15,7 @@ module ofs_amp_model
   real input_mv [0:MAX_TABLE-1];
   real current_ua [0:MAX_TABLE-1];
   int points;
-  real cap_pf, leak_mohm, alpha, rail_hi_mv, rail_lo_mv, dt;
+  real cap_pf, leak_mohm, alpha, rail_hi_mv, rail_lo_mv, edge_area_mv_ps, dt;
   real filtered_mv, previous_mv;
   bit fine;
 
@@ -44,6 +44,7 @@ module ofs_amp_model
     alpha = pole_alpha(dt, 1000.0 * lookup("loop_input_pole_ns"));
     rail_hi_mv = lookup("loop_rail_hi_mv");
     rail_lo_mv = lookup("loop_rail_lo_mv");
+    edge_area_mv_ps = lookup("loop_edge_area_mv_ps");
     // +integrator_mv=X starts the integrator at a state found by an earlier run
     if ($value$plusargs("integrator_mv=%f", ctl_mv))
       ctl_mv = limit(ctl_mv, rail_lo_mv, rail_hi_mv);
@@ -69,10 +70,15 @@ module ofs_amp_model
     assert (added_offset_mv >= -20.0 && added_offset_mv <= 20.0)
       else $error("ofs_amp_model: added loop offset %f mV outside +/-20 mV", added_offset_mv);
     average_mv = sense_mv;
-    // A limited output moves its average only through the time of its zero crossings, so the coarse view
-    // gives the part of the bit before the crossing the previous bit's level.
-    if (!fine && (sense_mv > 0.0) != (previous_mv > 0.0))
-      average_mv += (previous_mv - sense_mv) * crossing_ps / BIT_PS;
+    if ((sense_mv > 0.0) != (previous_mv > 0.0)) begin
+      // A limited output moves its average only through the time of its zero crossings, so the coarse view
+      // gives the part of the bit before the crossing the previous bit's level.
+      if (!fine)
+        average_mv += (previous_mv - sense_mv) * crossing_ps / BIT_PS;
+      // The tanh stages are symmetric, so the chain's own duty distortion and edge asymmetry, measured on the
+      // transistors with balanced data, are added as an area at each edge.
+      average_mv += edge_area_mv_ps / dt;
+    end
     previous_mv = sense_mv;
     filtered_mv += alpha * (average_mv - filtered_mv);
     assert (!$isunknown(loop_en))

@@ -411,3 +411,22 @@ def test_deck_without_a_second_start_keeps_its_failure(tmp_path, monkeypatch):
     with pytest.raises(CharacteriseError, match="first failure"):
         characterise.retry_start(tmp_path, "char_x", "x_done = 1", CharacteriseError("first failure"))
     assert decks == []
+
+
+# edge area from balanced data
+
+@pytest.mark.parametrize("average_mv", [0.5, -0.3])
+def test_edge_area_from_the_balanced_average(monkeypatch, tmp_path, average_mv):
+    monkeypatch.setattr(characterise.integrator, "balanced_average", lambda *args, **kwargs: (average_mv, 126))
+    area, average = characterise.edge_area(tmp_path, "header.spice", "cells.spice", 1.2, 25.0)
+    assert area == pytest.approx(average_mv * 25400 / 126)
+    assert average == average_mv
+
+
+def test_failed_balanced_run_fails(monkeypatch, tmp_path):
+    def fail(*args, **kwargs):
+        raise characterise.integrator.IntegratorError("balanced.dat: ef4's average still moves")
+
+    monkeypatch.setattr(characterise.integrator, "balanced_average", fail)
+    with pytest.raises(CharacteriseError, match="balanced data: .*still moves"):
+        characterise.edge_area(tmp_path, "header.spice", "cells.spice", 1.2, 25.0)

@@ -2,6 +2,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -224,3 +225,71 @@ def test_trial_outside_the_null_sweep_fails():
 def test_bad_null_sweep_fails(name):
     with pytest.raises(IntegratorError):
         integrator.null_line(CASES / name)
+
+
+# balanced data
+
+def test_balanced_bits_hold_prbs7_and_its_complement():
+    bits = integrator.balanced_bits(300)
+    assert sum(bits[:254]) == 127
+    assert bits[127:254] == [1 - bit for bit in bits[:127]]
+    assert bits[254:300] == bits[:46]
+    assert integrator.pattern_edges(bits[:254]) == 126
+
+
+def test_pattern_edges_count_the_wrap():
+    assert integrator.pattern_edges([1, 1, 0, 0]) == 2
+    assert integrator.pattern_edges([1, 0, 0]) == 2
+    assert integrator.pattern_edges([1, 1]) == 0
+
+
+def balanced_table(path, level_mv, drift_mv_per_ns=0.0, control_mv=-1.0):
+    """ef4 at level_mv with a whole-period ripple, from t=0 past the fourth 25.4 ns period."""
+    period_ns = 25.4
+    lines = []
+    for step in range(0, 10400):
+        time_ns = step * 0.01
+        ripple = 0.2 * numpy.sin(2 * numpy.pi * time_ns / period_ns)
+        e4 = (level_mv + ripple + drift_mv_per_ns * time_ns) * 1e-3
+        lines.append(f"{time_ns * 1e-9:.9e} {e4:.9e} {control_mv * 1e-3:.9e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def balanced_run(tmp_path, monkeypatch, level_mv, drift_mv_per_ns=0.0):
+    dark = {**DARK, "xafe.ctln": 1.601}
+
+    def run(folder, name, text, marker=None):
+        if name == "integrator_op":
+            shutil.copy(CASES / "integrator_null.dat", Path(folder) / "integrator_null.dat")
+        elif name == "balanced":
+            assert "v(xafe.ctlp)=1.6 " in text + " " and "tran 1p 102.6500n" in text
+            balanced_table(Path(folder) / "balanced.dat", level_mv, drift_mv_per_ns)
+        return ""
+
+    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(spicerun, "read_op", lambda path: dark)
+    return integrator.balanced_average(tmp_path, "header.spice", "cells.spice", 1.2, 32, 25.0, report=lambda line: None)
+
+
+@pytest.mark.parametrize("level_mv", [0.486, -0.308])
+def test_balanced_average_known_answer(tmp_path, monkeypatch, level_mv):
+    average_mv, edges = balanced_run(tmp_path, monkeypatch, level_mv)
+    assert average_mv == pytest.approx(level_mv, abs=2e-4)
+    assert edges == 126
+
+
+def test_unsettled_balanced_average_fails(tmp_path, monkeypatch):
+    with pytest.raises(IntegratorError, match="still moves"):
+        balanced_run(tmp_path, monkeypatch, 0.4, drift_mv_per_ns=0.01)
+
+
+def test_missing_balanced_table_fails(tmp_path, monkeypatch):
+    def run(folder, name, text, marker=None):
+        if name == "integrator_op":
+            shutil.copy(CASES / "integrator_null.dat", Path(folder) / "integrator_null.dat")
+        return ""
+
+    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(spicerun, "read_op", lambda path: DARK)
+    with pytest.raises(IntegratorError, match="cannot read .*balanced.dat"):
+        integrator.balanced_average(tmp_path, "header.spice", "cells.spice", 1.2, 32, 25.0, report=lambda line: None)

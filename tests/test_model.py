@@ -25,7 +25,7 @@ def synthetic_params(path, **changes):
     params = {
         "channel_pulse_step_ps": 1.0, "channel_peak_ps": 105.0,
         "loop_cap_pf": 0.2, "loop_leak_mohm": 18.0, "loop_input_pole_ns": 40.0,
-        "loop_rail_hi_mv": 620.0, "loop_rail_lo_mv": -830.0, "win_hi_mv": 250.0, "win_lo_mv": -230.0,
+        "loop_rail_hi_mv": 620.0, "loop_rail_lo_mv": -830.0, "loop_edge_area_mv_ps": 0.0, "win_hi_mv": 250.0, "win_lo_mv": -230.0,
         "sd_block_ns": 5.0, "sd_filter_ns": 3.0, "sd_assert_mv": 38.0, "sd_release_mv": -4.0,
         "sampler_offset_mv": 0.0, "sampler_centre_ps": -5.0, "sampler_aperture_ps": 20.0,
         "clock_delay_ps": 15.0, "data_delay_ps": 30.0, "deser_delay_ps": 5450.0,
@@ -171,3 +171,15 @@ def test_loop_follows_an_offset_with_data(model):
     sensitivity = 280 * 0.5 * 2 / (100 * 0.5)
     expected = 0.4 * sensitivity / (sensitivity * 1.7 / 800 + 1 / (18e6 * 2.5e-6 / 0.150))
     assert low["integrator_mv"] - high["integrator_mv"] == pytest.approx(expected, rel=0.3)
+
+
+@pytest.mark.parametrize("area", [50.0, -50.0])
+def test_edge_area_moves_the_integrator_against_it(model, tmp_path, area):
+    # PRBS7's 64 edges in 127 bits add 50 mV ps x 0.504 / 100 ps = 0.25 mV to ef4's average, which the loop
+    # cancels at the same sensitivity and leak as an input offset
+    _, _, plain = run(model, view="coarse", vin_mvppd=25, stop_ns=8000)
+    params = synthetic_params(tmp_path / "edge.params", loop_edge_area_mv_ps=area)
+    _, _, moved = run(model, params=params, view="coarse", vin_mvppd=25, stop_ns=8000)
+    sensitivity = 280 * 0.5 * 2 / (100 * 0.5)
+    expected = -area * 64 / 127 / 100 / (sensitivity * 1.7 / 800 + 1 / (18e6 * 2.5e-6 / 0.150))
+    assert moved["integrator_mv"] - plain["integrator_mv"] == pytest.approx(expected, rel=0.3)

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from tools.prbs import bit_starts, nrz_corners, nrz_source, prbs7, write_nrz_source
+from tools.prbs import bit_starts, nrz_corners, nrz_source, prbs7, write_nrz_source, write_pattern_source
 
 
 def parse_pwl(text):
@@ -109,3 +109,20 @@ def test_include_file(tmp_path):
     assert sum(line.startswith("v") for line in lines) == 2
     assert bits == prbs7(30)
     assert len(starts) == 30
+
+
+def test_pattern_include_file(tmp_path):
+    path = tmp_path / "pattern.inc"
+    starts = write_pattern_source(path, [1, 1, 0, 1], 20.0, lead_in=1e-9)
+    positive, negative = path.read_text().split("vtian")
+    times, volts = parse_pwl(positive[positive.index("pwl"):].strip())
+    assert max(volts) == pytest.approx(0.01) and min(volts) == pytest.approx(-0.01)
+    assert sum(abs(later - earlier) > 0 for earlier, later in zip(volts, volts[1:])) == 1 + 2
+    assert negative.startswith(" tian 0 pwl(")
+    assert starts == pytest.approx([1e-9, 1.1e-9, 1.2e-9, 1.3e-9])
+
+
+@pytest.mark.parametrize("bits", [[], [1, 2, 0]])
+def test_bad_pattern_fails(tmp_path, bits):
+    with pytest.raises(ValueError):
+        write_pattern_source(tmp_path / "bad.inc", bits, 20.0)

@@ -99,10 +99,26 @@ def write_nrz_source(path, count, amplitude_mvppd, positive_node="tiap", negativ
     The 50 ohm source resistors belong to the deck.
     """
     source = nrz_source(count, amplitude_mvppd, **options)
+    write_sources(path, source, positive_node, negative_node)
+    return source.bits, source.starts
+
+
+def write_pattern_source(path, bits, amplitude_mvppd, positive_node="tiap", negative_node="tian",
+                         bit_rate=BIT_RATE, rise_20_80=RISE_20_80, lead_in=LEAD_IN):
+    """write_nrz_source for a given list of bits in place of PRBS7; returns the bits' start times."""
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise ValueError("a pattern needs one or more bits of 0 or 1")
+    times, volts = nrz_corners(bits, amplitude_mvppd, bit_rate, rise_20_80, lead_in)
+    source = NrzSource(list(bits), bit_starts(len(bits), bit_rate, lead_in), pwl_text(times, volts),
+                       pwl_text(times, volts, scale=-1.0))
+    write_sources(path, source, positive_node, negative_node)
+    return source.starts
+
+
+def write_sources(path, source, positive_node, negative_node):
     with open(path, "w") as handle:
         handle.write(f"v{positive_node} {positive_node} 0 {source.positive}\n")
         handle.write(f"v{negative_node} {negative_node} 0 {source.negative}\n")
-    return source.bits, source.starts
 
 
 def main(argv=None):
