@@ -607,7 +607,9 @@ clean-clone CI run on commit ea799dd.
 model/ holds one SystemVerilog module for each analog block under the top slice_model. benches/characterise.py
 simulates the blocks at the corner and writes the parameters into the run folder, where the model reads it at the
 start of the run. A coarse view steps once a bit for the logic's training runs, and a fine view steps once a
-picosecond for waveforms and eyes. The loop averages the limited output, as the circuit does. Besides the figures
+picosecond for waveforms and eyes. The loop averages the limited output, as the circuit does. The tanh stages
+carry no duty distortion, so the loop adds an area at each zero crossing of ef4, taken from the transistors' ef4
+average with balanced data (PRBS7 followed by its complement) at the dark integrator. Besides the figures
 below, the model takes the channel's pulse response, the DAC's 64 input-referred levels, the summing pair's and the
 loop amplifier's transfer curves and the rectifier's curve as tables.
 
