@@ -436,7 +436,8 @@ stated, from the runs named in the design notes and in the record of the CI run 
      - serious
      - The lane sets ctlp and the MIM's inner node by ``.ic`` alone and checks the start in the table it writes.
        A short transistor bench finds the with-data equilibrium by held transients from ``.ic`` starts.
-     - ``integrator_state`` at every corner (lane bench), met at tt and missed at the other three (listed).
+     - ``integrator_state`` at every corner (lane bench), met at every corner since the model carries the
+       chain's duty distortion from balanced data, 0.2 to 4.4 % in single lane runs on commit bfac129.
        The budget part of R4-10 is not answered here.
    * - R4-11
      - Lane runs at ss_hot that differed from CI's only in the clock's phase or the input's amplitude stopped

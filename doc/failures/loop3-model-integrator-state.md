@@ -36,4 +36,4 @@ The characterisation runs one held transient with the balanced pattern at code 3
 | ss_cold | -0.319 | -61.75 | -63.22 | 2.3 |
 | ff_cold | +0.495 | -88.46 | -88.66 | 0.2 |
 
-The model's states come from the model bench on commit f86a6c4 at each corner, and the transistors' from the failure's searches (schematic with stage 1 extracted). The remaining error of up to 4.4 % was not traced further.
+The model's states come from the model bench on commit f86a6c4 at each corner, and the transistors' from the failure's searches (schematic with stage 1 extracted). The lane bench on commit bfac129 (`signoff sim signoff/lane.toml lane`, one run a corner, schematic with stage 1 extracted) gives the same states and meets integrator_state at every corner, with 4.39 % at tt, 4.43 % at ss_hot, 2.31 % at ss_cold and 0.22 % at ff_cold, and every other lane row met. The remaining error of up to 4.4 % was not traced further.
