@@ -8,8 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import sd as detect  # noqa: E402
 from benches import trim as trimming  # noqa: E402
-from tools import offset, prbs  # noqa: E402
+from tools import offset, prbs, sdsearch, spicerun  # noqa: E402
 
 # coarse null sweep of the added offset current, then a fine one around the crossing
 COARSE_UA = (-400, 400, 50)
@@ -106,12 +107,15 @@ def data_average(folder, header, netlist, vddl, code, current, name, amplitude=A
     return mean
 
 
-def residual_sample(folder, header, netlist, vddl):
+def trim_sample(folder, header, netlist, vddl):
     found = trimming.trim(folder, header, netlist, vddl)
     print(f"sample code {found.code} edges {found.edges[0]} {found.edges[1]} status {found.status}")
     if found.status != "ok":
         raise offset.OffsetError(f"the trim search failed ({found.status})")
+    return found
 
+
+def residual_sample(folder, header, netlist, vddl, found):
     target, control = trimming.closed_point(Path(folder) / "table.dat", found.code)
     current, added, output = null_sweep(folder, header, netlist, vddl, found.code, True)
     x0 = offset.crossing(added, output)
@@ -125,7 +129,7 @@ def residual_sample(folder, header, netlist, vddl):
             try:
                 return x + shift, data_average(folder, header, netlist, vddl, found.code, (x + shift - intercept) / slope, name)
             except offset.OffsetError as error:
-                print(f"retry {name}: {error}")
+                print(f"retry {name} ({spicerun.attempt_note(error)})")
         raise offset.OffsetError(f"no operating point for the data transients at {1e3 * x:.3f} mV")
 
     # step outward from the null until the with-data average brackets the target
@@ -139,7 +143,21 @@ def residual_sample(folder, header, netlist, vddl):
         tried.append(average(x))
     tried.sort()
     x_star, x0, residual = offset.residual([x for x, _ in tried], [a for _, a in tried], target, added, output)
-    return found, x_star, x0, residual, target, control
+    return x_star, x0, residual, target, control
+
+
+# The limit transients run the real clock buffer and samplers on o4 with their clock held at one level by dc
+# sources at the clock pads, so the samplers load o4 as in the lane without switching. Signal detect taps
+# stage 2 and never sees the clock, and a running 5 GHz clock would set the time step of every 60 ns run; a
+# running clock was also tried on the stiff ss_hot samples and stopped as the held one did. The trim sweep and
+# the residual decks have neither clock nor samplers: 30 fF stand in for the samplers' data pairs, because a
+# latch held in regeneration is bistable and failed the null sweep's operating point on a tt sample.
+def limits_sample(folder, header, netlist, vddl, code):
+    response = detect.Response(header, netlist, folder, code, vddl, detect.RELTOL)
+    try:
+        return sdsearch.check_limits(response)
+    except sdsearch.SearchError as error:
+        raise offset.OffsetError(f"signal-detect limits at code {code}: {error}") from None
 
 
 def sensitivity(folder, header, netlist, vddl, amplitude):
@@ -158,7 +176,7 @@ def chain_offset(folder, header, netlist, vddl):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="residual input offset of rx_afe on one mismatch sample")
+    parser = argparse.ArgumentParser(description="residual input offset and signal-detect limits of rx_afe on one mismatch sample")
     parser.add_argument("--chain-offset", action="store_true", help="only the chain's offset at code 32, loop held")
     parser.add_argument("--sensitivity", action="store_true", help="only the loop's sensitivity at $SIGNOFF_VIN_MVPPD")
     args = parser.parse_args(argv)
@@ -173,7 +191,10 @@ def main(argv=None):
             amplitude = float(trimming.environment("SIGNOFF_VIN_MVPPD"))
             print(f"average_per_mv = {sensitivity(folder, header, netlist, vddl, amplitude):.4f}")
             return 0
-        found, x_star, x0, residual, target, control = residual_sample(folder, header, netlist, vddl)
+        # one trim serves both the residual and the signal-detect limits
+        found = trim_sample(folder, header, netlist, vddl)
+        x_star, x0, residual, target, control = residual_sample(folder, header, netlist, vddl, found)
+        asserted, released, assert_ns, release_ns = limits_sample(folder, header, netlist, vddl, found.code)
     except offset.OffsetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -187,6 +208,11 @@ def main(argv=None):
     print(f"null_point_mv = {1e3 * x0:.4f}")
     print(f"residual_mv = {1e3 * residual:.4f}")
     print(f"residual_abs_mv = {1e3 * abs(residual):.4f}")
+    print(f"sd_asserted_at_{sdsearch.LIMIT_ASSERT} = {int(asserted)}")
+    print(f"sd_assert_time_ns = {assert_ns:.3f}")
+    print(f"sd_released_at_{sdsearch.LIMIT_RELEASE} = {int(released)}")
+    if release_ns is not None:
+        print(f"sd_release_time_ns = {release_ns:.3f}")
     return 0
 
 

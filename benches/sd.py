@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Signal detect on rx_afe: PRBS7 of stepped amplitude through the channel, sd_raw watched for its edges.
 
-As the sd bench it searches the assert and release amplitudes. With --limits it checks one mismatch sample at
-the limits only, asserted at 20 mVppd and released at 5 mVppd. A mismatch sample runs at the code that the
-logic's trim search finds on it.
+The sd bench searches the assert and release amplitudes. A mismatch sample runs at the code that the logic's
+trim search finds on it. The offset bench runs the limit check on its own trim through Response.
 """
 
 import argparse
@@ -28,6 +27,11 @@ NOMINAL_CODE = 32
 RELTOL = 1e-3
 STEP_RAW = "sd_step.raw"
 
+# On ss_hot mismatch samples 4 and 9 the limit transient stopped at 4.92 and 4.52 ns with a time step too small and
+# every node NaN, from both starts, at the same instant with KLU or a raised itl4. Held to 5 ps it ran both through
+# at about twice the CPU time, so the finer step is a retry after such a stop, not the default.
+FINE_STEP_PS = 5
+
 
 def trim_code(header, netlist, folder, vddl):
     """The code that the logic's search finds on this sample, from a table of operating points."""
@@ -40,8 +44,10 @@ def trim_code(header, netlist, folder, vddl):
     return found.code
 
 
-def deck(name, header, netlist, source, code, end_ns, stop, vddl, reltol=None, start=GMIN_FIRST, initial=""):
+def deck(name, header, netlist, source, code, end_ns, stop, vddl, reltol=None, start=GMIN_FIRST, initial="",
+         max_step_ps=None):
     half = vddl / 2
+    limit = f" 0 {max_step_ps:g}p" if max_step_ps else ""
     tolerance = f"option reltol={reltol:g}\n" if reltol else ""
     fall = f"""if rise_s < {end_ns - 0.01}e-9
   delete all
@@ -100,7 +106,7 @@ xsysd sd_raw vdd 0 sync_gate
 
 .control
 {tolerance}stop when v(sd_raw) > {half}
-tran 20p {end_ns:.3f}n
+tran 20p {end_ns:.3f}n{limit}
 let rise_s = time[length(time)-1]
 let rise_sd = v(sd_raw)[length(time)-1]
 echo "rise_s = $&rise_s"
@@ -191,18 +197,25 @@ class Response:
         return spicerun.cards(final_point(raw), ".ic", skip=("v-sweep", "code"))
 
     def transient(self, name, text):
-        """Runs text(start, initial) from both starts, then once from the stepped start."""
+        """Runs text(start, initial, max_step_ps) from both starts, after a time step too small once more at the
+        fine step, then once from the stepped start."""
         try:
-            return run_started(self.folder, name, lambda start: text(start, ""), TRANSIENT_STARTS)
+            return run_started(self.folder, name, lambda start: text(start, "", None), TRANSIENT_STARTS)
         except OffsetError as error:
-            first = str(error)
-        print(f"retry {name} from the code sweep: {first}", file=sys.stderr)
+            failures = [str(error)]
+        if re.search(r"timestep too small", failures[0], re.I):
+            print(f"retry {name} at a {FINE_STEP_PS} ps step ({spicerun.attempt_note(failures[0])})", file=sys.stderr)
+            try:
+                return run_ngspice(self.folder, f"{name}_fine", text(GMIN_FIRST, "", FINE_STEP_PS))
+            except OffsetError as error:
+                failures.append(f"at a {FINE_STEP_PS} ps step: {error}")
+        print(f"retry {name} from the code sweep ({spicerun.attempt_note(failures[-1])})", file=sys.stderr)
         if self.held is None:
             self.held = self.stepped_start()
         try:
-            return run_ngspice(self.folder, f"{name}_held", text(GMIN_FIRST, self.held))
+            return run_ngspice(self.folder, f"{name}_held", text(GMIN_FIRST, self.held, None))
         except OffsetError as error:
-            raise sdsearch.SearchError(f"{first}; from the code sweep: {error}") from None
+            raise sdsearch.SearchError(f"{'; '.join(failures)}; from the code sweep: {error}") from None
 
     def __call__(self, segments, stop):
         self.count += 1
@@ -211,8 +224,9 @@ class Response:
         times, volts = sdsearch.source_corners(segments)
         source.write_text(f"vtiap tiap 0 {prbs.pwl_text(times, volts)}\nvtian tian 0 {prbs.pwl_text(times, volts, scale=-1.0)}\n")
         end_ns = sdsearch.starts_ns(segments)[-1]
-        text = self.transient(name, lambda start, initial: deck(
-            name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl, self.reltol, start, initial))
+        text = self.transient(name, lambda start, initial, step: deck(
+            name, self.header, self.netlist, source, self.code, end_ns, stop, self.vddl, self.reltol, start, initial,
+            step))
 
         half = self.vddl / 2
         rise = edge(text, "rise", end_ns, True, half)
@@ -224,7 +238,6 @@ class Response:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--limits", action="store_true", help="check the limits only, for mismatch samples")
     parser.add_argument("--code", type=int, help="trim code for a hand run, in place of the trim search")
     args = parser.parse_args(argv)
 
@@ -245,20 +258,12 @@ def main(argv=None):
     response = Response(header, netlist, folder, code, vddl, RELTOL)
 
     try:
-        if args.limits:
-            asserted, released, assert_ns, release_ns = sdsearch.check_limits(response)
-            print(f"asserted_at_{sdsearch.LIMIT_ASSERT} = {int(asserted)}")
-            print(f"assert_time_ns = {assert_ns:.3f}")
-            print(f"released_at_{sdsearch.LIMIT_RELEASE} = {int(released)}")
-            if release_ns is not None:
-                print(f"release_time_ns = {release_ns:.3f}")
-        else:
-            assert_mvppd, release_mvppd, hysteresis_db = sdsearch.search(response)
-            print(f"assert_mvppd = {assert_mvppd:g}")
-            print(f"deassert_mvppd = {release_mvppd:g}")
-            print(f"hysteresis_db = {hysteresis_db:.3f}")
+        assert_mvppd, release_mvppd, hysteresis_db = sdsearch.search(response)
     except sdsearch.SearchError as error:
         sys.exit(f"error: {error}")
+    print(f"assert_mvppd = {assert_mvppd:g}")
+    print(f"deassert_mvppd = {release_mvppd:g}")
+    print(f"hysteresis_db = {hysteresis_db:.3f}")
     return 0
 
 

@@ -122,6 +122,10 @@ def run_started(folder, name, deck, starts):
         raise OffsetError(str(error)) from None
 
 
+# Every code is solved, though rx_ctrl's search reads about 14. The codes it asks follow from the answers, so a
+# sweep of those alone needs the search to drive ngspice point by point. Solved after the fact in the order asked,
+# the 14 codes of tt sample 1 took 17 CPU s against 25 to 40 s for the 64 (same flags at every code), but 10 of
+# the 14 points needed gmin stepping after a jump of up to 32 codes, where the 64-code sweep steps from a neighbour.
 def sweep_control(vddl, name="table", downward=False):
     span = f"{CODES - 1} 0 -1" if downward else f"0 {CODES - 1} 1"
     return "\n".join([
@@ -134,22 +138,16 @@ def sweep_control(vddl, name="table", downward=False):
     ])
 
 
-def partial_rows(path):
-    """The rows that a sweep wrote before it stopped, by code."""
+def ascending_rows(path):
+    """The rows of a whole sweep, in either direction, by rising code."""
     try:
         columns = read_columns(path, 5)
-    except (OSError, OffsetError):
-        return {}
-    return {round(row[0]): row for row in zip(*columns)}
-
-
-def merge_sweeps(upward, downward):
-    """Codes from the upward sweep up to where it stopped, the rest from the downward one."""
-    rows = {**downward, **upward}
-    missing = [code for code in range(CODES) if code not in rows]
-    if missing:
-        raise OffsetError(f"no operating point from either side at code {missing[0]}")
-    return [rows[code] for code in range(CODES)]
+    except OSError as error:
+        raise OffsetError(f"{path}: {error.strerror or error}") from None
+    rows = sorted(zip(*columns))
+    if [row[0] for row in rows] != [float(code) for code in range(CODES)]:
+        raise OffsetError(f"{path}: the sweep holds {len(rows)} points, not codes 0 to {CODES - 1}")
+    return rows
 
 
 def parse_table(path, vddl):
@@ -194,19 +192,20 @@ def trim(folder=None, header=None, netlist=None, vddl=None):
     header = header or environment("SIGNOFF_HEADER")
     netlist = netlist or environment("SIGNOFF_NETLIST")
     vddl = float(vddl or environment("SIGNOFF_VDDL"))
-    # a code that fails from its neighbour's solution is solved afresh, and with noopiter that failed at tt
-    # sample 2, code 46, so the sweep's retry is the other side's sweep from the plain Newton start
+    # A code that fails from its neighbour's solution is solved afresh, and with noopiter that failed at tt sample
+    # 2, code 46, so the retry is a whole sweep down from code 63 from the plain Newton start. A sweep that failed
+    # gives no row, since a failed operating point leaves the vectors of the point before it in place.
     try:
         run_ngspice(folder, "trim", afe_deck(header, netlist, vddl, sweep_control(vddl), start=NEWTON_FIRST))
     except OffsetError as error:
-        # a code that fails from below is stepped to once more from above
-        print(f"retry trim from code 63: {error}")
-        upward = partial_rows(folder / "table.dat")
+        print(f"retry trim from code 63 ({spicerun.attempt_note(error)})")
+        for name in ("table.dat", "table_down.dat"):
+            (folder / name).unlink(missing_ok=True)
         try:
             run_ngspice(folder, "trim_down", afe_deck(header, netlist, vddl, sweep_control(vddl, "table_down", True), start=NEWTON_FIRST))
         except OffsetError as again:
-            print(f"trim from code 63: {again}")
-        rows = merge_sweeps(upward, partial_rows(folder / "table_down.dat"))
+            raise OffsetError(f"the trim sweep failed from both ends: {error}; from code 63: {again}") from None
+        rows = ascending_rows(folder / "table_down.dat")
         (folder / "table.dat").write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
     return search(parse_table(folder / "table.dat", vddl))
 

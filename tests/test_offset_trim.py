@@ -92,24 +92,70 @@ def test_closed_point_of_a_code():
         trim.closed_point(CASES / "offset_table_short.dat", 33)
 
 
-def rows(codes):
-    return {code: (float(code), 1.2, 0.0, 0.1, -0.001) for code in codes}
+def write_sweep(path, codes, high):
+    path.write_text("".join(f"{code:.1f} {high:.1f} 0.0 {0.5 - 0.01 * code:.4f} -0.001\n" for code in codes))
 
 
-def test_sweeps_merge_from_both_sides():
-    merged = trim.merge_sweeps(rows(range(0, 4)), rows(range(63, 2, -1)))
-    assert [row[0] for row in merged] == [float(code) for code in range(64)]
+class Sweeps:
+    """Stands in for ngspice on the trim decks: each sweep writes the rows given and passes or fails."""
+
+    def __init__(self, upward, downward):
+        self.plans = {"trim": ("table.dat", *upward), "trim_down": ("table_down.dat", *downward)}
+        self.names = []
+
+    def __call__(self, folder, name, text):
+        self.names.append(name)
+        file, codes, high, fails = self.plans[name]
+        if codes is not None:
+            write_sweep(Path(folder) / file, codes, high)
+        if fails:
+            raise OffsetError(f"{name}.log: timestep too small")
+        return "log"
 
 
-def test_code_failed_from_both_sides_fails():
-    with pytest.raises(OffsetError, match="code 4"):
-        trim.merge_sweeps(rows(range(0, 4)), rows(range(63, 4, -1)))
+def test_failed_sweep_gives_no_row(logic, monkeypatch, tmp_path):
+    # the upward sweep stops at code 28 with ofs_hi set on every row it wrote, the downward one has it clear
+    sweeps = Sweeps((range(0, 28), 1.2, True), (range(63, -1, -1), 0.0, False))
+    monkeypatch.setattr(trim, "run_ngspice", sweeps)
+    found = trim.trim(tmp_path, "header", "netlist", 1.2)
+    assert sweeps.names == ["trim", "trim_down"]
+    assert logic == [[(code, 0, 0) for code in range(64)]]
+    assert found.code == 33
+    assert trim.closed_point(tmp_path / "table.dat", 10)[1] == pytest.approx(0.4)
 
 
-def test_partial_rows_of_a_stopped_sweep():
-    found = trim.partial_rows(CASES / "offset_table_short.dat")
-    assert 14 not in found and len(found) == 63
-    assert trim.partial_rows(CASES / "offset_absent.dat") == {}
+def test_both_sweeps_failed_fails_though_together_whole(logic, monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "run_ngspice", Sweeps((range(0, 28), 1.2, True), (range(63, 27, -1), 0.0, True)))
+    with pytest.raises(OffsetError, match="failed from both ends"):
+        trim.trim(tmp_path, "header", "netlist", 1.2)
+    assert logic == []
+
+
+def test_upward_sweep_alone_serves(logic, monkeypatch, tmp_path):
+    sweeps = Sweeps((range(0, 64), 1.2, False), (range(63, -1, -1), 0.0, False))
+    monkeypatch.setattr(trim, "run_ngspice", sweeps)
+    trim.trim(tmp_path, "header", "netlist", 1.2)
+    assert sweeps.names == ["trim"]
+    assert logic == [[(code, 1, 0) for code in range(64)]]
+
+
+def test_stale_downward_table_is_not_read(logic, monkeypatch, tmp_path):
+    # a downward run that wrote nothing must not leave an earlier run's table in use
+    write_sweep(tmp_path / "table_down.dat", range(63, -1, -1), 0.0)
+    monkeypatch.setattr(trim, "run_ngspice", Sweeps((range(0, 28), 1.2, True), (None, 0.0, False)))
+    with pytest.raises(OffsetError):
+        trim.trim(tmp_path, "header", "netlist", 1.2)
+    assert logic == []
+
+
+def test_downward_rows_by_rising_code(tmp_path):
+    write_sweep(tmp_path / "down.dat", range(63, -1, -1), 0.0)
+    rows = trim.ascending_rows(tmp_path / "down.dat")
+    assert [row[0] for row in rows] == [float(code) for code in range(64)]
+    assert rows[5][3] == pytest.approx(0.45)
+    write_sweep(tmp_path / "short.dat", range(63, 0, -1), 0.0)
+    with pytest.raises(OffsetError, match="63 points"):
+        trim.ascending_rows(tmp_path / "short.dat")
 
 
 def test_trim_outside_signoff_fails(monkeypatch):

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -61,15 +62,17 @@ def test_transient_runs_at_the_looser_tolerance():
 class FakeRuns:
     """Stands in for ngspice: plain starts pass or fail, the code sweep leaves a raw file, a held run gives a log."""
 
-    def __init__(self, plain_fails=True, raw="sd_step.raw", sweep_fails=False, held_fails=False):
+    def __init__(self, plain_fails=True, raw="sd_step.raw", sweep_fails=False, held_fails=False, fine_fails=True,
+                 cause="doAnalyses: TRAN:  Timestep too small; time = 4.91844e-09"):
         self.plain_fails, self.raw, self.sweep_fails, self.held_fails = plain_fails, raw, sweep_fails, held_fails
+        self.fine_fails, self.cause = fine_fails, cause
         self.decks = {}
 
     def started(self, folder, name, deck, starts):
         from tools.offset import OffsetError
         self.decks[name] = deck(starts[0])
         if self.plain_fails:
-            raise OffsetError(f"{name} failed from every start: timestep too small")
+            raise OffsetError(f"{name} failed from every start: /run/{name}.log: {self.cause}")
         return log("sd_rise.log")
 
     def single(self, folder, name, text):
@@ -81,7 +84,9 @@ class FakeRuns:
             if self.raw:
                 (Path(folder) / "sd_step.raw").write_text((CASES / self.raw).read_text())
             return ""
-        if self.held_fails:
+        if name.endswith("_fine") and self.fine_fails:
+            raise OffsetError(f"{name}.log: timestep too small")
+        if name.endswith("_held") and self.held_fails:
             raise OffsetError(f"{name}.log: timestep too small")
         return log("sd_rise.log")
 
@@ -109,7 +114,7 @@ def test_failed_starts_retry_held_at_the_sweep_end(monkeypatch, tmp_path):
     edges = respond(monkeypatch, tmp_path, runs, calls=2)
     assert [found.rise_ns for found in edges] == [pytest.approx(56.9985)] * 2
     # one sweep serves every run
-    assert sorted(runs.decks) == ["sd1", "sd1_held", "sd2", "sd2_held", "sd_step"]
+    assert sorted(runs.decks) == ["sd1", "sd1_fine", "sd1_held", "sd2", "sd2_fine", "sd2_held", "sd_step"]
     assert "dc vcode 32 34 1" in runs.decks["sd_step"]
     held = runs.decks["sd2_held"]
     cards = held[held.index(".ic "):held.index(".control")]
@@ -130,8 +135,27 @@ def test_failed_sweep_fails_the_run(monkeypatch, tmp_path):
 
 
 def test_failed_held_run_names_every_failure(monkeypatch, tmp_path):
-    with pytest.raises(SearchError, match="sd1 failed from every start.*from the code sweep: sd1_held.log"):
+    with pytest.raises(SearchError, match="sd1 failed from every start.*at a 5 ps step: sd1_fine.log.*"
+                                          "from the code sweep: sd1_held.log"):
         respond(monkeypatch, tmp_path, FakeRuns(held_fails=True))
+
+
+def test_time_step_stop_runs_again_at_the_fine_step(monkeypatch, tmp_path, capsys):
+    runs = FakeRuns(fine_fails=False)
+    edges = respond(monkeypatch, tmp_path, runs)
+    assert edges[0].rise_ns == pytest.approx(56.9985)
+    assert sorted(runs.decks) == ["sd1", "sd1_fine"]
+    assert re.search(r"(?m)^tran 20p [\d.]+n 0 5p$", runs.decks["sd1_fine"])
+    assert re.search(r"(?m)^tran 20p [\d.]+n$", runs.decks["sd1"])
+    assert ".ic " not in runs.decks["sd1_fine"]
+    # the superseded attempt's ngspice line must not reach the bench's output
+    assert "Timestep too small" not in capsys.readouterr().err
+
+
+def test_failed_operating_point_skips_the_fine_step(monkeypatch, tmp_path):
+    runs = FakeRuns(cause="1 of 1 operating points failed gmin and source stepping")
+    respond(monkeypatch, tmp_path, runs)
+    assert sorted(runs.decks) == ["sd1", "sd1_held", "sd_step"]
 
 
 @pytest.mark.parametrize("raw", [None, "op_divider.sp", "offset_garbled.dat"])
@@ -155,3 +179,10 @@ def test_final_point_of_a_cut_sweep(tmp_path):
     path.write_text((CASES / "sd_step.raw").read_text().rsplit("\n", 3)[0] + "\n")
     with pytest.raises(SearchError, match="3 points of 5 variables"):
         final_point(path)
+
+
+def test_limit_check_is_the_offset_bench_own():
+    from benches.sd import main
+    with pytest.raises(SystemExit) as stopped:
+        main(["--limits"])
+    assert stopped.value.code == 2

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -131,3 +132,30 @@ def test_cards_leave_out_internal_and_skipped_nodes():
         spicerun.cards({"a": 1.0}, skip=["a"])
     with pytest.raises(SpiceError):
         spicerun.cards({"a": 1.0}, ".option")
+
+
+# retry lines
+@pytest.mark.parametrize("message, note", [
+    ("/run/sd1.log: doAnalyses: TRAN:  Timestep too small; time = 4.91844e-09", "sd1.log: time step too small"),
+    ("/run/trim.log: 1 of 64 operating points failed gmin and source stepping", "trim.log: no operating point"),
+    ("null failed from every start: /run/null.log: dc simulation(s) aborted; /run/null_start1.log: op failed",
+     "null.log, null_start1.log: no operating point"),
+    ("/run/data0.log: tran simulation(s) aborted", "data0.log: analysis stopped"),
+    ("/run/data0.log: no '# done' line", "data0.log: failed"),
+])
+def test_attempt_note_names_the_log_and_cause(message, note):
+    assert spicerun.attempt_note(SpiceError(message)) == note
+
+
+def test_retry_line_passes_signoff_error_scan(tmp_path):
+    lines = []
+
+    def fake(folder, name, text, marker=None):
+        if text == "first":
+            raise SpiceError(f"/run/{name}.log: doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+        return "log"
+
+    spicerun.run_started(tmp_path, "sd1", lambda start: start, ["first", "second"], report=lines.append, runner=fake)
+    assert lines == ["retry sd1 from another start (sd1.log: time step too small)"]
+    assert not re.search(r"Timestep too small|simulation\(s\) aborted|interrupted due to error|^\s*(Error|error:)",
+                         lines[0])

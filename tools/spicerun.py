@@ -50,6 +50,26 @@ def check_log(text, what="ngspice", returncode=0, marker=None):
         raise SpiceError(f"{what}: no '{marker}' line")
 
 
+# what stopped an attempt, in words of the project's own
+CAUSES = (
+    (re.compile(r"timestep too small", re.I), "time step too small"),
+    (re.compile(r"stepping|op failed|no convergence", re.I), "no operating point"),
+    (re.compile(r"aborted|interrupted", re.I), "analysis stopped"),
+)
+
+
+def attempt_note(error):
+    """A failed attempt for a retry line: its log's name and what stopped it.
+
+    A retry that passes must not print ngspice's own error line, because signoff reads that line in a bench's
+    output as a failed run. The log of the attempt stays in the run folder.
+    """
+    text = str(error)
+    logs = re.findall(r"[\w.-]+\.log", text)
+    cause = next((words for pattern, words in CAUSES if pattern.search(text)), "failed")
+    return f"{', '.join(dict.fromkeys(logs)) or 'run'}: {cause}"
+
+
 def run(folder, name, text, marker=None):
     """Write NAME.sp into folder, run it there and return its log's text."""
     folder = Path(folder)
@@ -76,7 +96,7 @@ def run_started(folder, name, deck, starts, marker=None, report=print, runner=No
         except SpiceError as error:
             failures.append(str(error))
             if index < len(starts) - 1:
-                report(f"retry {name} from another start: {error}")
+                report(f"retry {name} from another start ({attempt_note(error)})")
     raise SpiceError(f"{name} failed from every start: {'; '.join(failures)}")
 
 

@@ -360,8 +360,9 @@ loop-sensitivity` on commit d45d25d with stage 1 extracted, record of sweeps).
 ### Signal detect
 
 The sd bench runs rx_afe with sd_rect and sd_cmp, PRBS7 through the channel, at code 32 and in 2 mVppd steps. The
-sd_limits bench checks each of 10 mismatch samples a corner at its trimmed code. A sample passes when signal detect
-asserts within 20 ns at 20 mVppd and releases within 20 ns of the step from 20 to 5 mVppd.
+offset bench checks each of 10 mismatch samples a corner at the code that its own trim finds, which the sd_limits
+bench of the runs below found by trimming each sample a second time. A sample passes when signal detect asserts
+within 20 ns at 20 mVppd and releases within 20 ns of the step from 20 to 5 mVppd.
 
 | figure (sd and sd_limits, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
@@ -370,8 +371,9 @@ asserts within 20 ns at 20 mVppd and releases within 20 ns of the step from 20 t
 | hysteresis (dB) | 6.02 | 4.86 | 4.86 | 4.44 | at least 2 |
 | samples asserted at 20 and released at 5 mVppd | 10 of 10 | 7 of 10, open | 10 of 10 | 10 of 10 | every sample |
 
-At ss_hot samples 4, 9 and 10 gave no value, because their limit transient stopped with a time step too small at
-stage 1's DAC switch (xqs2n) from each start.
+At ss_hot samples 4, 9 and 10 gave no value, because their limit transient stopped with a time step too small from
+each start. The offset bench now runs such a transient once more at a 5 ps step (design note on the limit
+transient's NaN stop).
 
 ### Gain and bandwidth
 
