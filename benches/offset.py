@@ -147,10 +147,10 @@ def residual_sample(folder, header, netlist, vddl, found):
 
 
 # The limit transients run the real clock buffer and samplers on o4 with their clock held at one level by dc
-# sources at the clock pads, so the samplers load o4 as in the lane without switching. Signal detect taps
-# stage 2 and never sees the clock, and a running 5 GHz clock would set the time step of every 60 ns run; a
-# running clock was also tried on the stiff ss_hot samples and stopped as the held one did. The trim sweep and
-# the residual decks have neither clock nor samplers: 30 fF stand in for the samplers' data pairs, because a
+# sources at the clock pads, so the samplers load o4 as in the lane without switching. Signal detect taps stage 2
+# and never sees the clock, and a running 5 GHz clock would set the time step of every 42 ns run. A running clock
+# was also tried on the stiff ss_hot samples, and they stopped as with the held one. The trim sweep and the
+# residual decks have neither clock nor samplers. There 30 fF stand in for the samplers' data pairs, because a
 # latch held in regeneration is bistable and failed the null sweep's operating point on a tt sample.
 def limits_sample(folder, header, netlist, vddl, code):
     response = detect.Response(header, netlist, folder, code, vddl, detect.RELTOL)
