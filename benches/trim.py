@@ -193,20 +193,29 @@ def trim(folder=None, header=None, netlist=None, vddl=None):
     netlist = netlist or environment("SIGNOFF_NETLIST")
     vddl = float(vddl or environment("SIGNOFF_VDDL"))
     # A code that fails from its neighbour's solution is solved afresh, and with noopiter that failed at tt sample
-    # 2, code 46, so the retry is a whole sweep down from code 63 from the plain Newton start. A sweep that failed
-    # gives no row, since a failed operating point leaves the vectors of the point before it in place.
-    try:
-        run_ngspice(folder, "trim", afe_deck(header, netlist, vddl, sweep_control(vddl), start=NEWTON_FIRST))
-    except OffsetError as error:
-        print(f"retry trim from code 63 ({spicerun.attempt_note(error)})")
-        for name in ("table.dat", "table_down.dat"):
-            (folder / name).unlink(missing_ok=True)
+    # 2, code 46, so the first retry is a whole sweep down from code 63 from the plain Newton start. On ff_cold
+    # sample 1 a point failed every stepping in both, and the upward sweep from gmin stepping (noopiter) solved
+    # every code, so that is the last. A sweep that failed gives no row, since a failed operating point leaves the
+    # vectors of the point before it in place.
+    sweeps = (("trim", "table", False, NEWTON_FIRST, ""), ("trim_down", "table_down", True, NEWTON_FIRST, "from code 63"),
+              ("trim_gmin", "table_gmin", False, GMIN_FIRST, "from gmin stepping"))
+    failures = []
+    for name, table, downward, start, retry in sweeps:
+        if failures:
+            print(f"retry trim {retry} ({spicerun.attempt_note(failures[-1])})")
+        for stale in ("table.dat", f"{table}.dat"):
+            (folder / stale).unlink(missing_ok=True)
         try:
-            run_ngspice(folder, "trim_down", afe_deck(header, netlist, vddl, sweep_control(vddl, "table_down", True), start=NEWTON_FIRST))
-        except OffsetError as again:
-            raise OffsetError(f"the trim sweep failed from both ends: {error}; from code 63: {again}") from None
-        rows = ascending_rows(folder / "table_down.dat")
-        (folder / "table.dat").write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+            run_ngspice(folder, name, afe_deck(header, netlist, vddl, sweep_control(vddl, table, downward), start=start))
+        except OffsetError as error:
+            failures.append(str(error))
+            continue
+        rows = ascending_rows(folder / f"{table}.dat")
+        if table != "table":
+            (folder / "table.dat").write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+        break
+    else:
+        raise OffsetError(f"the trim sweep failed from every start: {'; '.join(failures)}")
     return search(parse_table(folder / "table.dat", vddl))
 
 

@@ -99,12 +99,15 @@ def write_sweep(path, codes, high):
 class Sweeps:
     """Stands in for ngspice on the trim decks: each sweep writes the rows given and passes or fails."""
 
-    def __init__(self, upward, downward):
-        self.plans = {"trim": ("table.dat", *upward), "trim_down": ("table_down.dat", *downward)}
+    def __init__(self, upward, downward, gmin=(None, 0.0, True)):
+        self.plans = {"trim": ("table.dat", *upward), "trim_down": ("table_down.dat", *downward),
+                      "trim_gmin": ("table_gmin.dat", *gmin)}
         self.names = []
+        self.decks = {}
 
     def __call__(self, folder, name, text):
         self.names.append(name)
+        self.decks[name] = text
         file, codes, high, fails = self.plans[name]
         if codes is not None:
             write_sweep(Path(folder) / file, codes, high)
@@ -124,11 +127,24 @@ def test_failed_sweep_gives_no_row(logic, monkeypatch, tmp_path):
     assert trim.closed_point(tmp_path / "table.dat", 10)[1] == pytest.approx(0.4)
 
 
-def test_both_sweeps_failed_fails_though_together_whole(logic, monkeypatch, tmp_path):
-    monkeypatch.setattr(trim, "run_ngspice", Sweeps((range(0, 28), 1.2, True), (range(63, 27, -1), 0.0, True)))
-    with pytest.raises(OffsetError, match="failed from both ends"):
+def test_every_sweep_failed_fails_though_together_whole(logic, monkeypatch, tmp_path):
+    sweeps = Sweeps((range(0, 28), 1.2, True), (range(63, 27, -1), 0.0, True), (range(0, 64), 0.0, True))
+    monkeypatch.setattr(trim, "run_ngspice", sweeps)
+    with pytest.raises(OffsetError, match="failed from every start"):
         trim.trim(tmp_path, "header", "netlist", 1.2)
+    assert sweeps.names == ["trim", "trim_down", "trim_gmin"]
     assert logic == []
+
+
+def test_last_sweep_from_gmin_stepping_serves_alone(logic, monkeypatch, tmp_path):
+    # both earlier sweeps wrote all 64 rows before they were declared failed
+    sweeps = Sweeps((range(0, 64), 1.2, True), (range(63, -1, -1), 1.2, True), (range(0, 64), 0.0, False))
+    monkeypatch.setattr(trim, "run_ngspice", sweeps)
+    trim.trim(tmp_path, "header", "netlist", 1.2)
+    assert logic == [[(code, 0, 0) for code in range(64)]]
+    assert ".option noopiter" in sweeps.decks["trim_gmin"]
+    assert "noopiter" not in sweeps.decks["trim"] and "noopiter" not in sweeps.decks["trim_down"]
+    assert "dc vcode 0 63 1" in sweeps.decks["trim_gmin"]
 
 
 def test_upward_sweep_alone_serves(logic, monkeypatch, tmp_path):
