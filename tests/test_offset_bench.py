@@ -45,6 +45,8 @@ def chain(tmp_path, monkeypatch):
     module.run_search = run_search
     module.BenchError = RuntimeError
     monkeypatch.setitem(sys.modules, "benches.search_table", module)
+    # the signal-detect limits at the found code have tests of their own
+    monkeypatch.setattr(bench, "limits_sample", lambda folder, header, netlist, vddl, code: (1, 1, 7.0, 12.0))
 
     def run(offset_v, target_v, argv=(), fail=()):
         settings.write_text(json.dumps({"offset_v": offset_v, "target_v": target_v, "sensitivity": SENSITIVITY,
