@@ -395,7 +395,7 @@ Findings on the trained slice
 -----------------------------
 
 The slice as built to the specification was reviewed again, with what-if runs in scratch copies and a whole CI
-run. The table gives the findings that the converter and lane work answers. The figures are schematic unless
+run. The table gives the findings that the converter, lane and mismatch-bench work answers. The figures are schematic unless
 stated, from the runs named in the design notes and in the record of the CI run in README.md.
 
 .. list-table::
@@ -418,14 +418,15 @@ stated, from the runs named in the design notes and in the record of the CI run 
        trees' word boundary moved (design note on the self-biased restorer).
      - The clock bench at every corner (power-up with the clock arriving after the supplies, 20 ns still, restart),
        rows ``clock_start_*``, ``clock_still_*`` and ``clock_restart_*``, and ``converter_clock_held`` on 10
-       mismatch samples a corner. At ss_hot the clock bench gives no value (listed).
+       mismatch samples a corner. In the clean-clone run on commit 336576d every corner counted 0 edges before the
+       clock and while it was still, and the words after the start and the restart were right.
    * - R4-5
      - The converter-matching and tree rows had no mismatch samples. The input stage's near-latching diode loads
        let mismatch set ck25's high phase (117 to 296 ps at ss_hot) and the data converters' rise and fall skew.
      - serious
      - The diode loads and their cross-coupled pair are replaced by rhigh loads in the stage that c2c and c2c_ck
-       share. ck25's high phase over 10 samples spread from 189.6 to 241.8 ps at ss_hot, against 117 to 296 ps
-       before, which is still outside the trees' window there, and the data converters' skew under mismatch
+       share. ck25's high phase over 10 samples spread from 189.2 to 239.2 ps at ss_hot in the run on commit
+       336576d, against 117 to 296 ps before, which is still outside the trees' window there, and the data converters' skew under mismatch
        (-40 to 35 ps) sets the matching. Both rows miss and are listed with their attempts.
      - The converter bench, 10 samples at every corner: ``converter_match`` and the window rows
        ``converter_ck25_high_min_*`` and ``converter_ck25_high_max_*``, whose bounds come from the tree bench's
@@ -447,8 +448,41 @@ stated, from the runs named in the design notes and in the record of the CI run 
        3.5 K, the data-dependent part under 1.5 mV of vbe), stated beside each device. The lane prints the starts
        it used. A lane at ss_hot with 30 mVppd then stopped at demux_b's clock-pair HBT instead, so self-heating
        is off on the six HBTs of the CML latch too, with their dissipation (0.05 to 1.47 mW) stated in the cell.
-     - ``lane_starts`` at every corner: 1 at ss_hot, ss_cold and ff_cold, 2 at tt in the run on commit 672c5eb.
-       On commit 4fe37ae single lane runs at tt and at ss_hot with 30 mVppd took one start; no whole run yet.
+     - ``lane_starts`` at every corner: 1 at every corner in the clean-clone run on commit 336576d, against 2 at
+       tt in the run on commit 672c5eb.
+   * - R4-6
+     - Signal detect over mismatch stopped with a time step too small on ss_hot samples 4, 9 and 10, and ngspice
+       named stage 1's DAC switch xqs2n.
+     - serious
+     - The named switch is not the cause. At the stop every device of stage 1 reads NaN, and with self-heating off
+       on the 14 switch, fixed-unit and dummy HBTs (6.7 uW to 257 uW each) sample 4 stopped 30 fs later (design
+       note on the limit transient's NaN stop). A limit transient that stops this way runs once more with its
+       time step held to 5 ps, which runs sample 4 through; samples 9 and 10 now run from their first start.
+     - ``sd_asserted_20mv`` and ``sd_released_5mv`` on 10 samples at every corner, from the offset bench. In
+       single-corner runs of the offset bench on commits a907116 to d275cff every one of the 40 samples gave a
+       value and met both rows.
+   * - R4-8
+     - Each mismatch sample was trimmed twice, once by the offset bench and once by sd_limits, and a trim table
+       could take rows from a sweep that had been declared failed.
+     - serious
+     - The offset bench trims each sample once and prints the residual offset and the signal-detect limits at
+       the found code. The sd_limits bench is removed. A failed sweep gives no row, and a third sweep upward from
+       gmin stepping runs when both Newton-start sweeps fail. A table of only the codes that the search asks for
+       was measured on tt sample 1 (17 against 25 to 40 CPU seconds) and not kept, because the order of those
+       codes is known only from the search's answers and 10 of the 14 points needed gmin stepping.
+     - tests/test_offset_limits.py and tests/test_offset_trim.py. On tt sample 1 the merged bench took 139 CPU
+       seconds against 181 for the two benches before.
+   * - R4-9
+     - No known-answer test covered the tree's ten timing figures, the offset bench's printed residual or the
+       signal-detect windows.
+     - serious
+     - Known-answer tests on a synthetic tree run with each worst edge placed first and last, an end-to-end
+       offset case on a held chain of either sign of offset, and a slow and a chattering detector. The chattering
+       case found that a detector falling again inside the 20 mVppd segment was counted as asserted, which is
+       mended in tools/sdsearch.py.
+     - tests/test_tree_figures.py, tests/test_offset_bench.py and tests/test_sdsearch.py, and
+       tests/test_mutants.py, which applies each of 17 planted measurement bugs in tests/mutants/ to a copy and
+       requires the tests that name it to fail.
 
 Lesser points of the same reading answered here: the lane's sampling instants now come from both samplers, and
 its eye margins and sampling error are the worse of the two (``sample_left_margin``, ``sample_right_margin`` and
