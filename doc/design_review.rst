@@ -394,9 +394,9 @@ Findings in the flow of rx_ctrl
 Findings on the trained slice
 -----------------------------
 
-The slice as built to the specification was reviewed again, with what-if runs in scratch copies and a whole CI
-run. The table gives the findings that the converter, lane and mismatch-bench work answers. The figures are schematic unless
-stated, from the runs named in the design notes and in the record of the CI run in README.md.
+The slice as built to the specification was reviewed again, with what-if runs in scratch copies and a whole CI run.
+The table gives the findings that the converter, lane and mismatch-bench work answers. The figures are schematic
+unless stated, from the runs named in the design notes and in the record of the CI run in README.md.
 
 .. list-table::
    :header-rows: 1
