@@ -172,13 +172,15 @@ def test_missing_null_sweep_fails(tmp_path, monkeypatch):
         integrator.equilibrium(tmp_path, "header.spice", "cells.spice", 1.2, 32, 25.0, 70.0, report=lambda line: None)
 
 
-def test_missing_transient_table_fails(tmp_path, monkeypatch):
-    def run(folder, name, text, marker=None):
-        if name == "integrator_op":
-            shutil.copy(CASES / "integrator_null.dat", Path(folder) / "integrator_null.dat")
-        return ""
+def null_table_only(folder, name, text, marker=None):
+    """A run that writes the null sweep's table and no transient's."""
+    if name == "integrator_op":
+        shutil.copy(CASES / "integrator_null.dat", Path(folder) / "integrator_null.dat")
+    return ""
 
-    monkeypatch.setattr(spicerun, "run", run)
+
+def test_missing_transient_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "run", null_table_only)
     monkeypatch.setattr(spicerun, "read_op", lambda path: DARK)
     with pytest.raises(IntegratorError, match="cannot read .*integrator0.dat"):
         integrator.equilibrium(tmp_path, "header.spice", "cells.spice", 1.2, 32, 25.0, 70.0, report=lambda line: None)
@@ -284,12 +286,7 @@ def test_unsettled_balanced_average_fails(tmp_path, monkeypatch):
 
 
 def test_missing_balanced_table_fails(tmp_path, monkeypatch):
-    def run(folder, name, text, marker=None):
-        if name == "integrator_op":
-            shutil.copy(CASES / "integrator_null.dat", Path(folder) / "integrator_null.dat")
-        return ""
-
-    monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(spicerun, "run", null_table_only)
     monkeypatch.setattr(spicerun, "read_op", lambda path: DARK)
     with pytest.raises(IntegratorError, match="cannot read .*balanced.dat"):
         integrator.balanced_average(tmp_path, "header.spice", "cells.spice", 1.2, 32, 25.0, report=lambda line: None)
