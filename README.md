@@ -28,32 +28,32 @@ centre, and starts its integrator from the model's with-data state.
 
 ## Results
 
-The figures below were printed by the clean-clone run of `.ci/run` of 2026-12-22 on commit 672c5eb (which drew
-stage 1's GDS, ran the 779 measurement tests and then `signoff run` on signoff/lane.toml and signoff/stage1.toml).
+The figures below were printed by the clean-clone run of `.ci/run` of 2026-12-22 on commit 111e29d, which drew
+stage 1's GDS, ran the 880 measurement tests and then `signoff run` on signoff/lane.toml and signoff/stage1.toml.
 In every bench that contains it, stage 1 with its summing pair and trim DAC was simulated from its extracted layout
 (capacitance only), and every other block from its schematic with estimated wire loads. Figures of the real-number
-model are marked as such. The lane simulates 280 bits a corner, so its error counts prove no low error rate. The
-figures of the offset, signal-detect, loop, ac, op, chain, channel and logic benches are the same as in the run of
-2026-12-21 on commit ea799dd.
+model are marked as such. The lane simulates 280 bits a corner, so its error counts prove no low error rate.
 
-That run started at 05:00 UTC with nothing else on the machine but, for about two minutes, three operating-point
-runs of the lane deck. Its rows took 3726 s on 8 cores, and its planted faults were still running at 06:20 UTC, when this was written, so its whole time and the faults' verdicts are not recorded here. signoff/lane.toml ended SIGNOFF FAIL there, because the lane took two starts at tt (row lane_starts), which was not yet listed; it is listed from commit 35f8a82 on. Every other row that it did not meet is listed in `signoff/pending` (CI prints it):
-converter matching and ck25's high phase over mismatch, the clock bench at ss_hot, the lane's integrator state at
-three corners, the lane's start at tt and the signal-detect limits on three ss_hot samples. The commits after it
-move the integrator comparison from the model bench into the lane bench and change documents and the pending list.
-The datasheet in doc/ gives every figure at each corner.
+That run had the machine (8 cores) to itself. It exited 0 after 3901 s of wall time and 438 CPU-minutes (26070 s
+user and 208 s system time, as `time` printed them). Its rows took 3018 s, and its three planted faults 749 s,
+all caught. signoff/lane.toml ended SIGNOFF OPEN and signoff/stage1.toml SIGNOFF PASS. The runs that its benches
+made took about 395 minutes, most of them in the offset bench (122, 40 mismatch samples), the lane (93, four
+corners), the converter bench (58, 40 samples), the clock bench (33) and the model bench (28). The rows it did not
+meet are all listed in `signoff/pending` (CI prints it): converter matching and ck25's high phase over mismatch at
+ss_hot and ss_cold, and the op bench's zero-input operating point at ff_cold. The cost is over the 220 CPU-minutes
+that a run on two cores may take, which is also listed. The datasheet in doc/ gives every figure at each corner.
 
 | figure | result, worst corner | limit | bench |
 |---|---|---|---|
 | PRBS7 errors from 25 mVppd at the four 2.5 Gb/s outputs, lane on transistors, code and phase from the logic on the model | 0 over 127 distinct bits at every corner | 0 | lane |
 | errors in the transistor tree's words | 0 over 56 bits at every corner | 0 | lane |
 | latency, pad to the 64-bit word | 12.46 ns (ff_cold) to 12.91 ns (ss_hot), of which 6.4 ns are the logic's | at most 28 ns | lane and logic |
-| energy, both supplies, each of the four trees once | 17.95 pJ/bit at tt | at most 25 | lane |
-| model eye height at the sampler input against transistors | 2.6 % (ff_cold) to 3.3 % (ss_hot) | at most 20 % | lane (model against transistors) |
+| energy, both supplies, each of the four trees once | 17.97 pJ/bit at tt | at most 25 | lane |
+| model eye height at the sampler input against transistors | 2.5 % (ff_cold) to 3.5 % (ss_hot) | at most 20 % | lane (model against transistors) |
 | model against transistors: stage-2 eye, sampling instant (worse sampler), data and clock delays | 4.8 % (ss_hot), 3.4 ps (ss_cold), 3.8 ps (ss_cold) and 0.05 ps (tt) | 20 %, 10 ps, 5 ps, 5 ps (own rows) | lane (model against transistors) |
-| sampling instant to the eye edges, worse of the two samplers | 46.1 ps (earlier edge, ss_cold) and 38.7 ps (later edge, ss_hot) | at least 15 ps each (own rows) | lane |
-| starts used by the lane's operating point and transient | 1 at ss_hot, ss_cold and ff_cold, 2 at tt (listed) | at most 1 (own row) | lane |
-| model's with-data integrator state against the transistors' equilibrium | 1.6 % (tt), 11.4 % (ss_hot), 20.0 % (ss_cold), 20.7 % (ff_cold), listed | at most 10 % (own row) | model bench in that run, lane bench since |
+| sampling instant to the eye edges, worse of the two samplers | 46.9 ps (earlier edge, ss_cold) and 39.8 ps (later edge, ss_hot) | at least 15 ps each (own rows) | lane |
+| starts used by the lane's operating point and transient | 1 at every corner | at most 1 (own row) | lane |
+| model's with-data integrator state against the transistors' equilibrium | 4.39 % (tt), 4.43 % (ss_hot), 2.31 % (ss_cold), 0.22 % (ff_cold) | at most 10 % (own row) | lane |
 | PRBS7 at 800 mVppd, chain and samplers | 0 errors over 127 bits at every corner | 0 | chain |
 | residual offset after trim, 10 mismatch samples a corner | 0.54 mV (ss_cold sample 3) over 40 samples | at most 1.5 mV | offset |
 | loop-amplifier offset with ef4's, same samples | 1.46 mV (ff_cold sample 10) over 40 samples | at most 2 mV (own row) | offset |
@@ -64,26 +64,26 @@ The datasheet in doc/ gives every figure at each corner.
 | least stage bandwidth with its real load | 32.4 GHz (stage 4, ss_hot), stage 1 36.3 GHz (ss_hot) | at least 18.5 GHz (own rows) | ac, and stage1 on its own |
 | signal detect asserts, nominal | 14 mVppd (ss_hot and ss_cold), 12 at tt | at most 20 mVppd | sd |
 | signal detect releases, nominal | 6 mVppd (tt and ff_cold) | at least 5 mVppd | sd |
-| signal detect over 10 mismatch samples a corner | asserted at 20 and released at 5 mVppd on 37 of 40 runs, ss_hot samples 4, 9 and 10 give no value (listed) | every sample (own rows) | sd_limits |
-| HBT Vce, highest and lowest conducting | 1.455 V (ff_cold) and 0.554 V (ss_hot) | 1.6 V and 0.4 V (own rows) | op |
-| HBT Vbc, highest | 0.255 V (ss_hot) | 0.3 V (own row) | op |
-| NMOS current source Vds, least | 0.277 V (ss_cold) | at least 0.25 V (own row) | op |
-| demux setup and hold margin, both div2 phases | 104.8 ps (ff_cold) and 87.5 ps (ss_hot) | at least 30 ps (own rows) | demux |
+| signal detect over 10 mismatch samples a corner, at each sample's own trimmed code | asserted at 20 and released at 5 mVppd on 40 of 40 samples | every sample (own rows) | offset |
+| HBT Vce, highest and lowest conducting | at ff_cold the zero-input operating point is not found (listed); the other three corners meet both | 1.6 V and 0.4 V (own rows) | op |
+| HBT Vbc, highest | met at tt, ss_hot and ss_cold, no value at ff_cold (listed) | 0.3 V (own row) | op |
+| NMOS current source Vds, least | met at tt, ss_hot and ss_cold, no value at ff_cold (listed) | at least 0.25 V (own row) | op |
+| demux setup and hold margin, both div2 phases | 106.0 ps (ff_cold) and 87.0 ps (ss_hot) | at least 30 ps (own rows) | demux |
 | clock swing at the latches | 319.9 mV (ss_cold) | at least 300 mV (own row) | demux |
 | trim DAC range, smaller side | 12.4 mV at tt, 16.1 at ss_hot, 12.0 at ss_cold, 9.7 at ff_cold | 3.6 sigma of the 300-sample offset (own rows) | loop |
 | summing pair's range and window width | +4.03 / -3.65 LSB, window 4.09 to 4.47 LSB | at least 3.5 LSB either way, 3 to 5.5 LSB (own rows) | loop |
-| tree timing: setup and hold, divider slack, retiming, release, word register | 131.1 ps at least (divider slack, ss_cold) | at least 100 ps (own rows) | tree |
-| converter matching without mismatch | 8.3 ps at tt, 2.5 to 8.2 ps elsewhere, 1.8 ps at the X1 crossing | at most 20 ps (own rows) | tree |
-| converter matching over 10 mismatch samples a corner | 25.4 ps (tt), 26.8 (ss_hot), 31.8 (ss_cold), 26.1 (ff_cold), listed | at most 20 ps (own row) | converter |
-| ck25 high phase over 10 mismatch samples a corner | 180.9 to 211.0 ps (tt), 189.0 to 240.5 (ss_hot), 183.0 to 241.2 (ss_cold), 166.9 to 200.1 (ff_cold) | the trees' window at each corner, ss_hot and ss_cold listed (own rows) | converter |
-| edges at ck25 and ck312 before the clock arrives and while it is still | 0 at tt, ss_cold and ff_cold, no value at ss_hot (listed) | 0 (own rows) | clock |
-| words after the clock's start and restart | 0 wrong at tt, ss_cold and ff_cold | 0 (own rows) | clock |
+| tree timing: setup and hold, divider slack, retiming, release, word register | 130.5 ps at least (divider slack, ss_cold) | at least 100 ps (own rows) | tree |
+| converter matching without mismatch | 8.4 ps at tt, 1.9 to 8.4 ps over the four corners, 1.8 ps at the X1 crossing | at most 20 ps (own rows) | tree |
+| converter matching over 10 mismatch samples a corner | 31.7 ps worst (ff_cold sample 10), 14 of 40 samples over, listed | at most 20 ps (own row) | converter |
+| ck25 high phase over 10 mismatch samples a corner | 180.8 to 210.2 ps (tt), 189.2 to 239.2 (ss_hot), 183.0 to 239.9 (ss_cold), 166.8 to 199.3 (ff_cold) | the trees' window at each corner, ss_hot and ss_cold listed (own rows) | converter |
+| edges at ck25 and ck312 before the clock arrives and while it is still | 0 at every corner | 0 (own rows) | clock |
+| words after the clock's start and restart | 0 wrong at every corner | 0 (own rows) | clock |
 | channel loss at 5 GHz, pulse against inverse FFT of S21 | 3.00 dB, 0.032 % | 2.95 to 3.05 dB, 1 % (own rows) | channel |
 | rx_ctrl through the stock OpenROAD flow, slow and fast Liberty alone, 5 % derate | 0 route violations, setup 0.145 ns at slow and 0.741 ns at fast, hold 0.287 and 0.122 ns | no violation, no negative slack | flow |
 | reset test on the synthesised netlist | 0 unknown of 89 bits | 0 (own row) | flow |
-| model eye height at stage 2's output from 25 mVppd | 160.5 mV (ss_hot) to 201.4 mV (ff_cold) | at least 140 mV (own row) | model |
-| amplitude for an estimated 1e-12, stretch row | 5.22 mVppd at tt, 5.65 mVppd at worst (ss_hot), with 228 uV rms of input noise at tt and 0.3 ps rms of assumed jitter | at most 10 mVppd (stretch) | model |
-| planted faults | 4 of 4 caught in the run on ea799dd (retime_clock_swapped, search_centre_stale_edge, la_stage_load_short, stage1_dac_collectors_crossed); not recorded for the run on 672c5eb | every one | faults of both configurations |
+| model eye height at stage 2's output from 25 mVppd | 160.5 mV (ss_hot) to 201.3 mV (ff_cold) | at least 140 mV (own row) | model |
+| amplitude for an estimated 1e-12, stretch row | 5.20 mVppd at tt, 5.63 mVppd at worst (ss_hot), with 227 uV rms of input noise at tt and 0.3 ps rms of assumed jitter | at most 10 mVppd (stretch) | model |
+| planted faults | 4 of 4 caught in the run on 111e29d (retime_clock_swapped, search_centre_stale_edge, la_stage_load_short, stage1_dac_collectors_crossed) | every one | faults of both configurations |
 
 The CI run on commit c9454b0 had lost two fault verdicts to runs that did not end: the demux bench with the retime
 latch's clock crossed found no operating point at ff_cold, and the characterisation's lane deck stalled with
