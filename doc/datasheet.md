@@ -293,114 +293,38 @@ the clock phase at the model's eye centre, and starts the transistor run from th
 state, set by `.ic` on ctlp and the integrator capacitor's inner node with no element on an internal node. Each
 corner simulates 280 bits after a 2 ns lead-in, and the comparison starts at 9 ns. 127 distinct bits prove no low
 error rate. The eye margins are the worse of the two samplers (sampler_r on the rising clock edge, sampler_f on
-the falling one). The figures in this table are from the clean-clone run of `.ci/run` on commit 672c5eb
-(2026-12-22), with the converters of the section on converters.
+the falling one). The figures in this table are from the clean-clone run of `.ci/run` on commit 111e29d
+(2026-12-22). The integrator starts from the model's state, which carries the chain's duty distortion
+characterised with balanced data (section on the real-number model).
 
 | figure (lane, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | trim code from the logic on the model | 32 | 32 | 32 | 32 | |
-| clock phase (ps) | 42.4 | 49.3 | 41.6 | 37.6 | |
-| integrator start, read at the transient's first point (mV) | -69.6 | -66.4 | -75.9 | -70.3 | |
-| starts used by the operating point and the transient | 2 (open) | 1 | 1 | 1 | at most 1 |
+| clock phase (ps) | 42.0 | 48.7 | 42.4 | 37.5 | |
+| integrator start, read at the transient's first point (mV) | -65.5 | -57.0 | -61.8 | -88.5 | |
+| transistors' with-data integrator equilibrium (mV) | -68.5 | -59.6 | -63.2 | -88.7 | |
+| model's state against that equilibrium (%) | 4.39 | 4.43 | 2.31 | 0.22 | at most 10 |
+| starts used by the operating point and the transient | 1 | 1 | 1 | 1 | at most 1 |
 | bit errors at the 2.5 Gb/s outputs (distinct bits) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | 0 (at least 127) |
 | tree word errors (bits compared) | 0 (56) | 0 (56) | 0 (56) | 0 (56) | 0 (at least 32) |
-| eye height at the sampler input (mV) | 571 | 643 | 472 | 512 | |
-| sampling instant to the earlier eye edge, sampler_r / sampler_f (ps) | 50.7 / 50.0 | 53.6 / 52.9 | 47.1 / 46.1 | 49.2 / 48.5 | at least 15 |
-| sampling instant to the later eye edge, sampler_r / sampler_f (ps) | 42.0 / 42.9 | 38.7 / 39.5 | 45.9 / 46.9 | 42.5 / 43.5 | at least 15 |
-| rst_n rise to the nearest falling 2.5 GHz edge (ps) | 183 | 150 | 151 | 153 | at least 100 (measurement guard) |
-
-Against the run at tt on commit 86041a2 (before the converters and the lane's start changed, run alone with
-`signoff sim`), the bit and word errors and the model's figures are unchanged, the integrator start moved by 0.01 mV, the earlier
-eye margin moved from 49.5 to 50.0 ps because sampler_f's counts now, the later one by 0.001 ps, the eye height
-by 0.3 mV, the latency from 12.64 to 12.63 ns and the energy from 17.99 to 17.95 pJ/bit, of which 0.03 pJ/bit
-are the tree loads' own power, no longer counted.
-
-### Chain at 800 mVppd
-
-| figure (chain, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| bit errors (distinct bits) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | 0 (at least 127) |
-| sampling instant to the earlier / later eye edge (ps) | 33.6 / 58.4 | 28.8 / 63.2 | 30.9 / 61.5 | 37.7 / 54.4 | |
-| clock swing at the latches, single-ended (mV) | 366 | 419 | 318 | 333 | |
-
-### Offset and trim
-
-The offset bench runs rx_afe with its loop on 10 mismatch samples a corner (ihp-sg13g2 0.3.0). Each sample is
-trimmed by the RTL search against its own code table, and the residual is measured with 25 mVppd of PRBS7 as the
-difference between the with-data point and the no-data null of the held chain.
-
-| figure (offset, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| samples with a value | 10 | 10 | 10 | 10 | 10 |
-| largest residual offset (mV, sample) | 0.45 (3) | 0.49 (3) | 0.54 (3) | 0.31 (3) | at most 1.5 |
-| largest loop-amplifier offset with ef4's (mV, sample) | 1.27 (10) | 1.10 (10) | 1.14 (2) | 1.46 (10) | at most 2 |
-| codes found | 19 to 35 | 19 to 35 | 20 to 35 | 19 to 35 | |
-
-Sample 8 at ss_hot retries its trim sweep from code 63 after the upward sweep stops at code 28, and takes about
-twice as long as the others (design note on the offset bench's time-out), 14 minutes of its 20 in the CI run on
-ea799dd, where it gave code 30.
-
-The loop bench sweeps the trim codes, and then the integrator around the code found, without mismatch.
-
-| figure (loop, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| DAC LSB, input-referred (mV) | 0.401 | 0.519 | 0.386 | 0.312 | |
-| DAC range (mV) | -12.82 / +12.42 | -16.60 / +16.09 | -12.35 / +11.95 | -9.99 / +9.67 | |
-| smaller side of the DAC range (mV) | 12.42 | 16.09 | 11.95 | 9.67 | at least 10.95 / 14.1 / 9.74 / 8.63 |
-| least DAC step (LSB) | 0.991 | 0.984 | 0.998 | 0.994 | at least 0.5 |
-| summing pair's correction at full steering (LSB) | +4.35 / -4.01 | +4.03 / -3.65 | +4.50 / -4.03 | +4.47 / -4.14 | at least +3.5 / at most -3.5 |
-| ofs_hi fall to ofs_lo rise (LSB) | 4.24 | 4.47 | 4.43 | 4.09 | 3 to 5.5 |
-| window edges (codes) and found code | 30, 35, 32 | 30, 35, 32 | 30, 35, 32 | 31, 35, 33 | |
-
-The DAC range limits are 3.6 sigma of the chain offset over 300 mismatch samples at each corner, from `make
-offset-samples` (record of sweeps, chain offset before trim). The loop's sensitivity with data, which sets how far
-a lit search may land from the dark one, was 9.40 mV per mV at 25 mVppd and 0.246 at 800 mVppd at tt (`make
-loop-sensitivity` on commit d45d25d with stage 1 extracted, record of sweeps).
-
-### Signal detect
-
-The sd bench runs rx_afe with sd_rect and sd_cmp, PRBS7 through the channel, at code 32 and in 2 mVppd steps. The
-offset bench checks each of 10 mismatch samples a corner at the code that its own trim finds, which the sd_limits
-bench of the runs below found by trimming each sample a second time. A sample passes when signal detect asserts
-within 20 ns at 20 mVppd, stays asserted until the step, and releases within 20 ns of the step from 20 to 5 mVppd.
-
-| figure (sd and sd_limits, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| asserts, rising (mVppd) | 12 | 14 | 14 | 10 | at most 20 |
-| releases, falling (mVppd) | 6 | 8 | 8 | 6 | at least 5 |
-| hysteresis (dB) | 6.02 | 4.86 | 4.86 | 4.44 | at least 2 |
-| samples asserted at 20 and released at 5 mVppd | 10 of 10 | 7 of 10, open | 10 of 10 | 10 of 10 | every sample |
-
-At ss_hot samples 4, 9 and 10 gave no value, because their limit transient stopped with a time step too small from
-each start. The offset bench now runs such a transient once more at a 5 ps step (design note on the limit
-transient's NaN stop).
-
-### Gain and bandwidth
-
-The ac bench runs the chain from the pad with the loop closed, stage 4 loaded by the samplers of cml_deser.
-
-| figure (ac, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| gain, pad to chain output (dB) | 43.34 | 40.46 | 41.59 | 46.59 | at least 38 |
-| -3 dB bandwidth (GHz) | 17.02 | 13.91 | 14.57 | 20.73 | at least 6 |
-| lower cutoff (MHz) | 0.689 | 0.415 | 0.494 | 1.137 | at most 2 |
-| stage gains 1 / 2 / 3 / 4 (dB) | 10.74 / 10.88 / 10.92 / 10.89 | 10.05 / 10.18 / 10.22 / 10.15 | 10.37 / 10.42 / 10.46 / 10.43 | 11.50 / 11.70 / 11.73 / 11.72 | |
-| stage 1 bandwidth (GHz) | 45.40 | 36.26 | 38.51 | 57.10 | at least 18.5 |
-| stage 2 bandwidth (GHz) | 43.94 | 35.31 | 38.34 | 54.44 | at least 18.5 |
-| stage 3 bandwidth (GHz) | 57.11 | 45.40 | 49.63 | 71.66 | at least 18.5 |
-| stage 4 bandwidth (GHz) | 39.54 | 32.41 | 34.96 | 47.90 | at least 18.5 |
+| eye height at the sampler input (mV) | 571 | 644 | 472 | 512 | |
+| sampling instant to the earlier eye edge, sampler_r / sampler_f (ps) | 50.2 / 49.8 | 52.7 / 52.3 | 47.5 / 46.9 | 49.0 / 48.4 | at least 15 |
+| sampling instant to the later eye edge, sampler_r / sampler_f (ps) | 42.6 / 43.0 | 39.8 / 40.4 | 45.3 / 46.0 | 42.4 / 43.3 | at least 15 |
+| rst_n rise to the nearest falling 2.5 GHz edge (ps) | 184 | 149 | 148 | 154 | at least 100 (measurement guard) |
 
 ### Operating-point headroom
 
 The op bench takes all HBTs and NMOS current sources at zero and full input. The rectifier and comparator are
-AC-coupled, so their HBTs are taken in the chain bench's 800 mVppd transient.
+AC-coupled, so their HBTs are taken in the chain bench's 800 mVppd transient. The op figures are from the
+clean-clone run on commit 111e29d. At ff_cold the zero-input point was not found there (design note on the op
+bench's zero-input point at ff_cold); the run on commit 672c5eb had found 1.455 V, 0.675 V, 0.191 V and 0.409 V.
 
 | figure (op and chain, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| highest HBT Vce (V) | 1.240 | 1.155 | 1.379 | 1.455 | at most 1.6 |
-| lowest Vce of a conducting HBT (V) | 0.627 | 0.554 | 0.659 | 0.675 | at least 0.4 |
-| highest HBT Vbc (V) | 0.209 | 0.255 | 0.236 | 0.191 | at most 0.3 |
-| least Vds of an NMOS current source (V) | 0.383 | 0.372 | 0.277 | 0.409 | at least 0.25 |
+| highest HBT Vce (V) | 1.240 | 1.155 | 1.379 | no value (open) | at most 1.6 |
+| lowest Vce of a conducting HBT (V) | 0.629 | 0.556 | 0.659 | no value (open) | at least 0.4 |
+| highest HBT Vbc (V) | 0.209 | 0.255 | 0.236 | no value (open) | at most 0.3 |
+| least Vds of an NMOS current source (V) | 0.383 | 0.372 | 0.277 | no value (open) | at least 0.25 |
 | sd_rect and sd_cmp at 800 mVppd, highest Vce (V) | 1.409 | 1.330 | 1.548 | 1.492 | at most 1.6 |
 | sd_rect and sd_cmp at 800 mVppd, lowest conducting Vce (V) | 0.639 | 0.633 | 0.758 | 0.785 | at least 0.4 |
 | sd_rect and sd_cmp at 800 mVppd, highest Vbc (V) | 0.110 | 0.200 | 0.040 | 0.009 | at most 0.3 |
@@ -454,14 +378,14 @@ tree_rst and the routes of cmos_deser. Each stream carries a whole PRBS7 period 
 clock is held low for 2.2 ns once. Each corner runs 10 mismatch samples. ck25's window at each corner is the range
 of high phase over which the tree bench passed every row and word, found by moving ck25's duty in the tree bench
 (design notes on the trees' high-phase window). The figures are the least and greatest over the samples, from
-the clean-clone run on commit 672c5eb (schematic). Rows marked open are listed.
+the clean-clone run on commit 111e29d (schematic). Rows marked open are listed.
 
 | figure (converter, schematic, 10 samples) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| data against clock converter, worst edge (ps) | 10.8 to 25.4 | 11.8 to 26.8 | 6.5 to 31.8 | 12.5 to 26.1 | at most 20 (open) |
-| ck25 high phase, least to greatest (ps) | 180.9 to 211.0 | 189.0 to 240.5 | 183.0 to 241.2 | 166.9 to 200.1 | |
+| data against clock converter, worst edge (ps) | 10.8 to 25.5 | 11.7 to 26.8 | 6.7 to 31.3 | 12.7 to 31.7 | at most 20 (open) |
+| ck25 high phase, least to greatest (ps) | 180.8 to 210.2 | 189.2 to 239.2 | 183.0 to 239.9 | 166.8 to 199.3 | |
 | trees' window for ck25's high phase (ps) | 174 to 266 | 195 to 224 (open) | 191 to 231 (open) | 154 to 285 | |
-| data converters' fall minus rise delay (ps) | -24.4 to 25.0 | -38.9 to 14.8 | -35.7 to 24.5 | -9.1 to 35.3 | |
+| data converters' fall minus rise delay (ps) | -24.4 to 25.0 | -38.9 to 14.8 | -35.7 to 24.6 | -19.2 to 35.4 | |
 | ck25 edges while the 2.5 GHz clock is held | 0 | 0 | 0 | 0 | 0 |
 
 ### Clock stop and restart
@@ -472,20 +396,19 @@ PRBS7 at 10 Gb/s into the samplers. The supplies rise from zero with the clock s
 155 ns, runs 85 periods, is held low for 100 periods (20 ns) and runs again. The bias core takes 62 to 126 ns over
 the corners to settle after the supplies, so edges are counted from 150 ns. After the restart the streams must
 keep their order and their PRBS7 position moved by exactly the lost bits, and tree 0's word boundary must move by
-the lost ck25 periods. The figures are from the clean-clone run on commit 672c5eb (schematic).
+the lost ck25 periods. The figures are from the clean-clone run on commit 111e29d (schematic).
 
 | figure (clock, schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| ck25 / ck312 edges before the clock arrives | 0 / 0 | 0 / 0 (see below) | 0 / 0 | 0 / 0 | 0 |
-| ck25 / ck312 edges while the clock is still | 0 / 0 | 0 / 0 (see below) | 0 / 0 | 0 / 0 | 0 |
+| ck25 / ck312 edges before the clock arrives | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| ck25 / ck312 edges while the clock is still | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | tree 0's words wrong after the start (words) | 0 (3) | 0 (3) | 0 (3) | 0 (3) | 0 (at least 3) |
 | stream bits wrong after the restart (bits) | 0 (148) | 0 (148) | 0 (148) | 0 (148) | 0 (at least 100) |
 | tree 0's words wrong after the restart (words) | 0 (3) | 0 (3) | 0 (3) | 0 (3) | 0 (at least 3) |
 
-In the run on commit 672c5eb the bench stopped at ss_hot with a time step too small at demux_b's clock-pair HBT on
-the restart's first edge (design note on the clock bench's time step). The ss_hot column comes from a single run of
-the bench at ss_hot on commit 4fe37ae, whose CML latches have no self-heating (`signoff sim signoff/lane.toml clock
---corner ss_hot`, schematic); the other corners have not been run on that commit outside CI. The same bench on the clock converter with the old three-inversion restorer
+In the run on commit 672c5eb the bench had stopped at ss_hot with a time step too small at demux_b's clock-pair
+HBT on the restart's first edge, which self-heating off in the CML latches mended (design note on the clock bench's
+time step). The same bench on the clock converter with the old three-inversion restorer
 counted 8, 4 and 11 ck25 edges before the clock at tt, ss_cold and ff_cold, and 28, 15 and 41 while it was still.
 
 ### Model agreement
@@ -532,12 +455,12 @@ dark search was changed to keep a window that an end of the code range cuts.
 Energy counts both supplies with the clock buffers, and each tree once: the measured tree on its own supply and
 three copies of its power. The three tree loads, which copy the measured tree's input gates, sit on a supply of
 their own (vddq) that the figure leaves out. The specification states it at tt. The figures are from the
-clean-clone run on commit 672c5eb.
+clean-clone run on commit 111e29d.
 
 | figure (lane, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| energy (pJ/bit) | 17.95 | 18.04 | 13.36 | 18.44 | at most 25 at tt |
-| power, both supplies and four trees (mW) | 179.5 | 180.4 | 133.6 | 184.4 | |
+| energy (pJ/bit) | 17.97 | 18.06 | 13.38 | 18.45 | at most 25 at tt |
+| power, both supplies and four trees (mW) | 179.7 | 180.6 | 133.8 | 184.5 | |
 | power of the measured tree (mW) | 2.31 | 1.98 | 2.00 | 2.63 | |
 
 ### Latency
@@ -547,8 +470,8 @@ edge that samples the word, plus the logic's 6.4 ns. It is not given while a tre
 
 | figure (lane, extracted stage 1 and schematic, plus RTL cycles) | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| pad to the clk312 edge (ns) | 6.24 | 6.54 | 6.52 | 6.04 | |
-| pad to the 64-bit word (ns) | 12.64 | 12.94 | 12.92 | 12.44 | at most 28 |
+| pad to the clk312 edge (ns) | 6.23 | 6.51 | 6.49 | 6.06 | |
+| pad to the 64-bit word (ns) | 12.63 | 12.91 | 12.89 | 12.46 | at most 28 |
 
 ### Channel
 
@@ -719,11 +642,9 @@ lane deck under that fault).
 ## Open items
 
 The list of open items (signoff/pending) holds the rows that are not met, with their best figures and the attempts
-made, and the open findings. In the clean-clone run on commit 672c5eb the rows not met were converter matching and
-ck25's high phase over mismatch at ss_hot and ss_cold, every row of the clock bench at ss_hot (no value), the lane's
-integrator state at ss_hot, ss_cold and ff_cold, the lane's start at tt (two starts), and sd_asserted_20mv and
-sd_released_5mv on three ss_hot samples. Commit 4fe37ae turns self-heating off in the CML latches, after which
-the clock bench at ss_hot, the lane at tt and a lane at ss_hot with 30 mVppd ran through from their first start in
-single runs; no whole run has been made on it. Also open: a tree row for the shift register's settling, the lane's release run, the CI time, and the
-passives' crossings, which signoff cannot hold as a row. The release sweep of the trees passed all 123 of its runs
-on the earlier converters (record of sweeps) and has not been run on the present ones.
+made, and the open findings. In the clean-clone run on commit 111e29d the rows not met were converter matching
+over mismatch at every corner, ck25's high phase over mismatch at ss_hot and ss_cold, and the four op rows at
+ff_cold, where the op bench finds no zero-input operating point. Also open: a tree row for the shift register's
+settling, the release run, the CI time (438 CPU-minutes in that run), and the passives' crossings, which signoff
+cannot hold as a row on the locked corners. The release sweep of the trees passed all 123 of its runs on the
+earlier converters (record of sweeps) and has not been run on the present ones.
