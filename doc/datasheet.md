@@ -312,6 +312,81 @@ characterised with balanced data (section on the real-number model).
 | sampling instant to the later eye edge, sampler_r / sampler_f (ps) | 42.6 / 43.0 | 39.8 / 40.4 | 45.3 / 46.0 | 42.4 / 43.3 | at least 15 |
 | rst_n rise to the nearest falling 2.5 GHz edge (ps) | 184 | 149 | 148 | 154 | at least 100 (measurement guard) |
 
+### Chain at 800 mVppd
+
+| figure (chain, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| bit errors (distinct bits) | 0 (127) | 0 (127) | 0 (127) | 0 (127) | 0 (at least 127) |
+| sampling instant to the earlier / later eye edge (ps) | 33.6 / 58.4 | 28.8 / 63.2 | 30.9 / 61.5 | 37.7 / 54.4 | |
+| clock swing at the latches, single-ended (mV) | 366 | 419 | 318 | 333 | |
+
+### Offset and trim
+
+The offset bench runs rx_afe with its loop on 10 mismatch samples a corner (ihp-sg13g2 0.3.0). Each sample is
+trimmed by the RTL search against its own code table, and the residual is measured with 25 mVppd of PRBS7 as the
+difference between the with-data point and the no-data null of the held chain.
+
+| figure (offset, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| samples with a value | 10 | 10 | 10 | 10 | 10 |
+| largest residual offset (mV, sample) | 0.45 (3) | 0.49 (3) | 0.54 (3) | 0.31 (3) | at most 1.5 |
+| largest loop-amplifier offset with ef4's (mV, sample) | 1.27 (10) | 1.10 (10) | 1.14 (2) | 1.46 (10) | at most 2 |
+| codes found | 19 to 35 | 19 to 35 | 20 to 35 | 19 to 35 | |
+
+Sample 8 at ss_hot retries its trim sweep from code 63 after the upward sweep stops at code 28, and takes about
+twice as long as the others (design note on the offset bench's time-out), 14 minutes of its 20 in the CI run on
+ea799dd, where it gave code 30.
+
+The loop bench sweeps the trim codes, and then the integrator around the code found, without mismatch.
+
+| figure (loop, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| DAC LSB, input-referred (mV) | 0.401 | 0.519 | 0.386 | 0.312 | |
+| DAC range (mV) | -12.82 / +12.42 | -16.60 / +16.09 | -12.35 / +11.95 | -9.99 / +9.67 | |
+| smaller side of the DAC range (mV) | 12.42 | 16.09 | 11.95 | 9.67 | at least 10.95 / 14.1 / 9.74 / 8.63 |
+| least DAC step (LSB) | 0.991 | 0.984 | 0.998 | 0.994 | at least 0.5 |
+| summing pair's correction at full steering (LSB) | +4.35 / -4.01 | +4.03 / -3.65 | +4.50 / -4.03 | +4.47 / -4.14 | at least +3.5 / at most -3.5 |
+| ofs_hi fall to ofs_lo rise (LSB) | 4.24 | 4.47 | 4.43 | 4.09 | 3 to 5.5 |
+| window edges (codes) and found code | 30, 35, 32 | 30, 35, 32 | 30, 35, 32 | 31, 35, 33 | |
+
+The DAC range limits are 3.6 sigma of the chain offset over 300 mismatch samples at each corner, from `make
+offset-samples` (record of sweeps, chain offset before trim). The loop's sensitivity with data, which sets how far
+a lit search may land from the dark one, was 9.40 mV per mV at 25 mVppd and 0.246 at 800 mVppd at tt (`make
+loop-sensitivity` on commit d45d25d with stage 1 extracted, record of sweeps).
+
+### Signal detect
+
+The sd bench runs rx_afe with sd_rect and sd_cmp, PRBS7 through the channel, at code 32 and in 2 mVppd steps. The
+offset bench checks each of 10 mismatch samples a corner at the code that its own trim finds. A sample passes when
+signal detect asserts within 20 ns at 20 mVppd, stays asserted until the step, and releases within 20 ns of the
+step from 20 to 5 mVppd. The figures are from the clean-clone run on commit 111e29d.
+
+| figure (sd and offset, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| asserts, rising (mVppd) | 12 | 14 | 14 | 10 | at most 20 |
+| releases, falling (mVppd) | 6 | 8 | 8 | 6 | at least 5 |
+| hysteresis (dB) | 6.02 | 4.86 | 4.86 | 4.44 | at least 2 |
+| samples asserted at 20 and released at 5 mVppd | 10 of 10 | 10 of 10 | 10 of 10 | 10 of 10 | every sample |
+
+Before the offset bench took over the limit check, ss_hot samples 4, 9 and 10 gave no value, because their limit
+transient stopped with a time step too small from each start. A transient that stops this way now runs once more
+at a 5 ps step (design note on the limit transient's NaN stop).
+
+### Gain and bandwidth
+
+The ac bench runs the chain from the pad with the loop closed, stage 4 loaded by the samplers of cml_deser.
+
+| figure (ac, extracted stage 1 and schematic) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| gain, pad to chain output (dB) | 43.34 | 40.46 | 41.59 | 46.59 | at least 38 |
+| -3 dB bandwidth (GHz) | 17.02 | 13.91 | 14.57 | 20.73 | at least 6 |
+| lower cutoff (MHz) | 0.689 | 0.415 | 0.494 | 1.137 | at most 2 |
+| stage gains 1 / 2 / 3 / 4 (dB) | 10.74 / 10.88 / 10.92 / 10.89 | 10.05 / 10.18 / 10.22 / 10.15 | 10.37 / 10.42 / 10.46 / 10.43 | 11.50 / 11.70 / 11.73 / 11.72 | |
+| stage 1 bandwidth (GHz) | 45.40 | 36.26 | 38.51 | 57.10 | at least 18.5 |
+| stage 2 bandwidth (GHz) | 43.94 | 35.31 | 38.34 | 54.44 | at least 18.5 |
+| stage 3 bandwidth (GHz) | 57.11 | 45.40 | 49.63 | 71.66 | at least 18.5 |
+| stage 4 bandwidth (GHz) | 39.54 | 32.41 | 34.96 | 47.90 | at least 18.5 |
+
 ### Operating-point headroom
 
 The op bench takes all HBTs and NMOS current sources at zero and full input. The rectifier and comparator are
