@@ -35,12 +35,12 @@ In every bench that contains it, stage 1 with its summing pair and trim DAC was 
 model are marked as such. The lane simulates 280 bits a corner, so its error counts prove no low error rate.
 
 That run had the machine (8 cores) to itself. It exited 0 after 3901 s of wall time and 438 CPU-minutes (26070 s
-user and 208 s system time, as `time` printed them). Its rows took 3018 s, and its three planted faults 749 s,
-all caught. signoff/lane.toml ended SIGNOFF OPEN and signoff/stage1.toml SIGNOFF PASS. The runs that its benches
+user and 208 s system time, as `time` printed them). Its rows took 3018 s, the lane's three planted faults 749 s and
+stage 1's one 4 s, and all four faults were caught. signoff/lane.toml ended SIGNOFF OPEN and signoff/stage1.toml SIGNOFF PASS. The runs that its benches
 made took about 395 minutes, most of them in the offset bench (122, 40 mismatch samples), the lane (93, four
 corners), the converter bench (58, 40 samples), the clock bench (33) and the model bench (28). The rows it did not
-meet are all listed in `signoff/pending` (CI prints it): converter matching and ck25's high phase over mismatch at
-ss_hot and ss_cold, and the op bench's zero-input operating point at ff_cold. The cost is over the 220 CPU-minutes
+meet are all listed in `signoff/pending` (CI prints it): converter matching over mismatch at every corner, ck25's
+high phase over mismatch at ss_hot and ss_cold, and the op bench's zero-input operating point at ff_cold. The cost is over the 220 CPU-minutes
 that a run on two cores may take, which is also listed. The datasheet in doc/ gives every figure at each corner.
 
 | figure | result, worst corner | limit | bench |
