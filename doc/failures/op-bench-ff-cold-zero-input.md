@@ -22,13 +22,16 @@ in the same way at the zero-input point.
 | 1 uA of drive in place of zero (50 uV at the pads) | the same |
 | self-heating back on in the CML latches and the converters | the same |
 | the overdriven point first, then zero input | the overdriven point solved, the zero-input point failed |
+| the overdriven point, then a dc sweep of the drive from 4 mA down to zero in 0.25 mA steps | every step down to 0.25 mA solved from the one before; the last step, to zero, stopped with a time step too small at stage 1's DAC switch xqs2n |
 
 The last two rows show that the latches' self-heating change is not the only cause: the zero-input point is
 close to failing at ff_cold whichever way the latches are modelled, as the earlier note on the op bench at
 ff_cold with the resistor-loaded converters found.
 
+The sweep shows that the trouble lies at zero input itself, not on the way to it, and it names the same device
+as the signal-detect limit transient's NaN stop at ss_hot (design note on that stop), where every device of stage 1
+reads NaN. The two may share one cause in stage 1 at zero differential drive.
+
 ## Fix
 
-None yet. The four op rows stay open at ff_cold. A sweep of the drive from the overdriven point down to zero, each
-point solved from the one before, would reach the zero-input point on a path that starts from a solution. It
-needs op_extremes.py to read the sweep's last point from a raw file instead of the printed operating point.
+None yet. The four op rows stay open at ff_cold.
