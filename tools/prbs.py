@@ -81,16 +81,21 @@ class NrzSource:
     negative: str
 
 
-def nrz_source(count, amplitude_mvppd, seed=SEED, bit_rate=BIT_RATE, rise_20_80=RISE_20_80, lead_in=LEAD_IN):
-    """PRBS7 bits, their start times and the pwl texts of both sides of the source."""
-    bits = prbs7(count, seed)
+def pattern_source(bits, amplitude_mvppd, bit_rate=BIT_RATE, rise_20_80=RISE_20_80, lead_in=LEAD_IN):
+    """The bits, their start times and the pwl texts of both sides of the source."""
+    bits = list(bits)
     times, volts = nrz_corners(bits, amplitude_mvppd, bit_rate, rise_20_80, lead_in)
     return NrzSource(
         bits=bits,
-        starts=bit_starts(count, bit_rate, lead_in),
+        starts=bit_starts(len(bits), bit_rate, lead_in),
         positive=pwl_text(times, volts),
         negative=pwl_text(times, volts, scale=-1.0),
     )
+
+
+def nrz_source(count, amplitude_mvppd, seed=SEED, **options):
+    """PRBS7 bits, their start times and the pwl texts of both sides of the source."""
+    return pattern_source(prbs7(count, seed), amplitude_mvppd, **options)
 
 
 def write_nrz_source(path, count, amplitude_mvppd, positive_node="tiap", negative_node="tian", **options):
@@ -103,14 +108,11 @@ def write_nrz_source(path, count, amplitude_mvppd, positive_node="tiap", negativ
     return source.bits, source.starts
 
 
-def write_pattern_source(path, bits, amplitude_mvppd, positive_node="tiap", negative_node="tian",
-                         bit_rate=BIT_RATE, rise_20_80=RISE_20_80, lead_in=LEAD_IN):
+def write_pattern_source(path, bits, amplitude_mvppd, positive_node="tiap", negative_node="tian", **options):
     """write_nrz_source for a given list of bits in place of PRBS7; returns the bits' start times."""
     if not bits or any(bit not in (0, 1) for bit in bits):
         raise ValueError("a pattern needs one or more bits of 0 or 1")
-    times, volts = nrz_corners(bits, amplitude_mvppd, bit_rate, rise_20_80, lead_in)
-    source = NrzSource(list(bits), bit_starts(len(bits), bit_rate, lead_in), pwl_text(times, volts),
-                       pwl_text(times, volts, scale=-1.0))
+    source = pattern_source(bits, amplitude_mvppd, **options)
     write_sources(path, source, positive_node, negative_node)
     return source.starts
 
