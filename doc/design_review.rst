@@ -461,6 +461,16 @@ unless stated, from the runs named in the design notes and in the record of the 
      - ``sd_asserted_20mv`` and ``sd_released_5mv`` on 10 samples at every corner, from the offset bench. In
        single-corner runs of the offset bench on commits a907116 to d275cff every one of the 40 samples gave a
        value and met both rows.
+   * - R4-7
+     - The crossing X4 (ss MOS, wcs HBT, bcs resistors and capacitors, 95 C, 2.375 V) was not gated, and no
+       corner reached the fast process at 95 C.
+     - serious
+     - Not answered in CI yet. With bcs resistors c2c_ck's rhigh-loaded nodes sit about a quarter lower, ck25's
+       high phase falls to 166 ps, the tree's shift register never shifts and the clock bench's ck25 never
+       toggles; the chain at 800 mVppd stops with a time step too small. The op and tree rows at ff_cold and 95 C
+       were met. These are single runs outside CI (schematic, stage 1 extracted where the bench contains it); the
+       corner is not in signoff/lane.toml until the converters hold their duty against the resistor corner.
+     - Not run in CI. crossing_passives stays in signoff/pending.
    * - R4-8
      - Each mismatch sample was trimmed twice, once by the offset bench and once by sd_limits, and a trim table
        could take rows from a sweep that had been declared failed.
