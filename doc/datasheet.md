@@ -36,7 +36,7 @@ analog blocks, characterised from the transistors at each corner, carries the lo
 | vcc | 2.5 V +/-5 % |
 | vdd | 1.2 V +/-5 % |
 | temperature | -20 to 95 C |
-| input amplitude | 20 to 800 mVppd differential (bench source of 50 ohm a side, 25 ps edges) |
+| input amplitude | 20 to 800 mVppd differential, delivered into a matched 100 ohm differential load (half the source's open-circuit swing), from a bench source of 50 ohm a side with 25 ps edges (20 to 80 %) |
 | data rate | 10 Gb/s NRZ, 5 GHz half-rate clock |
 
 The figures in this datasheet are given at four corners:
