@@ -43,6 +43,13 @@ meet are all listed in `signoff/pending` (CI prints it): converter matching over
 high phase over mismatch at ss_hot and ss_cold, and the op bench's zero-input operating point at ff_cold. The cost is over the 220 CPU-minutes
 that a run on two cores may take, which is also listed. The datasheet in doc/ gives every figure at each corner.
 
+The last whole run, the clean-clone run of `.ci/run` of 2026-12-23 on commit 95f4885, also had the machine (8 cores)
+to itself. Its code differs from 111e29d only in documents, one test helper and tools/prbs.py's shared source builder.
+It exited 0 after 4271 s of wall time and 479 CPU-minutes (28531 s user and 243 s system time, as `time` printed
+them); the lane's three planted faults took 827 s and were caught, stage 1's was caught, and the same rows as above
+were unmet and listed. Its bench runs were not broken down by bench, the cause of its 41 CPU-minutes more than the
+run on 111e29d was not looked into, and the figures below were not rewritten from it.
+
 | figure | result, worst corner | limit | bench |
 |---|---|---|---|
 | PRBS7 errors from 25 mVppd at the four 2.5 Gb/s outputs, lane on transistors, code and phase from the logic on the model | 0 over 127 distinct bits at every corner | 0 | lane |
